@@ -1,0 +1,36 @@
+PDK_ROOT ?= /opt/pdk
+PDK = ihp-sg13g2
+export PDK_ROOT PDK
+export OMP_NUM_THREADS = 1
+
+TCLSH ?= tclsh
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+CONFIG = signoff/pa_core.toml
+
+.PHONY: all build sizing layout signoff test tech cwire clean
+
+all: build signoff
+
+build: sizing layout
+
+sizing:
+	$(TCLSH) sizing/size.tcl
+
+layout: sizing
+	$(MAGIC) layout/pa_unit.tcl
+
+signoff:
+	signoff run $(CONFIG)
+
+test:
+	$(TCLSH) tests/all.tcl
+
+tech:
+	$(TCLSH) sizing/tech/characterise.tcl
+
+cwire:
+	signoff extract $(CONFIG) pa_unit
+	$(TCLSH) sizing/cwire.tcl build/extracted/pa_unit.spice
+
+clean:
+	rm -rf build

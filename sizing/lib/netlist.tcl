@@ -1,0 +1,29 @@
+namespace eval netlist {}
+
+proc netlist::um {value} {
+    return "[format %.6g $value]u"
+}
+
+# One stacked finger pair a line pair; the junctions are not contacted, so each pair has its own.
+proc netlist::pa_unit {sizes header} {
+    set lines [list $header ".subckt pa_unit INP INN DP DN CG VDD VSS"]
+    set l [um [dict get $sizes l_um]]
+    set w1 [um [dict get $sizes m1_wf_um]]
+    set w2 [um [dict get $sizes m2_wf_um]]
+    foreach {side gate drain} {p INP DP n INN DN} {
+        lappend lines "* SIDE [string toupper $side]"
+        for {set finger 1} {$finger <= [dict get $sizes nf]} {incr finger} {
+            set junction j${side}_$finger
+            lappend lines "xm1${side}_$finger $junction $gate VSS VSS sg13_lv_nmos w=$w1 l=$l ng=1"
+            lappend lines "xm2${side}_$finger $drain CG $junction VSS sg13_lv_nmos w=$w2 l=$l ng=1"
+        }
+    }
+    lappend lines "* BYPASS"
+    set w [um [dict get $sizes bypass_w_um]]
+    set length [um [dict get $sizes bypass_l_um]]
+    for {set index 1} {$index <= [dict get $sizes bypass_count]} {incr index} {
+        lappend lines "xcb_$index VDD VSS cap_cmim w=$w l=$length"
+    }
+    lappend lines ".ends pa_unit"
+    return "[join $lines \n]\n"
+}

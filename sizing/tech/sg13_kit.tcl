@@ -1,0 +1,23 @@
+# Kit figures copied from the SG13G2 process specification (Rev. 1.2, section 2.15, maximum current
+# densities for 11 years at 105 C), the layout rules (Rev. 0.4, section 6.11, MIM) and the kit's
+# ngspice cornerCAP.lib (MIM area capacitance and its bcs and wcs factors).
+kit ihp-sg13g2
+em {
+    contact_ma 0.3
+    via_ma 0.4
+    topvia1_ma 1.4
+    topvia2_ma 10
+    metal1_ma_per_um 1
+    metal_ma_per_um 2
+    topmetal1_ma_per_um 15
+    topmetal2_ma_per_um 16
+}
+mim {
+    area_ff_per_um2 1.5
+    fringe_ff_per_um 0.04
+    factor_bcs 0.9
+    factor_wcs 1.1
+    min_area_um2 1.3
+    max_area_um2 5625
+    min_side_um 1.14
+}

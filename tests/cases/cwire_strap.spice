@@ -1,0 +1,2 @@
+.subckt cwire_strap DP VSS
+.ends cwire_strap

@@ -1,0 +1,146 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+namespace eval step {}
+foreach library {dictfile tables design waveform swing power load devices bypass straps netlist} {
+    source sizing/lib/$library.tcl
+}
+set base [dictfile::read design/pa_core.tcl]
+
+# Runs the tool on a design dict; returns {exit message files-written}
+proc size_with {design {name case}} {
+    set folder [makeDirectory $name]
+    file delete -force $folder
+    file mkdir $folder
+    set path [file join $folder design.tcl]
+    set channel [open $path w]
+    dict for {key value} $design {
+        puts $channel [list $key $value]
+    }
+    close $channel
+    set out [file join $folder out]
+    set status [catch {exec [info nameofexecutable] sizing/size.tcl -design $path -out $out} message]
+    set written [glob -nocomplain -directory $out -type f */*]
+    return [list $status $message $written $path $out]
+}
+
+proc fails_naming {result key} {
+    lassign $result status message written path
+    expr {$status == 1 && [string match "*$path*" $message] && [string match "*$key*" $message] && [llength $written] == 0}
+}
+
+# DESIGN FILE
+test design-1.0 {the committed design sizes and writes both files} -body {
+    lassign [size_with $base] status message written
+    list $status [lsort [lmap file $written {file tail $file}]]
+} -result {0 {pa_core.params.tcl pa_unit.spice}}
+
+set index 0
+foreach key [dict keys $base] {
+    test design-2.[incr index] "a missing $key stops the tool" -body {
+        fails_naming [size_with [dict remove $base $key]] $key
+    } -result 1
+}
+
+test design-3.1 {a garbled number stops the tool} -body {
+    fails_naming [size_with [dict replace $base vdd_v 1.2.3]] vdd_v
+} -result 1
+
+test design-3.2 {an unknown key stops the tool} -body {
+    fails_naming [size_with [dict replace $base vdd 1.2]] vdd
+} -result 1
+
+test design-3.3 {a file that is not a dict stops the tool} -body {
+    lassign [size_with $base] - - - path
+    set channel [open $path a]
+    puts $channel "orphan"
+    close $channel
+    set out [file join [file dirname $path] out2]
+    list [catch {exec [info nameofexecutable] sizing/size.tcl -design $path -out $out} message] \
+        [string match "*$path*not a Tcl dict*" $message] [file exists $out]
+} -result {1 1 0}
+
+test design-3.4 {a wrong kit name stops the tool} -body {
+    fails_naming [size_with [dict replace $base kit nokit]] kit
+} -result 1
+
+# FINGER RANGE
+test fingers-1.1 {a finger width just under the model's range stops the tool} -body {
+    fails_naming [size_with [dict replace $base finger_w_um 0.149]] finger_w_um
+} -result 1
+
+test fingers-1.2 {a finger width just over the model's range stops the tool} -body {
+    fails_naming [size_with [dict replace $base finger_w_um 10.01]] finger_w_um
+} -result 1
+
+test fingers-1.3 {the range's own ends are accepted} -body {
+    list [lindex [size_with [dict replace $base finger_w_um 0.15]] 0] \
+        [lindex [size_with [dict replace $base finger_w_um 10]] 0]
+} -result {0 0}
+
+test fingers-1.4 {a cascode ratio that takes m2 just under the range stops the tool} -body {
+    fails_naming [size_with [dict replace $base finger_w_um 5 m2_w_ratio 0.0299]] m2_w_ratio
+} -result 1
+
+# NETLIST WRITER
+proc unit_lines {result pattern} {
+    set netlist [file join [lindex $result 4] netlist pa_unit.spice]
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    return [regexp -all -inline -line $pattern $text]
+}
+
+test netlist-1.1 {m1 and m2 take their widths from their own keys} -body {
+    set result [size_with [dict replace $base finger_w_um 4 m2_w_ratio 0.25]]
+    set m1 [lsort -unique [lmap line [unit_lines $result {^xm1.*$}] {regexp -inline {w=\S+} $line}]]
+    set m2 [lsort -unique [lmap line [unit_lines $result {^xm2.*$}] {regexp -inline {w=\S+} $line}]]
+    list $m1 $m2
+} -result {w=4u w=1u}
+
+test netlist-1.2 {the two sides have equal finger counts and every junction is its own} -body {
+    set result [size_with $base]
+    set junctions [lmap line [unit_lines $result {^xm1p_.*$}] {lindex $line 1}]
+    list [llength [unit_lines $result {^xm1p_.*$}]] [llength [unit_lines $result {^xm2n_.*$}]] \
+        [llength [lsort -unique $junctions]] [expr {[llength $junctions] % 2}]
+} -match glob -result {[1-9]* [1-9]* [1-9]* 0}
+
+test netlist-1.3 {no instance line carries m=} -body {
+    llength [unit_lines [size_with $base] {^x.*\mm\s*=.*$}]
+} -result 0
+
+# STRAP COUNTS
+set kit [dictfile::read sizing/tech/sg13_kit.tcl]
+
+test straps-1.1 {42 mA of drain current against the hand figure} -body {
+    set counts [step::strap_counts $kit 42.0]
+    dict with counts {
+        list $contacts $via1 $via4 $topvia1 $topvia2 $metal2_um $topmetal1_um $topmetal2_um
+    }
+} -result {140 105 105 30 5 21.00 2.80 2.63}
+
+test straps-1.2 {a current just past each whole count takes one more cut} -body {
+    set counts [step::strap_counts $kit 42.01]
+    dict with counts {
+        list $contacts $via1 $topvia1
+    }
+} -result {141 106 31}
+
+test straps-1.3 {the straps take the highest of unequal corner currents, in either order} -body {
+    set results {}
+    foreach order {{tt 10 ss_hot_low 20 ff_cold_high 30} {tt 30 ss_hot_low 20 ff_cold_high 10}} {
+        set corners {}
+        foreach {corner current} $order {
+            dict set corners $corner idc_ma $current
+            dict set corners $corner iq_ma 1
+        }
+        set state [dict create design {units 4 strap_margin 1} kit $kit sizes {nf 10} corners $corners]
+        set state [step::straps $state]
+        lappend results [dict get $state sizes straps drain i_ma] [dict get $state sizes strap_corner]
+    }
+    set results
+} -result {30.00 ff_cold_high 30.00 tt}
+
+cleanupTests

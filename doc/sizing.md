@@ -1,0 +1,73 @@
+# Sizing
+
+The sizing tool (`tclsh sizing/size.tcl`) reads `design/pa_core.tcl` and the technology tables in
+`sizing/tech/`, and writes `build/sizing/pa_core.params.tcl` and `build/netlist/pa_unit.spice`.
+It never runs the simulator. Each step below is one procedure in `sizing/lib/`, and every chosen
+or derived value is written to the parameter file. Steps 5, 6 and 8 and most of 7 and 9 are not
+written yet.
+
+## Unit amplifier
+
+**Swing (step 1).** The knee is a design choice, Vknee = knee_fraction VDD, and the swing per side
+is Vpk = VDD - Vknee. Step 4 sizes the stack so that its on resistance at the peak current drops
+exactly Vknee.
+
+**Unit power (step 2).** One winding pair of coupling k and winding Q on both sides passes at best
+
+    eta_comb = x / (1 + sqrt(1 + x))^2,   x = k^2 Q^2
+
+of the drain power to the load, so each of the N units delivers Pu = Psat / (N eta_comb) at its
+drains. With k = 0.7 and Q = 10, eta_comb is 0.752.
+
+**Drain load (step 3).** With 2 Vpk of differential swing across a drain admittance Y that the
+tank makes real, Pu = (2 Vpk)^2 G / 2, so G = Pu / (2 Vpk^2).
+
+**Devices (step 4).** The gate sees vgs = Vbias + vdrive cos(theta). Vbias is the gate voltage at
+which m1 carries the bias current density jbias with VDS = VDD/2 (its drain sits near half the
+supply under the cascode). The drain current per um over one period is read from the lv table at
+that VDS, and its Fourier terms give the peak, a0, a1 and a2 per um. The fundamental drain current
+is I1 = 2 Vpk G, and the peak current is Ipk = I1 Jpk / a1. W is the larger of
+
+    W_sat  = Ipk / Jpk                                  (carries Ipk in saturation)
+    W_knee = Ipk (R1 + R2 / ratio) / Vknee              (stack drops Vknee at Ipk)
+
+where R1 and R2 are the on resistances per um of m1 at Vbias + vdrive and of m2 at VDD - Vknee/2,
+read as 0.05 V over the table current at VDS = 0.05 V, and ratio = W2/W1 (`m2_w_ratio`). The
+finger count is rounded up to an even number so that both ends of a row are source, and both
+finger widths must lie inside the model's range (0.15 to 10 um for sg13_lv_nmos).
+
+**Corner currents.** At each corner the replica holds jbias, so Vbias moves with the corner. The
+drain is voltage-limited where the stack could carry more than 2 (VDD - Vknee) G and
+current-limited where it can't, so I1 is the lesser of the two, and the DC and second-harmonic
+currents follow from I1 by a0/a1 and a2/a1.
+
+## Bypass (step 7, unit part)
+
+Both drain currents of a unit meet at the centre tap, so its 2 fcarrier current is 2 W a2 at the
+worst corner. The bypass must hold the ripple to ripple_max with the least MIM value (bcs, 0.9 of
+1.5 fF/um2):
+
+    C = 2 W a2 / (2 pi 2 fcarrier ripple_max) / 0.9
+
+and is drawn as whole cap_cmim units of mim_unit_um square.
+
+## Strap currents (step 9, first part)
+
+The DC current of one drain is the largest corner current times strap_margin. The margin stands
+for what the conduction-shape estimate leaves out at saturation until the psat bench measures the
+real current. A unit's common source and its centre tap carry two drains, and the core supply all
+eight. Each strap gets the least contact and via counts and metal widths that the kit's current
+densities allow (SG13G2 process specification, section 2.15):
+
+| layer | limit |
+|---|---|
+| contact | 0.3 mA each |
+| Via1 to Via4 | 0.4 mA each |
+| TopVia1 | 1.4 mA each |
+| TopVia2 | 10 mA each |
+| Metal1 | 1 mA/um |
+| Metal2 to Metal5 | 2 mA/um |
+| TopMetal1 | 15 mA/um |
+| TopMetal2 | 16 mA/um |
+
+A drain of 42 mA thus needs 140 contacts, 105 vias a level, 30 TopVia1 and 5 TopVia2.
