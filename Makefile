@@ -17,7 +17,7 @@ sizing:
 	$(TCLSH) sizing/size.tcl
 
 layout: sizing
-	$(MAGIC) layout/pa_unit.tcl
+	$(MAGIC) layout/pa_unit.tcl < /dev/null
 
 signoff:
 	signoff run $(CONFIG)

@@ -1,0 +1,498 @@
+namespace eval unit {
+    variable root [pwd]
+    variable here [file dirname [file normalize [info script]]]
+
+    # Magic region size, region spacing, spacing in a large array and the
+    # row and column count past which an array is large (Cnt.b1, Vn.b1).
+    variable cuts {
+        ndc  {160 180 200 4}
+        psc  {160 180 200 4}
+        pc   {160 180 200 4}
+        via1 {200 210 280 3}
+        via2 {200 210 280 3}
+        via3 {200 210 280 3}
+        via4 {200 210 280 3}
+        via5 {620 220 220 0}
+        via6 {1900 60 60 0}
+    }
+    variable keys {contacts via1 via2 via3 via4 topvia1 topvia2
+        metal1_um metal2_um metal3_um metal4_um metal5_um topmetal1_um topmetal2_um}
+}
+
+# DRAWING HELPERS
+proc unit::um {nm} {
+    return [format %.3fum [expr {$nm / 1000.0}]]
+}
+
+proc unit::rect {layer x0 y0 x1 y1} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+proc unit::strip {layer width y0 y1} {
+    set half [expr {$width / 2}]
+    rect $layer -$half $y0 $half $y1
+}
+
+proc unit::write_cell {name} {
+    box 0 0 0 0
+    save $name
+}
+
+proc unit::snap {nm {grid 10}} {
+    return [expr {(($nm + $grid - 1) / $grid) * $grid}]
+}
+
+# Fills the area with as many cut regions as fit, centred on the 5 nm grid.
+# Returns the count and the bounding box of what was placed.
+proc unit::fill {type x0 y0 x1 y1} {
+    variable cuts
+    lassign [dict get $cuts $type] size space large_space large_count
+    set fit {{span size space} {expr {($span < $size) ? 0 : ($span - $size) / ($size + $space) + 1}}}
+    set columns [apply $fit [expr {$x1 - $x0}] $size $space]
+    set rows [apply $fit [expr {$y1 - $y0}] $size $space]
+    if {$large_count > 0 && $columns > $large_count && $rows > $large_count} {
+        set space $large_space
+        set columns [apply $fit [expr {$x1 - $x0}] $size $space]
+        set rows [apply $fit [expr {$y1 - $y0}] $size $space]
+    }
+    if {$columns == 0 || $rows == 0} {
+        return [list 0 0 0 0 0]
+    }
+    set pitch [expr {$size + $space}]
+    set left [expr {$x0 + (($x1 - $x0 - $columns * $pitch + $space) / 10) * 5}]
+    set bottom [expr {$y0 + (($y1 - $y0 - $rows * $pitch + $space) / 10) * 5}]
+    for {set i 0} {$i < $columns} {incr i} {
+        for {set j 0} {$j < $rows} {incr j} {
+            set x [expr {$left + $i * $pitch}]
+            set y [expr {$bottom + $j * $pitch}]
+            rect $type $x $y [expr {$x + $size}] [expr {$y + $size}]
+        }
+    }
+    set right [expr {$left + $columns * $pitch - $space}]
+    set top [expr {$bottom + $rows * $pitch - $space}]
+    return [list [expr {$columns * $rows}] $left $bottom $right $top]
+}
+
+# Via1 to Via4 between two centred strips of the given widths. The 45 nm
+# inset gives every cut 50 nm of metal all round, so no end cap is needed.
+proc unit::fill_between {type width_a width_b y0 y1} {
+    set half [expr {min($width_a, $width_b) / 2 - 45}]
+    return [lindex [fill $type -$half [expr {$y0 + 45}] $half [expr {$y1 - 45}]] 0]
+}
+
+proc unit::place {name x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $name child 0 0
+}
+
+proc unit::pin {name index layer x0 y0 x1 y1} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    label $name c $layer
+    port make $index
+}
+
+# PARAMETERS
+proc unit::read_params {path} {
+    variable keys
+    if {![file readable $path]} {
+        error "cannot read the parameter file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set lines [split $text \n]
+    while {[llength $lines] > 0 && [string match "#*" [string trim [lindex $lines 0]]]} {
+        set lines [lrange $lines 1 end]
+    }
+    set params [join $lines \n]
+    if {[catch {dict size $params}]} {
+        error "$path does not hold a Tcl dict after its comment lines"
+    }
+    foreach key {l_um nf m1_wf_um m2_wf_um m1_w_um m2_w_um bypass_count bypass_w_um bypass_l_um} {
+        if {![dict exists $params $key]} {
+            error "$path has no $key"
+        }
+        if {![string is double -strict [dict get $params $key]]} {
+            error "$path: $key is not a number"
+        }
+    }
+    foreach strap {drain drain_strip source source_strip} {
+        if {![dict exists $params straps $strap]} {
+            error "$path has no straps entry for $strap"
+        }
+        foreach key $keys {
+            if {![dict exists $params straps $strap $key]} {
+                error "$path: strap $strap has no $key"
+            }
+            if {![string is double -strict [dict get $params straps $strap $key]]} {
+                error "$path: strap $strap $key is not a number"
+            }
+        }
+    }
+    set nf [dict get $params nf]
+    if {![string is integer -strict $nf] || $nf < 2 || $nf % 2} {
+        error "$path: nf must be an even count, not $nf"
+    }
+    foreach device {m1 m2} {
+        set total [expr {$nf * [dict get $params ${device}_wf_um]}]
+        if {abs($total - [dict get $params ${device}_w_um]) > 1e-6 * $total} {
+            error "$path: ${device}_w_um is not nf times ${device}_wf_um"
+        }
+    }
+    return $params
+}
+
+proc unit::nm {value what} {
+    set nm [expr {round($value * 1000.0)}]
+    if {abs($nm - $value * 1000.0) > 1e-6 || $nm % 5} {
+        error "$what of $value um is off the 5 nm grid"
+    }
+    return $nm
+}
+
+proc unit::need {params strap key} {
+    return [dict get $params straps $strap $key]
+}
+
+proc unit::need_nm {params key args} {
+    set most 0
+    foreach strap $args {
+        set most [expr {max($most, [need $params $strap $key])}]
+    }
+    return [snap [expr {int(ceil($most * 1000.0 - 1e-6))}]]
+}
+
+# Rows of TopVia1 in a strap: enough for the strap width and the via count.
+proc unit::strap_rows {width_nm via_total strips} {
+    set rows 1
+    while {640 + $rows * 840 - 220 + 1900 < $width_nm || $rows * $strips < $via_total} {
+        incr rows
+    }
+    return $rows
+}
+
+# MAIN
+proc unit::main {} {
+    variable root
+    variable here
+    variable keys
+    global env
+
+    # Tests tile their own cases through these
+    set params_file build/sizing/pa_core.params.tcl
+    set cell pa_unit
+    set layout_dir build/layout
+    set lef_dir build/lef
+    foreach {variable name} {PA_UNIT_PARAMS params_file PA_UNIT_CELL cell
+            PA_UNIT_LAYOUT layout_dir PA_UNIT_LEF lef_dir} {
+        if {[info exists env($variable)] && $env($variable) ne ""} {
+            set $name $env($variable)
+        }
+    }
+
+    # A failed run must leave no outputs of an earlier one behind
+    set mag_dir [file join $root $layout_dir]
+    set lef_file [file join $root $lef_dir $cell.lef]
+    set names [dict create core ${cell}_core source ${cell}_source drain ${cell}_drain \
+        cap ${cell}_cap ring ${cell}_ring]
+    foreach name [concat $cell [dict values $names]] {
+        file delete [file join $mag_dir $name.mag]
+    }
+    file delete [file join $mag_dir $cell.gds] $lef_file
+
+    set params [read_params [file join $root $params_file]]
+    foreach leaf {stack_core contact_strip bypass_cap guard_ring} {
+        uplevel #0 [list source [file join $here leaf $leaf.tcl]]
+    }
+
+    # DEVICE GEOMETRY
+    set nf [dict get $params nf]
+    set l [nm [dict get $params l_um] l_um]
+    set w1 [nm [dict get $params m1_wf_um] m1_wf_um]
+    set w2 [nm [dict get $params m2_wf_um] m2_wf_um]
+    set wmax [expr {max($w1, $w2)}]
+    set count [dict get $params bypass_count]
+    set cap_w [nm [dict get $params bypass_w_um] bypass_w_um]
+    set cap_l [nm [dict get $params bypass_l_um] bypass_l_um]
+    if {![string is integer -strict $count] || $count < 1} {
+        error "bypass_count must be a positive count, not $count"
+    }
+    if {$cap_w < 1140 || $cap_l < 1140} {
+        error "a bypass unit under 1.14 um (MIM.a) cannot be drawn"
+    }
+    if {double($cap_w) * $cap_l > 5625e6} {
+        error "a bypass unit of [dict get $params bypass_w_um] x [dict get $params bypass_l_um] um\
+            is over the kit's 5625 um2 of MIM per device (MIM.g)"
+    }
+    set strips_drain [expr {$nf / 2}]
+    set strips_source [expr {2 * ($nf / 2 + 1)}]
+
+    # Contact columns for the strip that needs most; a 300 nm finger takes one row
+    set fit_rows {{w} {expr {($w - 140 + 180) / 340}}}
+    set rows_source [apply $fit_rows $w1]
+    set rows_drain [apply $fit_rows $w2]
+    if {min($rows_source, $rows_drain) < 1} {
+        error "a finger under 0.3 um has no room for a contact"
+    }
+    set columns 1
+    while {$columns * $rows_source < [need $params source_strip contacts]
+            || $columns * $rows_drain < [need $params drain_strip contacts]} {
+        incr columns
+    }
+    set space [expr {$columns > 4 ? 200 : 180}]
+    set c [expr {$columns * 160 + ($columns - 1) * $space + 220}]
+
+    # Strip widths: the strip's own need or its share of the whole
+    foreach level {1 2 3 4 5} {
+        set key metal${level}_um
+        set share [expr {max(double([need $params drain $key]) / $strips_drain,
+            double([need $params source $key]) / $strips_source)}]
+        set metal$level [expr {max([need_nm $params $key drain_strip source_strip],
+            [snap [expr {int(ceil($share * 1000.0 - 1e-6))}]], 300)}]
+    }
+    set metal1 [expr {max($metal1, $c - 120)}]
+    set metal5 [expr {max($metal5, 620)}]
+    while {$metal2 * ($wmax - 140) < 144000} {
+        incr metal2 10
+    }
+
+    # Half pitch, source strip to drain strip
+    set bridge_contacts [expr {($c + 2 * $l - 140 + 180) / 340}]
+    set island_half [expr {($bridge_contacts * 340 - 180) / 2 + 50}]
+    set half [expr {$c + 2 * $l + ($w1 == $w2 ? 230 : 300)}]
+    set half [expr {max($half, $metal1 + ($metal1 > 300 ? 220 : 180))}]
+    foreach level {2 3 4 5} {
+        set width [set metal$level]
+        set half [expr {max($half, $width + ($width > 390 ? 240 : 210))}]
+    }
+    set half [snap [expr {max($half, $metal1 / 2 + $island_half + 220)}]]
+    set pitch [expr {2 * $half}]
+    set junction [expr {$half - $c - 2 * $l}]
+    set step [expr {$junction - 230}]
+
+    # VERTICAL PLAN
+    # The row sits on y = 0, the drain straps above it, the VSS strap and
+    # the bypass array below it.
+    set gate_bus 2000
+    set tap_via [snap [expr {max($wmax + 170, $w2 + 410)}]]
+
+    set need_tm1 [need_nm $params topmetal1_um source source_strip]
+    set rows [strap_rows $need_tm1 [need $params source topvia1] $strips_source]
+    set source_top [expr {min(0, $wmax - 1640)}]
+    set source_zone [list [expr {$source_top - 320 - ($rows * 840 - 220)}] [expr {$source_top - 320}]]
+    set source_via2 [expr {[lindex $source_zone 0] - 320 - 1900}]
+    set source_bottom $source_via2
+    set source_tm2 [expr {max(2000, [need_nm $params topmetal2_um source source_strip])}]
+    set vss_tm2 [list [expr {$source_via2 + 1950 - $source_tm2}] [expr {$source_via2 + 1950}]]
+
+    # TopMetal2 straps grow away from the row off their TopVia2 rows. The
+    # drain strap rises off the row where its TopMetal2 would come within
+    # TM2.b (TM2.bR past 5 um of width) of the VSS strap's.
+    set need_tm1 [need_nm $params topmetal1_um drain drain_strip]
+    set rows [strap_rows $need_tm1 [need $params drain topvia1] $strips_drain]
+    set drain_tm2 [expr {max(2000, [need_nm $params topmetal2_um drain drain_strip])}]
+    set tm2_space [expr {max($drain_tm2, $source_tm2) > 5000 ? 5000 : 2000}]
+    set drain_bottom [snap [expr {max($wmax, [lindex $vss_tm2 1] + 50 + $tm2_space
+        - 640 - ($rows * 840 - 220))}]]
+    set drain_zone [list [expr {$drain_bottom + 320}] [expr {$drain_bottom + 320 + $rows * 840 - 220}]]
+    set drain_via2 [expr {[lindex $drain_zone 1] + 320}]
+    set drain_top [expr {$drain_via2 + 1900}]
+    set drain_tm2_box [list [expr {$drain_via2 - 50}] [expr {$drain_via2 - 50 + $drain_tm2}]]
+
+    foreach width [list $drain_tm2 $source_tm2 [expr {$drain_top - $drain_bottom}] \
+            [expr {$source_top - $source_bottom}]] {
+        if {$width >= 30000} {
+            error "a strap of [expr {$width / 1000.0}] um reaches the 30 um slit width (Slt.c)"
+        }
+    }
+
+    set vdd_top [expr {$source_bottom - 1640}]
+    set mim_top [expr {$vdd_top - 600}]
+    set band_low [expr {$vdd_top - 300}]
+
+    # The lower edge of the row is its farthest N+ from the ring, which sits
+    # 1 um past the highest strap; LU.b allows 20 um, less 0.5 um of margin.
+    set inner_top [expr {max($drain_top, [lindex $drain_tm2_box 1], $tap_via + $gate_bus) + 1000}]
+    if {$inner_top > 19500} {
+        error "the guard ring would lie [expr {$inner_top / 1000.0}] um from the row's lower edge,\
+            past LU.b's 20 um less 0.5 um of margin"
+    }
+
+    # HORIZONTAL PLAN
+    # Side P has its source strips at k * pitch; side N follows after a gap
+    # that keeps the drain straps apart (TM2.b) and the ends clear.
+    set half_c [expr {$c / 2}]
+    set periods [expr {$nf / 2}]
+    set side_span [expr {$periods * $pitch}]
+    set gap [snap [expr {max(3260 - 2 * $half, $c + 210, $c + 2 * $l + 180, $metal1 + 220,
+        2 * $island_half + 220, max($metal2, $metal3, $metal4, $metal5) + 240, 600 + 240)}]]
+    set origins [list 0 [expr {$side_span + $gap}]]
+    set last_source [expr {[lindex $origins 1] + $side_span}]
+    set row_left [expr {-$half_c - $l}]
+    set row_right [expr {$last_source + $half_c + $l}]
+
+    # Bypass columns that give the smallest cell
+    set above [expr {$inner_top - $mim_top}]
+    set best 0
+    for {set trial 1} {$trial <= $count} {incr trial} {
+        set trial_rows [expr {($count + $trial - 1) / $trial}]
+        set width [expr {max($row_right - $row_left, $trial * ($cap_w + 1200))}]
+        set area [expr {double($width) * ($above + $trial_rows * ($cap_l + 1200))}]
+        if {$best == 0 || $area < $best} {
+            set best $area
+            set cap_columns $trial
+        }
+    }
+    set cap_rows [expr {($count + $cap_columns - 1) / $cap_columns}]
+    set array_w [expr {$cap_columns * ($cap_w + 1200) - 1200}]
+    set array_h [expr {$cap_rows * ($cap_l + 1200) - 1200}]
+    set array_left [expr {(($row_left + $row_right - $array_w) / 20) * 10}]
+    set array_bottom [expr {$mim_top - $array_h}]
+    set band_left [expr {min($array_left - 600, -$metal5 / 2)}]
+    set band_right [expr {max($array_left + $array_w + 600, $last_source + $metal5 / 2)}]
+
+    set ring 600
+    set inner_left [expr {min($row_left, $band_left, -630) - 1000}]
+    set inner_right [expr {max($row_right, $band_right, $last_source + 630) + 1000}]
+    set inner_bottom [expr {min($array_bottom - 600, [lindex $vss_tm2 0]) - 1000}]
+    set outer_left [expr {$inner_left - $ring}]
+    set outer_right [expr {$inner_right + $ring}]
+
+    # LEAF CELLS
+    file mkdir $mag_dir [file dirname $lef_file]
+    cd $mag_dir
+    set geo [dict create c $c l $l junction $junction step $step half $half w1 $w1 w2 $w2 \
+        metal1 $metal1 metal2 $metal2 metal3 $metal3 metal4 $metal4 metal5 $metal5 \
+        tap_via $tap_via drain_high [lindex $drain_zone 1] drain_zone $drain_zone \
+        source_low [lindex $source_zone 0] source_zone $source_zone band_low $band_low]
+    leaf::stack_core [dict get $names core] $geo
+    set placed_source [leaf::contact_strip [dict get $names source] $geo source]
+    set placed_drain [leaf::contact_strip [dict get $names drain] $geo drain]
+    leaf::bypass_cap [dict get $names cap] $cap_w $cap_l
+    set ring_contacts [leaf::guard_ring [dict get $names ring] \
+        [expr {$inner_right - $inner_left}] [expr {$inner_top - $inner_bottom}] $ring]
+
+    # DEVICES AND BYPASS
+    load $cell
+    foreach origin $origins {
+        for {set k 0} {$k < $periods} {incr k} {
+            set x [expr {$origin + $k * $pitch}]
+            place [dict get $names core] $x 0
+            place [dict get $names source] $x 0
+            place [dict get $names drain] [expr {$x + $half}] 0
+        }
+        place [dict get $names source] [expr {$origin + $side_span}] 0
+    }
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {$array_left + ($k % $cap_columns) * ($cap_w + 1200)}]
+        set y [expr {$mim_top - $cap_l - ($k / $cap_columns) * ($cap_l + 1200)}]
+        place [dict get $names cap] $x $y
+    }
+    place [dict get $names ring] $inner_left $inner_bottom
+
+    # STRAPS
+    # Drain straps, one a side
+    set placed_tv2 [dict create]
+    set straps [dict create]
+    foreach origin $origins side {DP DN} {
+        set x0 [expr {$origin + $half - 630}]
+        set x1 [expr {$origin + $side_span - $half + 630}]
+        rect m6 $x0 $drain_bottom $x1 $drain_top
+        rect m7 $x0 [lindex $drain_tm2_box 0] $x1 [lindex $drain_tm2_box 1]
+        dict set straps $side [list $x0 [lindex $drain_tm2_box 0] $x1 [lindex $drain_tm2_box 1]]
+        dict set placed_tv2 $side [lindex [fill via6 $x0 $drain_via2 $x1 $drain_top] 0]
+    }
+
+    # VSS strap across both sides
+    set x0 -630
+    set x1 [expr {$last_source + 630}]
+    rect m6 $x0 $source_bottom $x1 $source_top
+    rect m7 $x0 [lindex $vss_tm2 0] $x1 [lindex $vss_tm2 1]
+    dict set straps VSS [list $x0 [lindex $vss_tm2 0] $x1 [lindex $vss_tm2 1]]
+    dict set placed_tv2 VSS [lindex [fill via6 $x0 $source_via2 $x1 [expr {$source_via2 + 1900}]] 0]
+
+    # Metal5 band from the source strips to the bottom plates
+    rect m5 $band_left [expr {$vdd_top - 600}] $band_right $vdd_top
+
+    # VDD port on a copy of the first unit's top plate
+    set plate [list [expr {$array_left - 600}] [expr {$mim_top - $cap_l - 600}] \
+        [expr {$array_left + $cap_w + 600}] $vdd_top]
+    rect m6 {*}$plate
+
+    # Ring tied to the outermost source strips in Metal1
+    set jumper [expr {70 + min(1000, $w1 - 140)}]
+    rect m1 $outer_left 70 [expr {-$metal1 / 2 + 10}] $jumper
+    rect m1 [expr {$last_source + $metal1 / 2 - 10}] 70 $outer_right $jumper
+
+    # GATE BUSES
+    set inp_top -410
+    set inp_bottom [expr {$inp_top - $gate_bus}]
+    rect m2 $outer_left $inp_bottom [expr {$side_span + 300}] $inp_top
+    rect m2 [expr {[lindex $origins 1] - 300}] $inp_bottom $outer_right $inp_top
+    rect m2 $outer_left $tap_via $outer_right [expr {$tap_via + $gate_bus}]
+
+    # PORTS
+    set edge [expr {$outer_left + 2000}]
+    pin INP 1 metal2 $outer_left $inp_bottom $edge $inp_top
+    pin INN 2 metal2 [expr {$outer_right - 2000}] $inp_bottom $outer_right $inp_top
+    pin DP 3 metal7 {*}[dict get $straps DP]
+    pin DN 4 metal7 {*}[dict get $straps DN]
+    pin CG 5 metal2 $outer_left $tap_via $edge [expr {$tap_via + $gate_bus}]
+    pin VDD 6 metal6 {*}$plate
+    pin VSS 7 metal7 {*}[dict get $straps VSS]
+
+    # COUNTS AGAINST THE STRAP TABLE
+    # A strip's TopVia2 and TopMetal widths are those of the strap it feeds.
+    set drain_tm1 [expr {($drain_top - $drain_bottom) / 1000.0}]
+    set source_tm1 [expr {($source_top - $source_bottom) / 1000.0}]
+    set drain_tv2 [expr {min([dict get $placed_tv2 DP], [dict get $placed_tv2 DN])}]
+    set drawn [dict create]
+    foreach {strap strips per_strip tv2 tm1 tm2} [list \
+            drain_strip 1 $placed_drain $drain_tv2 $drain_tm1 $drain_tm2 \
+            drain $strips_drain $placed_drain $drain_tv2 $drain_tm1 $drain_tm2 \
+            source_strip 1 $placed_source [dict get $placed_tv2 VSS] $source_tm1 $source_tm2 \
+            source $strips_source $placed_source [dict get $placed_tv2 VSS] $source_tm1 $source_tm2] {
+        dict for {key value} $per_strip {
+            if {[string match *_um $key]} {
+                dict set drawn $strap $key [format %.3f [expr {$strips * $value}]]
+            } else {
+                dict set drawn $strap $key [expr {$strips * $value}]
+            }
+        }
+        dict set drawn $strap topvia2 $tv2
+        dict set drawn $strap topmetal1_um [format %.3f $tm1]
+        dict set drawn $strap topmetal2_um [format %.3f [expr {$tm2 / 1000.0}]]
+    }
+    set short {}
+    puts [format "%-13s %-13s %10s %10s" strap key drawn needed]
+    foreach strap {drain_strip drain source_strip source} {
+        foreach key $keys {
+            set value [dict get $drawn $strap $key]
+            set needed [need $params $strap $key]
+            puts [format "%-13s %-13s %10s %10s" $strap $key $value $needed]
+            if {$value < $needed - 1e-9} {
+                lappend short "$strap $key: drew $value, needs $needed"
+            }
+        }
+    }
+    if {[llength $short] > 0} {
+        error "the drawing falls short of the strap table:\n[join $short \n]"
+    }
+    puts "bypass: $count units of [dict get $params bypass_w_um] x [dict get $params bypass_l_um] um, guard ring: $ring_contacts contacts"
+
+    # OUTPUT
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+    puts [format "cell %s: %.3f x %.3f um" $cell [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+    write_cell $cell
+    gds write $cell
+    lef write $lef_file
+    cd $root
+}
+
+if {[catch unit::main message]} {
+    puts stderr "pa_unit: $message"
+    exit 1
+}
+exit 0
