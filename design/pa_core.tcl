@@ -17,4 +17,6 @@ m2_w_ratio 1
 ripple_max_mv 50
 mim_unit_um 50
 strap_margin 1.35
-cwire_ff 0
+# Drain wiring capacitance of pa_unit, the larger of DP and DN, printed by make cwire on the
+# layout of commit 7611d54 (signoff extract, parasitics rc): DP 473.8 fF, DN 473.8 fF
+cwire_ff 473.8
