@@ -143,4 +143,69 @@ test straps-1.3 {the straps take the highest of unequal corner currents, in eith
     set results
 } -result {30.00 ff_cold_high 30.00 tt}
 
+# HAND FIGURES
+# Table with id = 1 mA/um per volt above 0.5 V at every VDS, so that a gate biased at 0.5 V
+# conducts a half sine: a0 = peak/pi, a1 = peak/2, a2 = 2 peak/(3 pi).
+proc linear_table {} {
+    set vgs {}
+    for {set index 0} {$index <= 26} {incr index} {
+        lappend vgs [format %.2f [expr {$index * 0.05}]]
+    }
+    set row [lmap value $vgs {expr {max(0.0, $value - 0.5)}}]
+    set corners {}
+    foreach corner {tt ss_hot_low ff_cold_high} {
+        dict set corners $corner [dict create vdd_v 1.2 temp_c 27 ron_ohm_um 100 \
+            id_ma_per_um [lrepeat 2 $row] cgg_ff_per_um [lrepeat 27 1] \
+            cdd_on_ff_per_um {1 1} cdd_off_ff_per_um {1 1}]
+    }
+    return [dict create kit ihp-sg13g2 device sg13_lv_nmos l_um 0.13 wf_char_um 5 \
+        wf_range_um {0.15 10} vgs_v $vgs vds_v {0.05 1.2} corners $corners path linear]
+}
+
+test figures-1.1 {Fourier terms of a half sine against the hand figures} -body {
+    set terms [waveform::terms [linear_table] tt 0.5 0.5 0.6]
+    set pi [expr {acos(-1)}]
+    set hand [dict create peak 0.5 a0 [expr {0.5 / $pi}] a1 0.25 a2 [expr {1.0 / (3.0 * $pi)}]]
+    set off {}
+    dict for {key value} $hand {
+        if {abs([dict get $terms $key] / $value - 1.0) > 0.005} {
+            lappend off $key [dict get $terms $key] $value
+        }
+    }
+    set off
+} -result {}
+
+test figures-1.5 {the bias voltage for a current density against the hand figure} -body {
+    format %.4f [tables::vgs_for_id [linear_table] tt 0.1 0.6]
+} -result 0.6000
+
+test figures-1.2 {combiner efficiency at k = 0.7 and Q = 10 against the hand figure} -body {
+    set state [step::power [dict create design {kcoup 0.7 qwind 10 psat_target_dbm 20 units 4} sizes {}]]
+    list [format %.4f [dict get $state sizes eta_comb]] [format %.2f [expr {[dict get $state sizes pu_w] * 1000}]]
+} -result {0.7522 33.24}
+
+proc bypass_for {currents} {
+    set corners {}
+    foreach {corner current} $currents {
+        dict set corners $corner i2_ma $current
+    }
+    set design {fcarrier_hz 2.4e9 ripple_max_mv 50 mim_unit_um 50 path case}
+    step::bypass [dict create design $design kit $::kit corners $corners sizes {}]
+}
+
+# 50 mA at the centre tap, 4.8 GHz and 50 mV need 33.16 pF of bcs MIM, 36.84 pF typical,
+# and a 50 um unit holds 2500 x 1.5 + 200 x 0.04 = 3758 fF, so ten units.
+test figures-1.3 {the bypass takes the worst corner, in either order, and matches the hand count} -body {
+    set first [bypass_for {tt 20 ss_hot_low 25 ff_cold_high 10}]
+    set second [bypass_for {tt 25 ss_hot_low 20 ff_cold_high 10}]
+    list [dict get $first sizes bypass_count] [dict get $second sizes bypass_count] \
+        [format %.1f [dict get $first sizes i2_ct_ma]]
+} -result {10 10 50.0}
+
+# Ten units hold up to 25.50 mA a side.
+test figures-1.4 {a second harmonic just inside and just past ten units' reach} -body {
+    list [dict get [bypass_for {tt 25.45 ss_hot_low 20 ff_cold_high 10}] sizes bypass_count] \
+        [dict get [bypass_for {tt 25.55 ss_hot_low 20 ff_cold_high 10}] sizes bypass_count]
+} -result {10 11}
+
 cleanupTests

@@ -144,6 +144,53 @@ test cap-1.1 {tt Cgg at VGS = VDS = 1.2 V lies within a factor 1.5 of Cox times 
     list [format %.2f $hand_ff_per_um] [expr {$ratio > 1 / 1.5 && $ratio < 1.5}]
 } -result {2.00 1}
 
+test cap-1.3 {tt off-state Cdd at VDS = 1.2 V matches the PSP operating-point sum within 1%} -body {
+    set header [lindex [split [read_text $table_file] \n] 1]
+    regexp {(sg13_lv_nmos) w=([0-9.]+)u l=([0-9.]+)u ng=([0-9]+)} $header -> device width length fingers
+    set folder [makeDirectory tech_cdd]
+    file copy -force [file join $ngspice_dir .spiceinit] $folder
+    set probe "@n.xm1.nsg13_lv_nmos"
+    write_text [file join $folder cdd.sp] [join [list \
+        "tt off-state drain capacitance" \
+        ".lib cornerMOSlv.lib mos_tt" \
+        ".temp 27" \
+        "vg g 0 0" \
+        "vd d 0 1.2" \
+        "xm1 d g 0 0 $device w=${width}u l=${length}u ng=$fingers" \
+        ".control" \
+        "op" \
+        "let cdd = $probe\[cdd\] + $probe\[cgdol\] + $probe\[cjd\]" \
+        "echo cdd_f \$&cdd > cdd.txt" \
+        ".endc" \
+        ".end" \
+        ""] \n]
+    set caller [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b cdd.sp >& cdd.log} message]
+    cd $caller
+    if {$status} {
+        error "ngspice failed in $folder: $message"
+    }
+    set simulated [expr {[lindex [read_text [file join $folder cdd.txt]] 1] * 1e15 / $width}]
+    set row [lsearch -exact -real [dict get $table vds_v] 1.2]
+    set stored [lindex [dict get $table corners tt cdd_off_ff_per_um] $row]
+    expr {abs($stored / $simulated - 1.0) < 0.01}
+} -result 1
+
+test ron-1.1 {Ron at every corner is 50 mV over the table current at VGS = vdd and VDS = 0.05 V, within 1%} -body {
+    set lv [tables::read_lv $table_file]
+    set off {}
+    foreach corner {tt ss_hot_low ff_cold_high} {
+        set vdd [tables::corner $lv $corner vdd_v]
+        set hand [expr {0.05 / [tables::id $lv $corner [expr {min($vdd, 1.3)}] 0.05] * 1000.0}]
+        set stored [tables::corner $lv $corner ron_ohm_um]
+        if {abs($stored / $hand - 1.0) > 0.01} {
+            lappend off $corner $stored $hand
+        }
+    }
+    set off
+} -result {}
+
 test cap-1.2 {every capacitance in every corner lies between 0.3 and 3 fF/um} -body {
     set outside {}
     dict for {corner data} [dict get $table corners] {

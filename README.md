@@ -14,8 +14,9 @@ layout, extraction and every row of the specification (`signoff/pa_core.limits.t
 ## Status
 
 `pa_unit` holds the stacked m1 and m2 devices of both sides, the bypass MIM array and its guard
-ring, and is signed off for drc, lvs, pex and lef. Everything the specification asks for that is
-not built or not met yet is a row of `signoff/pending`. Design faults and their cover are in
+ring, and passes signoff's drc, lvs, pex and lef (`doc/pa_unit.md`). The sizing equations and the
+design point are in `doc/sizing.md`. Everything the specification asks for that is not built or
+not met yet is a row of `signoff/pending`, and design faults and their cover are in
 `doc/design_review.rst`.
 
 | port | direction | function |

@@ -71,3 +71,25 @@ densities allow (SG13G2 process specification, section 2.15):
 | TopMetal2 | 16 mA/um |
 
 A drain of 42 mA thus needs 140 contacts, 105 vias a level, 30 TopVia1 and 5 TopVia2.
+
+## Design point
+
+`tclsh sizing/size.tcl` on `design/pa_core.tcl` at commit 75409c6 gives the figures below
+(design target 21.5 dBm, VDD = 1.2 V, jbias = 8 uA/um, vdrive = 0.6 V, knee at 0.2 VDD).
+
+| quantity | value |
+|---|---|
+| unit drain power Pu | 46.9 mW |
+| differential drain load 1/G | 39.3 ohm |
+| gate bias at tt | 0.498 V |
+| peak current a side | 107.7 mA |
+| W_sat, W_knee | 333 um, 678 um |
+| m1 and m2 a side | 136 fingers of 5 um, 680 um |
+| predicted Iq, tt | 43.5 mA |
+| DC current a drain, tt / ss_hot_low / ff_cold_high | 29.8 / 28.2 / 31.5 mA |
+| drain current for the straps (x 1.35) | 42.5 mA |
+| unit bypass | 11 units of 50 um, 41.3 pF |
+| predicted centre-tap ripple, bcs MIM | 49.6 mV |
+
+The knee, not saturation, sets W. At 0.2 VDD of knee the stack's on resistance (1512 ohm um of m1
+width at the peak gate drive) needs twice the width that carries the peak current.
