@@ -93,3 +93,15 @@ A drain of 42 mA thus needs 140 contacts, 105 vias a level, 30 TopVia1 and 5 Top
 
 The knee, not saturation, sets W. At 0.2 VDD of knee the stack's on resistance (1512 ohm um of m1
 width at the peak gate drive) needs twice the width that carries the peak current.
+
+## Rules for parts not written yet
+
+- Combiner template: each primary is split at its centre tap into halves coupled at 0.99, and
+  each half carries R1/2 with R1 = wL1/qwind taken from the whole differential primary
+  inductance. A resistance of wLh/Q in each half gives a primary Q of 19.9 instead of 10
+  (`tests/cases/primary_q_split.sp`, run with ngspice 45 at L1 = 1.3 nH). The template's own test
+  measures the primary Q between DP and DN by .ac and expects qwind.
+- EN edges: RF drive is off from before each EN edge until node X has settled, unless an edge
+  sequence that is safe under drive is designed and an EN-edge transient holds VDS, VGD and X.
+- Device stress: the saturated stress run covers 1, 2, 3 and 4 units on and reports the largest
+  VDS and VGD over every unit, on and off.
