@@ -19,6 +19,8 @@ namespace eval unit {
         metal1_um metal2_um metal3_um metal4_um metal5_um topmetal1_um topmetal2_um}
 }
 
+source [file join $unit::here .. sizing lib dictfile.tcl]
+
 # DRAWING HELPERS
 proc unit::um {nm} {
     return [format %.3fum [expr {$nm / 1000.0}]]
@@ -95,20 +97,7 @@ proc unit::pin {name index layer x0 y0 x1 y1} {
 # PARAMETERS
 proc unit::read_params {path} {
     variable keys
-    if {![file readable $path]} {
-        error "cannot read the parameter file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set lines [split $text \n]
-    while {[llength $lines] > 0 && [string match "#*" [string trim [lindex $lines 0]]]} {
-        set lines [lrange $lines 1 end]
-    }
-    set params [join $lines \n]
-    if {[catch {dict size $params}]} {
-        error "$path does not hold a Tcl dict after its comment lines"
-    }
+    set params [::dictfile::read $path]
     foreach key {l_um nf m1_wf_um m2_wf_um m1_w_um m2_w_um bypass_count bypass_w_um bypass_l_um} {
         if {![dict exists $params $key]} {
             error "$path has no $key"
