@@ -41,6 +41,7 @@ proc tables::read_lv {path} {
         dictfile::numbers $path $table [list corners $corner cdd_on_ff_per_um] [llength $vds]
         dictfile::numbers $path $table [list corners $corner cdd_off_ff_per_um] [llength $vds]
     }
+    read_switch $path $table switch
     dict set table path $path
     return $table
 }
@@ -109,4 +110,83 @@ proc tables::vgs_for_id {table corner id vds} {
 
 proc tables::corner {table corner key} {
     return [dict get $table corners $corner $key]
+}
+
+# SWITCH TABLES
+# With within set, data is the enclosing table and the switch dict sits under that
+# key, so errors give the key path as it reads in the file.
+proc tables::read_switch {path data {within {}}} {
+    variable corner_names
+    if {$within ne {} && ![dict exists $data {*}$within]} {
+        error "$path: key '[join $within .]' is missing"
+    }
+    foreach name {kit device corners} {
+        if {![dict exists $data {*}$within $name]} {
+            error "$path: key '[join [list {*}$within $name] .]' is missing"
+        }
+    }
+    foreach name {l_um wf_char_um fcarrier_hz} {
+        positive $path $data [list {*}$within $name]
+    }
+    set range [dictfile::numbers $path $data [list {*}$within wf_range_um] 2]
+    if {[lindex $range 0] <= 0 || [lindex $range 0] >= [lindex $range 1]} {
+        error "$path: key '[join [list {*}$within wf_range_um] .]' is not an increasing pair of widths: '$range'"
+    }
+    set axis [dictfile::numbers $path $data [list {*}$within vds_off_v]]
+    if {[llength $axis] < 2 || [lindex $axis 0] < 0} {
+        error "$path: key '[join [list {*}$within vds_off_v] .]' needs two or more drain voltages from 0 V up"
+    }
+    ascending $path [join [list {*}$within vds_off_v] .] $axis
+
+    set corners [dict get $data {*}$within corners]
+    if {[catch {dict keys $corners} names] || [lsort $names] ne [lsort $corner_names]} {
+        error "$path: key '[join [list {*}$within corners] .]' does not hold exactly the corners $corner_names"
+    }
+    foreach corner $corner_names {
+        set place [list {*}$within corners $corner]
+        if {![dict exists $data {*}$place process]} {
+            error "$path: key '[join [list {*}$place process] .]' is missing"
+        }
+        dictfile::number $path $data [list {*}$place temp_c]
+        foreach name {vdd_v ron_ohm_um ron_rf_ohm_um cdd_on_ff_per_um} {
+            positive $path $data [list {*}$place $name]
+        }
+        foreach name {coff_ff_per_um goff_us_per_um} {
+            set values [dictfile::numbers $path $data [list {*}$place $name] [llength $axis]]
+            foreach value $values {
+                if {$value <= 0} {
+                    error "$path: key '[join [list {*}$place $name] .]' holds a value that is not positive: '$value'"
+                }
+            }
+        }
+    }
+    return [dict get $data {*}$within]
+}
+
+proc tables::positive {path data key} {
+    set value [dictfile::number $path $data $key]
+    if {$value <= 0} {
+        error "$path: key '[join $key .]' is not positive: '$value'"
+    }
+    return $value
+}
+
+proc tables::read_hv {path} {
+    return [read_switch $path [dictfile::read $path]]
+}
+
+# Off capacitance (fF/um) and conductance (uS/um) at one drain voltage, linear on the axis
+proc tables::switch_off {path switch corner vds} {
+    if {![dict exists $switch corners $corner]} {
+        error "$path: corner '$corner' is missing"
+    }
+    lassign [locate [dict get $switch vds_off_v] $vds VDS $path] index fraction
+    set result {}
+    foreach key {coff_ff_per_um goff_us_per_um} {
+        set values [dict get $switch corners $corner $key]
+        set left [lindex $values $index]
+        set right [lindex $values [expr {$index + 1}]]
+        dict set result $key [expr {$left + $fraction * ($right - $left)}]
+    }
+    return $result
 }

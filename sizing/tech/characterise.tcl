@@ -1,24 +1,47 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 set deck [file join $here characterise.sp]
+set switch_deck [file join $here switch.sp]
 
+# The hv table goes beside the lv table unless -hv names it
 set options [dict create \
     -out [file join $here sg13_lv_nmos.tcl] \
+    -hv {} \
     -run [file join $root build tech]]
 foreach {name value} $argv {
     if {![dict exists $options $name] || $value eq ""} {
-        puts stderr "usage: tclsh sizing/tech/characterise.tcl ?-out FILE? ?-run DIR?"
+        puts stderr "usage: tclsh sizing/tech/characterise.tcl ?-out FILE? ?-hv FILE? ?-run DIR?"
         exit 2
     }
     dict set options $name [file normalize $value]
 }
 set out [dict get $options -out]
+set hv_out [dict get $options -hv]
+if {$hv_out eq ""} {
+    set hv_out [file join [file dirname $out] sg13_hv_nmos.tcl]
+}
+if {$hv_out eq $out} {
+    puts stderr "characterise: -out and -hv name the same file"
+    exit 2
+}
 set run [dict get $options -run]
 
 set corners {
     tt           {process tt vdd_v 1.2  temp_c 27}
     ss_hot_low   {process ss vdd_v 1.14 temp_c 85}
     ff_cold_high {process ff vdd_v 1.26 temp_c -40}
+}
+
+# SWITCH CANDIDATES
+# Both switches are characterised near the thousands of um the off branch needs.
+# The hv model's gate and bulk resistances do not scale with the finger count, so
+# its off admittance per um at 2.4 GHz holds near the characterised width only.
+set fcarrier_hz 2.4e9
+set switches {
+    sg13_hv_nmos {library cornerMOShv.lib parm sg13g2_moshv_parm.lib model sg13g2_hv_nmos_psp
+                  l_um 0.45 wf_um 10 fingers 790 vds_off_v {0 0.3 0.6 0.9 1.2 1.5 1.8 2.1 2.4}}
+    sg13_lv_nmos {library cornerMOSlv.lib parm sg13g2_moslv_parm.lib model sg13g2_lv_nmos_psp
+                  l_um 0.13 wf_um 5 fingers 228 vds_off_v {0 0.2 0.4 0.6 0.8 1.0 1.2}}
 }
 
 # The shell may name another kit in PDK, so it is set here, never inherited.
@@ -42,41 +65,40 @@ proc read_text {file} {
 }
 
 # W RANGE FROM THE MODEL FILE
-proc finger_width_range {parm_file} {
+# The hv file lists the nmos and pmos L ranges on separate lines ahead of W.
+proc finger_width_range {parm_file model} {
     if {![file readable $parm_file]} {
         fail "cannot read $parm_file"
     }
     set text [read_text $parm_file]
-    set model [string first ".model sg13g2_lv_nmos_psp " $text]
-    if {$model < 0} {
-        fail "$parm_file has no .model sg13g2_lv_nmos_psp"
+    set start [string first ".model $model " $text]
+    if {$start < 0} {
+        fail "$parm_file has no .model $model"
     }
     set ranges [regexp -all -inline \
-        {Valid range for model:[^\n]*\n\*\s*W\s*=\s*\(\s*([0-9.]+)\s*-\s*([0-9.]+)\s*\)\s*um} \
-        [string range $text 0 $model]]
+        {Valid range for model:[^\n]*\n(?:\*\s*L\s*=[^\n]*\n)*\*\s*W\s*=\s*\(\s*([0-9.]+)\s*-\s*([0-9.]+)\s*\)\s*um} \
+        [string range $text 0 $start]]
     if {[llength $ranges] == 0} {
-        fail "$parm_file gives no W range ahead of sg13g2_lv_nmos_psp"
+        fail "$parm_file gives no W range ahead of $model"
     }
     return [lrange $ranges end-1 end]
 }
 
-# ONE CORNER
-proc run_corner {folder process temp vdd} {
-    global deck ngspice_dir
+# ONE NGSPICE RUN
+# The include file and .spiceinit are written beside the run, where ngspice looks for them.
+proc run_deck {deck folder include lines result} {
+    global ngspice_dir
     file mkdir $folder
-    file delete -force [file join $folder corner.txt]
+    file delete -force [file join $folder $result]
     if {![file readable [file join $ngspice_dir .spiceinit]]} {
         fail "no .spiceinit under $ngspice_dir"
     }
     file copy -force [file join $ngspice_dir .spiceinit] $folder
 
-    set handle [open [file join $folder corner.inc] w]
-    puts $handle ".lib cornerMOSlv.lib mos_$process"
-    puts $handle ".temp $temp"
-    puts $handle ".csparam vdd = $vdd"
+    set handle [open [file join $folder $include] w]
+    puts $handle [join $lines \n]
     close $handle
 
-    # ngspice finds corner.inc and .spiceinit in its working folder
     set log [file join $folder ngspice.log]
     set caller [pwd]
     cd $folder
@@ -92,7 +114,37 @@ proc run_corner {folder process temp vdd} {
             fail "ngspice reported \"$line\" in $log"
         }
     }
-    return [file join $folder corner.txt]
+    return [file join $folder $result]
+}
+
+proc run_corner {folder process temp vdd} {
+    global deck
+    set lines [list \
+        ".lib cornerMOSlv.lib mos_$process" \
+        ".temp $temp" \
+        ".csparam vdd = $vdd"]
+    return [run_deck $deck $folder corner.inc $lines corner.txt]
+}
+
+proc run_switch {folder device setting process temp vdd} {
+    global switch_deck fcarrier_hz
+    dict with setting {}
+    set width [expr {$wf_um * $fingers}]
+
+    # The deck rebuilds the evenly spaced axis from 0 V, and read_switch checks it
+    set lines [list \
+        ".lib $library mos_$process" \
+        ".temp $temp" \
+        ".csparam vdd = $vdd" \
+        ".csparam fcarrier = $fcarrier_hz" \
+        ".csparam vds_step = [lindex $vds_off_v 1]" \
+        ".csparam vds_count = [llength $vds_off_v]" \
+        ".csparam l_um = $l_um" \
+        ".csparam wf_um = $wf_um" \
+        ".csparam fingers = $fingers" \
+        ".csparam w_um = $width" \
+        "xm1 d g 0 0 $device w=${width}u l=${l_um}u ng=$fingers"]
+    return [run_deck $switch_deck $folder switch.inc $lines switch.txt]
 }
 
 # PARSE ONE CORNER'S RESULTS
@@ -163,10 +215,64 @@ proc read_corner {file} {
     return $result
 }
 
+# Every line of switch.txt is a known key given once, so a stray line fails the run
+proc read_switch {file setting vdd} {
+    global fcarrier_hz
+    if {![file readable $file]} {
+        fail "ngspice wrote no $file"
+    }
+    set lines [split [string trim [read_text $file]] \n]
+    if {[lindex $lines end] ne "end"} {
+        fail "$file is incomplete"
+    }
+
+    set single {l_um wf_um fingers vdd_v fcarrier_hz ron_ohm_um ron_rf_ohm_um cdd_on_ff_per_um}
+    set axis {vds_off_v coff_ff_per_um goff_us_per_um}
+    set raw {}
+    foreach line [lrange $lines 0 end-1] {
+        set key [lindex $line 0]
+        if {$key ni [concat $single $axis] || [dict exists $raw $key]} {
+            fail "$file: unexpected line \"$line\""
+        }
+        dict set raw $key [lrange $line 1 end]
+    }
+    foreach key [concat $single $axis] {
+        if {![dict exists $raw $key]} {
+            fail "$file has no $key"
+        }
+    }
+
+    set count [llength [dict get $setting vds_off_v]]
+    set result {}
+    foreach key $single {
+        dict set result $key [numbers $file $key [dict get $raw $key] 1]
+    }
+    foreach key $axis {
+        dict set result $key [numbers $file $key [dict get $raw $key] $count]
+    }
+
+    # The deck echoes what it ran, which must be what was asked for
+    set asked [dict create vdd_v $vdd fcarrier_hz $fcarrier_hz]
+    foreach key {l_um wf_um fingers} {
+        dict set asked $key [dict get $setting $key]
+    }
+    dict for {key value} $asked {
+        if {[dict get $result $key] != $value} {
+            fail "$file: $key [dict get $result $key] differs from $value"
+        }
+    }
+    foreach ran [dict get $result vds_off_v] value [dict get $setting vds_off_v] {
+        if {abs($ran - $value) > 1e-9} {
+            fail "$file: vds_off_v [dict get $result vds_off_v] differs from [dict get $setting vds_off_v]"
+        }
+    }
+    return $result
+}
+
 # RUN ALL CORNERS
 set start [clock milliseconds]
 set parm_file [file join $ngspice_dir models sg13g2_moslv_parm.lib]
-set wf_range [finger_width_range $parm_file]
+set wf_range [finger_width_range $parm_file sg13g2_lv_nmos_psp]
 
 set table_corners {}
 set geometry {}
@@ -194,7 +300,67 @@ foreach {corner setting} $corners {
         ron_ohm_um [dict get $result ron_ohm_um]]
 }
 
-# WRITE THE TABLE
+# RUN THE SWITCHES
+set switch_tables {}
+dict for {device setting} $switches {
+    set parm [file join $ngspice_dir models [dict get $setting parm]]
+    set range [finger_width_range $parm [dict get $setting model]]
+    set switch_corners {}
+    foreach {corner corner_setting} $corners {
+        dict with corner_setting {}
+        set folder [file join $run switch $device $corner]
+        set file [run_switch $folder $device $setting $process $temp_c $vdd_v]
+        set result [read_switch $file $setting $vdd_v]
+        dict set switch_corners $corner [dict create \
+            process $process vdd_v $vdd_v temp_c $temp_c \
+            ron_ohm_um [dict get $result ron_ohm_um] \
+            ron_rf_ohm_um [dict get $result ron_rf_ohm_um] \
+            cdd_on_ff_per_um [dict get $result cdd_on_ff_per_um] \
+            coff_ff_per_um [dict get $result coff_ff_per_um] \
+            goff_us_per_um [dict get $result goff_us_per_um]]
+    }
+    dict set switch_tables $device [dict create \
+        l_um [dict get $setting l_um] \
+        wf_um [dict get $setting wf_um] \
+        fingers [dict get $setting fingers] \
+        wf_range $range \
+        vds_off_v [dict get $result vds_off_v] \
+        corners $switch_corners]
+}
+
+# Lines of a switch dict, indented by a prefix
+proc switch_lines {device data indent} {
+    global fcarrier_hz
+    dict with data {}
+    set lines [list \
+        "kit ihp-sg13g2" \
+        "device $device" \
+        "l_um $l_um" \
+        "wf_char_um $wf_um" \
+        "wf_range_um {$wf_range}" \
+        "fcarrier_hz $fcarrier_hz" \
+        "vds_off_v {$vds_off_v}" \
+        "corners \{"]
+    dict for {corner values} $corners {
+        dict with values {}
+        lappend lines "    $corner \{process $process vdd_v $vdd_v temp_c $temp_c"
+        lappend lines "        ron_ohm_um $ron_ohm_um"
+        lappend lines "        ron_rf_ohm_um $ron_rf_ohm_um"
+        lappend lines "        cdd_on_ff_per_um $cdd_on_ff_per_um"
+        lappend lines "        coff_ff_per_um {$coff_ff_per_um}"
+        lappend lines "        goff_us_per_um {$goff_us_per_um}\}"
+    }
+    lappend lines "\}"
+    return [lmap line $lines {string cat $indent $line}]
+}
+
+proc geometry_text {device data} {
+    dict with data {}
+    set width [format %.5g [expr {$wf_um * $fingers}]]
+    return "$device w=${width}u l=${l_um}u ng=$fingers"
+}
+
+# WRITE THE TABLES
 dict with geometry {}
 set width [format %.5g [expr {$wf_um * $fingers}]]
 set lines [list \
@@ -224,10 +390,31 @@ dict for {corner data} $table_corners {
 }
 lappend lines "\}"
 
-set partial $out.partial
-set handle [open $partial w]
-puts $handle [join $lines \n]
-close $handle
-file rename -force $partial $out
+set lv_switch [dict get $switch_tables sg13_lv_nmos]
+lappend lines \
+    "# The switch entry comes from sizing/tech/switch.sp as [geometry_text sg13_lv_nmos $lv_switch], like sg13_hv_nmos.tcl." \
+    "switch \{" \
+    {*}[switch_lines sg13_lv_nmos $lv_switch "    "] \
+    "\}"
 
-puts "characterise: wrote $out in [expr {([clock milliseconds] - $start) / 1000.0}] s"
+set hv_switch [dict get $switch_tables sg13_hv_nmos]
+set hv_width [format %.5g [expr {[dict get $hv_switch wf_um] * [dict get $hv_switch fingers]}]]
+set hv_lines [list \
+    "# Generated by sizing/tech/switch.sp, run once a corner by sizing/tech/characterise.tcl. Remake with \"tclsh sizing/tech/characterise.tcl\" from the project root." \
+    "# Characterised as [geometry_text sg13_hv_nmos $hv_switch] from drain to VSS, source and body at 0 V. Per-um values are divided by the total width of $hv_width um." \
+    "# Ron is the DC value at VDS = 50 mV. The rest comes from the drain current in a one-point [format %g [expr {$fcarrier_hz / 1e6}]] MHz .ac run, with the other terminals on ideal sources." \
+    "# The model's gate and bulk resistances do not scale with the finger count, so the 2.4 GHz figures per um hold near this width only." \
+    {*}[switch_lines sg13_hv_nmos $hv_switch ""]]
+
+# Both tables are renamed into place only once both are written
+set files [dict create $out [join $lines \n] $hv_out [join $hv_lines \n]]
+dict for {file text} $files {
+    set handle [open $file.partial w]
+    puts $handle $text
+    close $handle
+}
+dict for {file text} $files {
+    file rename -force $file.partial $file
+}
+
+puts "characterise: wrote $out and $hv_out in [expr {([clock milliseconds] - $start) / 1000.0}] s"

@@ -55,3 +55,33 @@ corners {
         cdd_off_ff_per_um {0.71636 0.70915 0.69517 0.68164 0.66213 0.64361 0.60983 0.58053}
         ron_ohm_um 543.27}
 }
+# The switch entry comes from sizing/tech/switch.sp as sg13_lv_nmos w=1140u l=0.13u ng=228, like sg13_hv_nmos.tcl.
+switch {
+    kit ihp-sg13g2
+    device sg13_lv_nmos
+    l_um 0.13
+    wf_char_um 5
+    wf_range_um {0.15 10}
+    fcarrier_hz 2.4e9
+    vds_off_v {0 0.2 0.4 0.6 0.8 1 1.2}
+    corners {
+        tt {process tt vdd_v 1.2 temp_c 27
+            ron_ohm_um 648.02
+            ron_rf_ohm_um 621.32
+            cdd_on_ff_per_um 0.92161
+            coff_ff_per_um {0.62858 0.59878 0.57262 0.54879 0.52693 0.50691 0.48864}
+            goff_us_per_um {0.0041026 0.0035624 0.0033258 0.0030887 0.0028626 0.0026542 0.0024663}}
+        ss_hot_low {process ss vdd_v 1.14 temp_c 85
+            ron_ohm_um 826.94
+            ron_rf_ohm_um 783.83
+            cdd_on_ff_per_um 0.9146
+            coff_ff_per_um {0.63818 0.60539 0.57842 0.5547 0.5333 0.51381 0.49601}
+            goff_us_per_um {0.0038941 0.0032892 0.0030938 0.0028963 0.0027051 0.0025255 0.0023603}}
+        ff_cold_high {process ff vdd_v 1.26 temp_c -40
+            ron_ohm_um 543.27
+            ron_rf_ohm_um 525.96
+            cdd_on_ff_per_um 0.9349
+            coff_ff_per_um {0.62482 0.59624 0.5696 0.54468 0.52166 0.50065 0.48161}
+            goff_us_per_um {0.0042242 0.0038777 0.0035805 0.0032885 0.003017 0.0027734 0.0025593}}
+    }
+}
