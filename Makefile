@@ -17,7 +17,7 @@ sizing:
 	$(TCLSH) sizing/size.tcl
 
 layout: sizing
-	$(MAGIC) layout/pa_unit.tcl < /dev/null
+	$(MAGIC) layout/pa_stack.tcl < /dev/null
 
 signoff:
 	signoff run $(CONFIG)
@@ -29,8 +29,8 @@ tech:
 	$(TCLSH) sizing/tech/characterise.tcl
 
 cwire:
-	signoff extract $(CONFIG) pa_unit
-	$(TCLSH) sizing/cwire.tcl build/extracted/pa_unit.spice
+	signoff extract $(CONFIG) pa_stack
+	$(TCLSH) sizing/cwire.tcl build/extracted/pa_stack.spice
 
 clean:
 	rm -rf build

@@ -35,7 +35,7 @@ proc fails_naming {result key} {
 test design-1.0 {the committed design sizes and writes both files} -body {
     lassign [size_with $base] status message written
     list $status [lsort [lmap file $written {file tail $file}]]
-} -result {0 {pa_core.params.tcl pa_unit.spice}}
+} -result {0 {pa_core.params.tcl pa_stack.spice}}
 
 set index 0
 foreach key [dict keys $base] {
@@ -86,7 +86,7 @@ test fingers-1.4 {a cascode ratio that takes m2 just under the range stops the t
 
 # NETLIST WRITER
 proc unit_lines {result pattern} {
-    set netlist [file join [lindex $result 4] netlist pa_unit.spice]
+    set netlist [file join [lindex $result 4] netlist pa_stack.spice]
     set channel [open $netlist r]
     set text [read $channel]
     close $channel

@@ -6,10 +6,10 @@ namespace eval leaf {}
 # as the kit's generator draws it.
 proc leaf::bypass_cap {name width length} {
     load $name
-    unit::rect m5 -600 -600 [expr {$width + 600}] [expr {$length + 600}]
-    unit::rect m6 -600 -600 [expr {$width + 600}] [expr {$length + 600}]
-    unit::rect mimcap 0 0 $width $length
-    unit::rect mimcc 200 200 [expr {$width - 200}] [expr {$length - 200}]
-    unit::write_cell $name
+    stack::rect m5 -600 -600 [expr {$width + 600}] [expr {$length + 600}]
+    stack::rect m6 -600 -600 [expr {$width + 600}] [expr {$length + 600}]
+    stack::rect mimcap 0 0 $width $length
+    stack::rect mimcc 200 200 [expr {$width - 200}] [expr {$length - 200}]
+    stack::write_cell $name
     return {}
 }

@@ -25,24 +25,24 @@ proc leaf::contact_strip {name geo side} {
     }
 
     # METALS
-    unit::rect ndiff -$half_c 0 $half_c $height
-    unit::strip m1 $metal1 70 [expr {$height - 70}]
-    unit::strip m2 $metal2 70 $top
-    unit::strip m3 $metal3 $low34 $high345
-    unit::strip m4 $metal4 $low34 $high345
-    unit::strip m5 $metal5 $low5 $high345
+    stack::rect ndiff -$half_c 0 $half_c $height
+    stack::strip m1 $metal1 70 [expr {$height - 70}]
+    stack::strip m2 $metal2 70 $top
+    stack::strip m3 $metal3 $low34 $high345
+    stack::strip m4 $metal4 $low34 $high345
+    stack::strip m5 $metal5 $low5 $high345
 
     # CUTS
     set placed [dict create]
     set edge [expr {$half_c - 110}]
-    dict set placed contacts [lindex [unit::fill ndc -$edge 70 $edge [expr {$height - 70}]] 0]
-    dict set placed via1 [unit::fill_between via1 $metal1 $metal2 70 [expr {$height - 70}]]
-    dict set placed via2 [unit::fill_between via2 $metal2 $metal3 70 $top]
-    dict set placed via3 [unit::fill_between via3 $metal3 $metal4 $low34 $high345]
-    dict set placed via4 [unit::fill_between via4 $metal4 $metal5 $low34 $high345]
+    dict set placed contacts [lindex [stack::fill ndc -$edge 70 $edge [expr {$height - 70}]] 0]
+    dict set placed via1 [stack::fill_between via1 $metal1 $metal2 70 [expr {$height - 70}]]
+    dict set placed via2 [stack::fill_between via2 $metal2 $metal3 70 $top]
+    dict set placed via3 [stack::fill_between via3 $metal3 $metal4 $low34 $high345]
+    dict set placed via4 [stack::fill_between via4 $metal4 $metal5 $low34 $high345]
     set half5 [expr {$metal5 / 2}]
     lassign $zone zone_low zone_high
-    dict set placed topvia1 [lindex [unit::fill via5 -$half5 $zone_low $half5 $zone_high] 0]
+    dict set placed topvia1 [lindex [stack::fill via5 -$half5 $zone_low $half5 $zone_high] 0]
     foreach level {1 2 3 4 5} {
         dict set placed metal${level}_um [expr {[set metal$level] / 1000.0}]
     }
@@ -58,17 +58,17 @@ proc leaf::contact_strip {name geo side} {
         set taps [list [expr {$w2 + 250}] [expr {$w2 + 410}]]
         set via [list $tap_via [expr {$tap_via + 200}]]
     }
-    unit::rect poly -$bridge_half [lindex $bridge 0] $bridge_half [lindex $bridge 1]
+    stack::rect poly -$bridge_half [lindex $bridge 0] $bridge_half [lindex $bridge 1]
     set edge [expr {$bridge_half - 70}]
-    lassign [unit::fill pc -$edge {*}[lindex $taps 0] $edge [lindex $taps 1]] count x0 - x1 -
+    lassign [stack::fill pc -$edge {*}[lindex $taps 0] $edge [lindex $taps 1]] count x0 - x1 -
     if {$count == 0} {
         error "no poly contact fits on the $side gate bridge"
     }
     set island_low [expr {min([lindex $taps 0], [lindex $via 0] - 5)}]
     set island_high [expr {max([lindex $taps 1], [lindex $via 1] + 5)}]
-    unit::rect m1 [expr {$x0 - 50}] $island_low [expr {$x1 + 50}] $island_high
-    unit::rect via1 -100 [lindex $via 0] 100 [lindex $via 1]
+    stack::rect m1 [expr {$x0 - 50}] $island_low [expr {$x1 + 50}] $island_high
+    stack::rect via1 -100 [lindex $via 0] 100 [lindex $via 1]
 
-    unit::write_cell $name
+    stack::write_cell $name
     return $placed
 }

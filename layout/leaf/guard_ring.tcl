@@ -12,23 +12,23 @@ proc leaf::guard_ring {name inner_width inner_height width} {
         [list -$width 0 0 $inner_height] \
         [list $inner_width 0 $right $inner_height]]
     foreach side $sides {
-        unit::rect psd {*}$side
-        unit::rect m1 {*}$side
+        stack::rect psd {*}$side
+        stack::rect m1 {*}$side
     }
 
     # CONTACTS
     set placed 0
     foreach side [lrange $sides 0 1] {
         lassign $side x0 y0 x1 y1
-        incr placed [lindex [unit::fill psc [expr {$x0 + 70}] [expr {$y0 + 70}] \
+        incr placed [lindex [stack::fill psc [expr {$x0 + 70}] [expr {$y0 + 70}] \
             [expr {$x1 - 70}] [expr {$y1 - 70}]] 0]
     }
     foreach side [lrange $sides 2 3] {
         lassign $side x0 y0 x1 y1
-        incr placed [lindex [unit::fill psc [expr {$x0 + 70}] [expr {$y0 + 110}] \
+        incr placed [lindex [stack::fill psc [expr {$x0 + 70}] [expr {$y0 + 110}] \
             [expr {$x1 - 70}] [expr {$y1 - 110}]] 0]
     }
 
-    unit::write_cell $name
+    stack::write_cell $name
     return $placed
 }

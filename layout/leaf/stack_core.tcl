@@ -24,14 +24,14 @@ proc leaf::stack_core {name geo} {
     leaf::junction $j0 $j1 $w2 $w1 $step
     leaf::gate $g1 $l $w1
 
-    unit::write_cell $name
+    stack::write_cell $name
     return {}
 }
 
 proc leaf::gate {x l w} {
-    unit::rect nfet $x 0 [expr {$x + $l}] $w
-    unit::rect poly $x -180 [expr {$x + $l}] 0
-    unit::rect poly $x $w [expr {$x + $l}] [expr {$w + 180}]
+    stack::rect nfet $x 0 [expr {$x + $l}] $w
+    stack::rect poly $x -180 [expr {$x + $l}] 0
+    stack::rect poly $x $w [expr {$x + $l}] [expr {$w + 180}]
 }
 
 # Uncontacted junction from a gate of width left_w to a gate of width right_w.
@@ -39,10 +39,10 @@ proc leaf::gate {x l w} {
 # step nm before the narrower gate, which keeps that gate's end cap off it.
 proc leaf::junction {x0 x1 left_w right_w step} {
     set low [expr {min($left_w, $right_w)}]
-    unit::rect ndiff $x0 0 $x1 $low
+    stack::rect ndiff $x0 0 $x1 $low
     if {$left_w > $right_w} {
-        unit::rect ndiff $x0 $low [expr {$x1 - $step}] $left_w
+        stack::rect ndiff $x0 $low [expr {$x1 - $step}] $left_w
     } elseif {$right_w > $left_w} {
-        unit::rect ndiff [expr {$x0 + $step}] $low $x1 $right_w
+        stack::rect ndiff [expr {$x0 + $step}] $low $x1 $right_w
     }
 }

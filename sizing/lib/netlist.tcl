@@ -5,8 +5,8 @@ proc netlist::um {value} {
 }
 
 # One stacked finger pair a line pair; the junctions are not contacted, so each pair has its own.
-proc netlist::pa_unit {sizes header} {
-    set lines [list $header ".subckt pa_unit INP INN DP DN CG VDD VSS"]
+proc netlist::pa_stack {sizes header} {
+    set lines [list $header ".subckt pa_stack INP INN DP DN CG VDD VSS"]
     set l [um [dict get $sizes l_um]]
     set w1 [um [dict get $sizes m1_wf_um]]
     set w2 [um [dict get $sizes m2_wf_um]]
@@ -24,6 +24,6 @@ proc netlist::pa_unit {sizes header} {
     for {set index 1} {$index <= [dict get $sizes bypass_count]} {incr index} {
         lappend lines "xcb_$index VDD VSS cap_cmim w=$w l=$length"
     }
-    lappend lines ".ends pa_unit"
+    lappend lines ".ends pa_stack"
     return "[join $lines \n]\n"
 }

@@ -1,4 +1,4 @@
-namespace eval unit {
+namespace eval stack {
     variable root [pwd]
     variable here [file dirname [file normalize [info script]]]
 
@@ -19,35 +19,35 @@ namespace eval unit {
         metal1_um metal2_um metal3_um metal4_um metal5_um topmetal1_um topmetal2_um}
 }
 
-source [file join $unit::here .. sizing lib dictfile.tcl]
+source [file join $stack::here .. sizing lib dictfile.tcl]
 
 # DRAWING HELPERS
-proc unit::um {nm} {
+proc stack::um {nm} {
     return [format %.3fum [expr {$nm / 1000.0}]]
 }
 
-proc unit::rect {layer x0 y0 x1 y1} {
+proc stack::rect {layer x0 y0 x1 y1} {
     box [um $x0] [um $y0] [um $x1] [um $y1]
     paint $layer
 }
 
-proc unit::strip {layer width y0 y1} {
+proc stack::strip {layer width y0 y1} {
     set half [expr {$width / 2}]
     rect $layer -$half $y0 $half $y1
 }
 
-proc unit::write_cell {name} {
+proc stack::write_cell {name} {
     box 0 0 0 0
     save $name
 }
 
-proc unit::snap {nm {grid 10}} {
+proc stack::snap {nm {grid 10}} {
     return [expr {(($nm + $grid - 1) / $grid) * $grid}]
 }
 
 # Fills the area with as many cut regions as fit, centred on the 5 nm grid.
 # Returns the count and the bounding box of what was placed.
-proc unit::fill {type x0 y0 x1 y1} {
+proc stack::fill {type x0 y0 x1 y1} {
     variable cuts
     lassign [dict get $cuts $type] size space large_space large_count
     set fit {{span size space} {expr {($span < $size) ? 0 : ($span - $size) / ($size + $space) + 1}}}
@@ -78,24 +78,24 @@ proc unit::fill {type x0 y0 x1 y1} {
 
 # Via1 to Via4 between two centred strips of the given widths. The 45 nm
 # inset gives every cut 50 nm of metal all round, so no end cap is needed.
-proc unit::fill_between {type width_a width_b y0 y1} {
+proc stack::fill_between {type width_a width_b y0 y1} {
     set half [expr {min($width_a, $width_b) / 2 - 45}]
     return [lindex [fill $type -$half [expr {$y0 + 45}] $half [expr {$y1 - 45}]] 0]
 }
 
-proc unit::place {name x y} {
+proc stack::place {name x y} {
     box [um $x] [um $y] [um $x] [um $y]
     getcell $name child 0 0
 }
 
-proc unit::pin {name index layer x0 y0 x1 y1} {
+proc stack::pin {name index layer x0 y0 x1 y1} {
     box [um $x0] [um $y0] [um $x1] [um $y1]
     label $name c $layer
     port make $index
 }
 
 # PARAMETERS
-proc unit::read_params {path} {
+proc stack::read_params {path} {
     variable keys
     set params [::dictfile::read $path]
     foreach key {l_um nf m1_wf_um m2_wf_um m1_w_um m2_w_um bypass_count bypass_w_um bypass_l_um} {
@@ -132,7 +132,7 @@ proc unit::read_params {path} {
     return $params
 }
 
-proc unit::nm {value what} {
+proc stack::nm {value what} {
     set nm [expr {round($value * 1000.0)}]
     if {abs($nm - $value * 1000.0) > 1e-6 || $nm % 5} {
         error "$what of $value um is off the 5 nm grid"
@@ -140,11 +140,11 @@ proc unit::nm {value what} {
     return $nm
 }
 
-proc unit::need {params strap key} {
+proc stack::need {params strap key} {
     return [dict get $params straps $strap $key]
 }
 
-proc unit::need_nm {params key args} {
+proc stack::need_nm {params key args} {
     set most 0
     foreach strap $args {
         set most [expr {max($most, [need $params $strap $key])}]
@@ -153,7 +153,7 @@ proc unit::need_nm {params key args} {
 }
 
 # Rows of TopVia1 in a strap: enough for the strap width and the via count.
-proc unit::strap_rows {width_nm via_total strips} {
+proc stack::strap_rows {width_nm via_total strips} {
     set rows 1
     while {640 + $rows * 840 - 220 + 1900 < $width_nm || $rows * $strips < $via_total} {
         incr rows
@@ -162,7 +162,7 @@ proc unit::strap_rows {width_nm via_total strips} {
 }
 
 # MAIN
-proc unit::main {} {
+proc stack::main {} {
     variable root
     variable here
     variable keys
@@ -170,11 +170,11 @@ proc unit::main {} {
 
     # Tests tile their own cases through these
     set params_file build/sizing/pa_core.params.tcl
-    set cell pa_unit
+    set cell pa_stack
     set layout_dir build/layout
     set lef_dir build/lef
-    foreach {variable name} {PA_UNIT_PARAMS params_file PA_UNIT_CELL cell
-            PA_UNIT_LAYOUT layout_dir PA_UNIT_LEF lef_dir} {
+    foreach {variable name} {STACK_PARAMS params_file STACK_CELL cell
+            STACK_LAYOUT layout_dir STACK_LEF lef_dir} {
         if {[info exists env($variable)] && $env($variable) ne ""} {
             set $name $env($variable)
         }
@@ -480,8 +480,8 @@ proc unit::main {} {
     cd $root
 }
 
-if {[catch unit::main message]} {
-    puts stderr "pa_unit: $message"
+if {[catch stack::main message]} {
+    puts stderr "pa_stack: $message"
     exit 1
 }
 exit 0
