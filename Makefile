@@ -7,7 +7,7 @@ TCLSH ?= tclsh
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG = signoff/pa_core.toml
 
-.PHONY: all build sizing layout signoff test tech cwire clean
+.PHONY: all build sizing layout signoff test check-cdrain tech cwire clean
 
 all: build signoff
 
@@ -22,8 +22,13 @@ layout: sizing
 signoff:
 	signoff run $(CONFIG)
 
-test:
+test: build
 	$(TCLSH) tests/all.tcl
+	$(MAKE) --no-print-directory check-cdrain
+
+check-cdrain:
+	signoff extract $(CONFIG) pa_stack
+	$(TCLSH) sizing/check_cdrain.tcl
 
 tech:
 	$(TCLSH) sizing/tech/characterise.tcl

@@ -19,7 +19,12 @@ namespace eval stack {
         metal1_um metal2_um metal3_um metal4_um metal5_um topmetal1_um topmetal2_um}
 }
 
-source [file join $stack::here .. sizing lib dictfile.tcl]
+foreach library {dictfile geometry} {
+    source [file join $stack::here .. sizing lib $library.tcl]
+}
+namespace eval stack {
+    namespace import ::geometry::*
+}
 
 # DRAWING HELPERS
 proc stack::um {nm} {
@@ -39,10 +44,6 @@ proc stack::strip {layer width y0 y1} {
 proc stack::write_cell {name} {
     box 0 0 0 0
     save $name
-}
-
-proc stack::snap {nm {grid 10}} {
-    return [expr {(($nm + $grid - 1) / $grid) * $grid}]
 }
 
 # Fills the area with as many cut regions as fit, centred on the 5 nm grid.
@@ -132,26 +133,6 @@ proc stack::read_params {path} {
     return $params
 }
 
-proc stack::nm {value what} {
-    set nm [expr {round($value * 1000.0)}]
-    if {abs($nm - $value * 1000.0) > 1e-6 || $nm % 5} {
-        error "$what of $value um is off the 5 nm grid"
-    }
-    return $nm
-}
-
-proc stack::need {params strap key} {
-    return [dict get $params straps $strap $key]
-}
-
-proc stack::need_nm {params key args} {
-    set most 0
-    foreach strap $args {
-        set most [expr {max($most, [need $params $strap $key])}]
-    }
-    return [snap [expr {int(ceil($most * 1000.0 - 1e-6))}]]
-}
-
 # Rows of TopVia1 in a strap: enough for the strap width and the via count.
 proc stack::strap_rows {width_nm via_total strips} {
     set rows 1
@@ -196,11 +177,11 @@ proc stack::main {} {
     }
 
     # DEVICE GEOMETRY
-    set nf [dict get $params nf]
-    set l [nm [dict get $params l_um] l_um]
-    set w1 [nm [dict get $params m1_wf_um] m1_wf_um]
-    set w2 [nm [dict get $params m2_wf_um] m2_wf_um]
-    set wmax [expr {max($w1, $w2)}]
+    set drawn [geometry::stack $params]
+    foreach key {nf l w1 w2 wmax strips_drain strips_source c metal1 metal2 metal3 metal4 metal5
+            island_half half pitch junction step} {
+        set $key [dict get $drawn $key]
+    }
     set count [dict get $params bypass_count]
     set cap_w [nm [dict get $params bypass_w_um] bypass_w_um]
     set cap_l [nm [dict get $params bypass_l_um] bypass_l_um]
@@ -214,51 +195,6 @@ proc stack::main {} {
         error "a bypass unit of [dict get $params bypass_w_um] x [dict get $params bypass_l_um] um\
             is over the kit's 5625 um2 of MIM per device (MIM.g)"
     }
-    set strips_drain [expr {$nf / 2}]
-    set strips_source [expr {2 * ($nf / 2 + 1)}]
-
-    # Contact columns for the strip that needs most; a 300 nm finger takes one row
-    set fit_rows {{w} {expr {($w - 140 + 180) / 340}}}
-    set rows_source [apply $fit_rows $w1]
-    set rows_drain [apply $fit_rows $w2]
-    if {min($rows_source, $rows_drain) < 1} {
-        error "a finger under 0.3 um has no room for a contact"
-    }
-    set columns 1
-    while {$columns * $rows_source < [need $params source_strip contacts]
-            || $columns * $rows_drain < [need $params drain_strip contacts]} {
-        incr columns
-    }
-    set space [expr {$columns > 4 ? 200 : 180}]
-    set c [expr {$columns * 160 + ($columns - 1) * $space + 220}]
-
-    # Strip widths: the strip's own need or its share of the whole
-    foreach level {1 2 3 4 5} {
-        set key metal${level}_um
-        set share [expr {max(double([need $params drain $key]) / $strips_drain,
-            double([need $params source $key]) / $strips_source)}]
-        set metal$level [expr {max([need_nm $params $key drain_strip source_strip],
-            [snap [expr {int(ceil($share * 1000.0 - 1e-6))}]], 300)}]
-    }
-    set metal1 [expr {max($metal1, $c - 120)}]
-    set metal5 [expr {max($metal5, 620)}]
-    while {$metal2 * ($wmax - 140) < 144000} {
-        incr metal2 10
-    }
-
-    # Half pitch, source strip to drain strip
-    set bridge_contacts [expr {($c + 2 * $l - 140 + 180) / 340}]
-    set island_half [expr {($bridge_contacts * 340 - 180) / 2 + 50}]
-    set half [expr {$c + 2 * $l + ($w1 == $w2 ? 230 : 300)}]
-    set half [expr {max($half, $metal1 + ($metal1 > 300 ? 220 : 180))}]
-    foreach level {2 3 4 5} {
-        set width [set metal$level]
-        set half [expr {max($half, $width + ($width > 390 ? 240 : 210))}]
-    }
-    set half [snap [expr {max($half, $metal1 / 2 + $island_half + 220)}]]
-    set pitch [expr {2 * $half}]
-    set junction [expr {$half - $c - 2 * $l}]
-    set step [expr {$junction - 230}]
 
     # VERTICAL PLAN
     # The row sits on y = 0, the drain straps above it, the VSS strap and

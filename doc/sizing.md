@@ -72,6 +72,35 @@ densities allow (SG13G2 process specification, section 2.15):
 
 A drain of 42 mA thus needs 140 contacts, 105 vias a level, 30 TopVia1 and 5 TopVia2.
 
+## Drain wiring capacitance (step 6)
+
+cwire_ff in the design file is what the layout adds to each drain over the schematic pa_stack. We
+take it from the .ac difference of the extracted and the schematic unit that `make check-cdrain`
+prints (larger drain of each, operating point in `doc/pa_stack.md`), not from the sum of
+extracted capacitors that `make cwire` prints. On the same layout the sum is 473.8 fF and the
+difference 393.3 fF.
+
+The reader is not at fault. We split the gap on DP with the extracted netlist:
+
+| netlist | DP |
+|---|---|
+| schematic as written (drawn junctions, pre_layout=1) | 590.5 fF |
+| schematic with pre_layout=0 | 492.9 fF |
+| extracted, every wiring capacitor removed | 506.9 fF |
+| extracted | 974.4 fF |
+
+- The extracted capacitors load DP with 467.6 fF, 98.7 % of what `make cwire` sums. The ones to
+  the m1-m2 junctions, which follow DP a little, come to only 9.0 fF.
+- Magic writes pre_layout=0 on every extracted device, while the schematic keeps the kit's default
+  of 1. The default lengthens the modelled gate overlap (lov, by 9 nm) and charge length (dlq, by
+  20 nm) to stand in for layout capacitance that an extraction reports on its own, and it is worth
+  97.5 fF a drain. Schematic plus summed wiring therefore counts that capacitance twice.
+- The gate and source resistance of the extracted wiring adds 13.9 fF.
+
+The reader can't see the schematic's allowance, so a corrected sum would need the device model.
+The .ac difference holds all three effects at the frequency and bias where the drain works, and the
+check holds the committed figure to it within 5 %.
+
 ## Design point
 
 `tclsh sizing/size.tcl` on `design/pa_core.tcl` at commit 75409c6 gives the figures below
