@@ -17,6 +17,43 @@ m2_w_ratio 1
 ripple_max_mv 50
 mim_unit_um 50
 strap_margin 1.35
-# Drain wiring capacitance of pa_unit, the larger of DP and DN, printed by make cwire on the
-# layout of commit 7611d54 (signoff extract, parasitics rc): DP 473.8 fF, DN 473.8 fF
-cwire_ff 473.8
+# Drain wiring capacitance of pa_stack, the extracted unit's larger drain less the schematic's by
+# .ac at 2.4 GHz, printed by make check-cdrain on the 136-finger layout of the working tree on top
+# of commit 0aa22b0 (signoff extract, parasitics rc, tt): extracted DN 983.8 fF, schematic 590.5 fF
+cwire_ff 393.3
+cwire_width_um 680
+# Drain capacitance of the stacked pair per um of m2 width, schematic with drawn junctions
+cdrain_on_ff_per_um 0.868
+cdrain_off_ff_per_um 0.75
+# COMBINER AND OFF BRANCH
+khalf 0.99
+con_spread 0.12
+gain_change_target_db 0.5
+pf_min 0.9
+z_tolerance 0.05
+off_swing_max_v 0.18
+x_swing_max 0.8
+string_v_max 12
+branch_q_min 3
+ratio_min 0.8
+ct_min_pf 0.1
+switch_device sg13_lv_nmos
+x_bias_v 0.5
+sw_finger_w_um 5
+cser_split 1
+bleed_kohm 50
+# SUPPLY, BIAS AND DRIVER
+cg_decouple_pf 10
+lfeed_nh 0.25
+rfeed_ohm 0.05
+damping_ratio 3
+ibias_ua 100
+gate_feed_kohm 5
+x_divider_kohm 40
+x_feed_kohm 20
+rppd_narrow_um 0.5
+rppd_wide_um 20
+inv_wn_um 2
+inv_wp_um 4
+cblock_pf 100
+swing_fraction 1

@@ -4,7 +4,8 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 namespace eval step {}
-foreach library {dictfile tables design waveform swing power load devices bypass straps netlist} {
+foreach library {dictfile tables design waveform swing power load devices bypass straps geometry netlist
+        complex combiner string_solve offstate damping bias predict core_netlist benchfiles} {
     source sizing/lib/$library.tcl
 }
 set base [dictfile::read design/pa_core.tcl]
@@ -32,10 +33,10 @@ proc fails_naming {result key} {
 }
 
 # DESIGN FILE
-test design-1.0 {the committed design sizes and writes both files} -body {
+test design-1.0 {the committed design sizes and writes every file} -body {
     lassign [size_with $base] status message written
     list $status [lsort [lmap file $written {file tail $file}]]
-} -result {0 {pa_core.params.tcl pa_stack.spice}}
+} -result {0 {combiner.spice design.param pa_core.params.tcl pa_core.spice pa_stack.spice pa_unit.spice probes.spice}}
 
 set index 0
 foreach key [dict keys $base] {
@@ -75,14 +76,21 @@ test fingers-1.2 {a finger width just over the model's range stops the tool} -bo
     fails_naming [size_with [dict replace $base finger_w_um 10.01]] finger_w_um
 } -result 1
 
-test fingers-1.3 {the range's own ends are accepted} -body {
-    list [lindex [size_with [dict replace $base finger_w_um 0.15]] 0] \
+test fingers-1.3 {the model's upper end and the least finger that takes a contact are accepted} -body {
+    list [lindex [size_with [dict replace $base finger_w_um 0.3]] 0] \
         [lindex [size_with [dict replace $base finger_w_um 10]] 0]
 } -result {0 0}
 
 test fingers-1.4 {a cascode ratio that takes m2 just under the range stops the tool} -body {
     fails_naming [size_with [dict replace $base finger_w_um 5 m2_w_ratio 0.0299]] m2_w_ratio
 } -result 1
+
+# The model goes down to 0.15 um, but the netlist takes its junctions from the drawn row,
+# whose strips need a 0.3 um finger for one contact.
+test fingers-1.5 {a finger inside the model's range but too narrow for a contact stops the tool} -body {
+    lassign [size_with [dict replace $base finger_w_um 0.295]] status message written
+    list $status [string match "*m1_wf_um of 0.295 um*contact*" $message] [llength $written]
+} -result {1 1 0}
 
 # NETLIST WRITER
 proc unit_lines {result pattern} {
@@ -110,6 +118,14 @@ test netlist-1.2 {the two sides have equal finger counts and every junction is i
 test netlist-1.3 {no instance line carries m=} -body {
     llength [unit_lines [size_with $base] {^x.*\mm\s*=.*$}]
 } -result 0
+
+test netlist-1.4 {every finger carries its junctions, and the outer m1 of a side the whole source strip} -body {
+    set result [size_with $base]
+    set bare [unit_lines $result {^x(?!.*\mad=\S+p as=\S+p pd=\S+u ps=\S+u$).*sg13_lv_nmos.*$}]
+    set outer [lmap line [unit_lines $result {^xm1[pn]_.*$}] {regexp -inline {as=\S+} $line}]
+    list [llength $bare] [lsort -unique [lmap line [unit_lines $result {^xm2.*$}] {regexp -inline {ad=\S+} $line}]] \
+        [lindex $outer 0] [lindex $outer 1] [lindex $outer end-1] [lindex $outer end]
+} -result {0 ad=0.95p as=1.9p as=0.95p as=0.95p as=1.9p}
 
 # STRAP COUNTS
 set kit [dictfile::read sizing/tech/sg13_kit.tcl]

@@ -19,6 +19,39 @@ namespace eval design {
         mim_unit_um positive
         strap_margin atleastone
         cwire_ff nonnegative
+        cwire_width_um positive
+        cdrain_on_ff_per_um positive
+        cdrain_off_ff_per_um positive
+        khalf fraction
+        con_spread fraction
+        gain_change_target_db positive
+        pf_min fraction
+        z_tolerance fraction
+        off_swing_max_v positive
+        x_swing_max fraction
+        string_v_max positive
+        branch_q_min positive
+        ratio_min fraction
+        ct_min_pf nonnegative
+        switch_device switch
+        x_bias_v positive
+        sw_finger_w_um positive
+        cg_decouple_pf positive
+        lfeed_nh positive
+        rfeed_ohm nonnegative
+        damping_ratio positive
+        ibias_ua positive
+        gate_feed_kohm positive
+        x_divider_kohm positive
+        x_feed_kohm positive
+        rppd_narrow_um positive
+        rppd_wide_um positive
+        inv_wn_um positive
+        inv_wp_um positive
+        cser_split flag
+        bleed_kohm positive
+        cblock_pf positive
+        swing_fraction positive
     }
 }
 
@@ -42,6 +75,12 @@ proc design::read {path} {
 }
 
 proc design::check {path key kind value} {
+    if {$kind eq "switch"} {
+        if {$value ni {sg13_lv_nmos sg13_hv_nmos}} {
+            error "$path: key '$key' = '$value' is neither sg13_lv_nmos nor sg13_hv_nmos"
+        }
+        return
+    }
     if {$kind eq "word"} {
         if {![regexp {^[A-Za-z0-9_.-]+$} $value]} {
             error "$path: key '$key' is not a name: '$value'"
@@ -57,6 +96,7 @@ proc design::check {path key kind value} {
         fraction {set good [expr {$value > 0 && $value < 1}]}
         atleastone {set good [expr {$value >= 1}]}
         count {set good [expr {[string is integer -strict $value] && $value > 0}]}
+        flag {set good [expr {$value eq "0" || $value eq "1"}]}
         number {set good 1}
     }
     if {!$good} {

@@ -1,4 +1,4 @@
-# Step 4: m1 and m2 of one side. The fundamental drain current 2 Vpk G sets the peak current
+# Step 4: m1 and m2 of one side. The fundamental drain current 2 Vpk |Y| sets the peak current
 # through the class-AB conduction shape, and W is the larger of the width that carries that peak
 # in saturation and the width whose stack on resistance drops no more than Vknee at it.
 proc step::devices {state} {
@@ -14,7 +14,7 @@ proc step::devices {state} {
     set jbias [expr {[dict get $design jbias_ua_per_um] / 1000.0}]
     set vbias [tables::vgs_for_id $table tt $jbias [expr {$vdd / 2.0}]]
     set terms [waveform::terms $table tt $vbias $vdrive [expr {$vdd / 2.0}]]
-    set i1 [expr {2.0 * [dict get $state sizes vpk_v] * [dict get $state sizes g_drain_s] * 1000.0}]
+    set i1 [expr {2.0 * [dict get $state sizes vpk_v] * [dict get $state sizes y_drain_s] * 1000.0}]
     set ipk [expr {$i1 * [dict get $terms peak] / [dict get $terms a1]}]
 
     # stack on resistance, ohm um of m1 width
@@ -59,7 +59,7 @@ proc step::devices {state} {
 }
 
 # DC and second-harmonic current of one side at every corner. The drain is voltage-limited where
-# the stack can carry more than the load takes (2 (VDD - Vknee) G), and current-limited where it
+# the stack can carry more than the load takes (2 (VDD - Vknee) |Y|), and current-limited where it
 # can't, and both scale from the fundamental by the conduction shape. The replica holds the bias
 # current density, so the gate bias follows each corner.
 proc step::corner_currents {state} {
@@ -73,7 +73,7 @@ proc step::corner_currents {state} {
         set vbias [tables::vgs_for_id $table $corner $jbias [expr {$vdd / 2.0}]]
         set terms [waveform::terms $table $corner $vbias [dict get $design vdrive_v] [expr {$vdd / 2.0}]]
         set a1 [dict get $terms a1]
-        set voltage_limit [expr {2.0 * ($vdd - [dict get $state sizes vknee_v]) * [dict get $state sizes g_drain_s] * 1000.0}]
+        set voltage_limit [expr {2.0 * ($vdd - [dict get $state sizes vknee_v]) * [dict get $state sizes y_drain_s] * 1000.0}]
         set i1 [expr {min($voltage_limit, $width * $a1)}]
         dict set result $corner [dict create \
             vbias_v $vbias \

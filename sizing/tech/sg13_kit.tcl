@@ -21,3 +21,12 @@ mim {
     max_area_um2 5625
     min_side_um 1.14
 }
+# rppd from the kit's resistors_mod.lib and cornerRES.lib (sheet, head and width offset) and the
+# layout rules (Rev. 0.4, section 6.3: Rppd.a width and Rppd.e length)
+rppd {
+    sheet_ohm 260
+    head_ohm_um 35
+    dw_um 0.006
+    min_w_um 0.5
+    min_l_um 0.5
+}

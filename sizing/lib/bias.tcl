@@ -1,0 +1,49 @@
+# Step 8: the bias replica, a diode-connected m1 of W / Nrep fed by IBIAS, so the transconductors
+# carry jbias at every corner. Its gate feeds INP and INN through rppd bars of gate_feed_kohm.
+# The quiescent current is the mirrored density on every m1 plus IBIAS itself.
+proc step::bias {state} {
+    set design [dict get $state design]
+    set kit [dict get $state kit]
+    set path [dict get $design path]
+    set finger [dict get $state sizes m1_wf_um]
+    set ibias [dict get $design ibias_ua]
+    set jbias [dict get $design jbias_ua_per_um]
+
+    set fingers [expr {max(1, round($ibias / $jbias / $finger))}]
+    set width [expr {$fingers * $finger}]
+    set ratio [expr {[dict get $state sizes m1_w_um] / $width}]
+    set sides [expr {2 * [dict get $design units]}]
+    set iq [expr {$sides * [dict get $state sizes m1_w_um] * $ibias / $width / 1000.0 + $ibias / 1000.0}]
+
+    set feed [expr {[dict get $design gate_feed_kohm] * 1000.0}]
+    if {$feed < 5000.0} {
+        error "$path: key 'gate_feed_kohm' = [dict get $design gate_feed_kohm] is under the 5 kohm that the bias feed needs"
+    }
+    set narrow [dict get $design rppd_narrow_um]
+    set length [rppd_length $kit $narrow $feed]
+
+    # X bias divider from EN, one a unit
+    set fraction [expr {[dict get $state sizes x_bias_v] / [dict get $design vdd_v]}]
+    set divider [expr {[dict get $design x_divider_kohm] * 1000.0}]
+    set top [rppd_length $kit $narrow [expr {$divider * (1.0 - $fraction)}]]
+    set bottom [rppd_length $kit $narrow [expr {$divider * $fraction}]]
+    set feed_x [rppd_length $kit $narrow [expr {[dict get $design x_feed_kohm] * 1000.0}]]
+
+    dict set state sizes rep_nf $fingers
+    dict set state sizes rep_w_um $width
+    dict set state sizes rep_ratio $ratio
+    dict set state sizes ibias_ua $ibias
+    dict set state sizes iq_pred_ma $iq
+    dict set state sizes feed_w_um $narrow
+    dict set state sizes feed_l_um $length
+    dict set state sizes feed_r_ohm [rppd_value $kit $narrow $length]
+    dict set state sizes xdiv_top_l_um $top
+    dict set state sizes xdiv_bottom_l_um $bottom
+    dict set state sizes xfeed_l_um $feed_x
+
+    set cg [offstate::mim_units $kit [expr {[dict get $design cg_decouple_pf] * 1e-12}] [dict get $design mim_unit_um]]
+    dict set state sizes cg_count [dict get $cg count]
+    dict set state sizes cg_side_um [dict get $cg side_um]
+    dict set state sizes cg_pf [dict get $cg c_pf]
+    return $state
+}

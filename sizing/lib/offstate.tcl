@@ -1,0 +1,102 @@
+# Step 6: the drain network as drawn. Ct, Cx and the shunt at X become whole cap_cmim units, the
+# switch whole fingers, and the string is solved again with them and with Cwire scaled to the
+# device width. Con = Cdev + Cwire + Ct + Cx (Csh + Csw) / (Cx + Csh + Csw) in the on state.
+# The design stops here when the drawn point misses a bound that the search could not hold.
+namespace eval offstate {
+    # slack that rounding to whole units may use up
+    variable slack {
+        gain_change {0.03 gain_change_target_db "the worst gain change over the Con spread"}
+        power_factor {0.01 pf_min "the 4-on power factor, so the on-state capacitance exceeds what the tuning allows"}
+        drain_load {0.02 z_tolerance "the 4-on drain load"}
+        off_swing {0.03 off_swing_max_v "the off-drain swing"}
+        x_swing {0.01 x_swing_max "the swing at X"}
+        string_voltage {0.02 string_v_max "the string voltage"}
+        branch_q {0.0 branch_q_min "the branch Q of Cx and the switch"}
+        ratio {0.02 ratio_min "the 2-on efficiency ratio of the string"}
+    }
+}
+
+# Whole MIM units for a capacitance: as few as the largest unit allows, all of one square size.
+proc offstate::mim_units {kit capacitance_f largest_um} {
+    set area [dict get $kit mim area_ff_per_um2]
+    set fringe [dict get $kit mim fringe_ff_per_um]
+    set want [expr {$capacitance_f * 1e15}]
+    set largest [expr {$area * $largest_um * $largest_um + 4.0 * $fringe * $largest_um}]
+    set count [expr {max(1, int(ceil($want / $largest - 1e-9)))}]
+    set each [expr {$want / $count}]
+    set side [expr {(-4.0 * $fringe + sqrt(16.0 * $fringe * $fringe + 4.0 * $area * $each)) / (2.0 * $area)}]
+    set side [expr {max([dict get $kit mim min_side_um], round($side * 200.0) / 200.0)}]
+    set value [expr {$count * ($area * $side * $side + 4.0 * $fringe * $side)}]
+    return [dict create count $count side_um [format %.3f $side] c_pf [expr {$value / 1000.0}]]
+}
+
+proc step::offstate {state} {
+    set design [dict get $state design]
+    set path [dict get $design path]
+    set kit [dict get $state kit]
+    set search [dict get $state search]
+    set setup [dict get $search setup]
+    set point [dict get $search point]
+    set largest [dict get $design mim_unit_um]
+
+    # drawn units
+    set drawn [dict create]
+    foreach {name key} {ct ct cx cx} {
+        dict set drawn $name [offstate::mim_units $kit [dict get $point $key] $largest]
+    }
+    set drain [search::drain $setup $point]
+    dict set drawn csh [offstate::mim_units $kit [dict get $drain csh] $largest]
+    set finger [dict get $design sw_finger_w_um]
+    lassign [dict get $state switch wf_range_um] low high
+    if {$finger < $low || $finger > $high} {
+        error "$path: key 'sw_finger_w_um' = $finger um is outside the switch model's range $low to $high um"
+    }
+    set fingers [expr {2 * max(1, int(ceil([dict get $point wsw] / $finger / 2.0 - 1e-9)))}]
+
+    # the point as drawn, solved again
+    set realised $point
+    dict set realised ct [expr {[dict get $drawn ct c_pf] * 1e-12}]
+    dict set realised cx [expr {[dict get $drawn cx c_pf] * 1e-12}]
+    dict set realised wsw [expr {$fingers * $finger}]
+    set csh [expr {[dict get $drawn csh c_pf] * 1e-12}]
+    lassign [search::score [dict replace $setup shunt_f $csh] $realised] - figures
+
+    dict for {name miss} [dict get $figures misses] {
+        lassign [dict get $offstate::slack $name] allowed key words
+        if {$miss > $allowed + 1e-12} {
+            error "$path: no drain network holds $words within key '$key' = [dict get $design $key]\
+                ([format %.3g $miss] past it at the drawn point)"
+        }
+    }
+
+    set drain [dict get $figures drain]
+    set w [expr {2.0 * acos(-1) * [dict get $design fcarrier_hz]}]
+    set branch [expr {[dict get $drain cx] * ([dict get $drain csh] + [dict get $drain coff])
+        / ([dict get $drain cx] + [dict get $drain csh] + [dict get $drain coff])}]
+    set con [expr {[dict get $drain cfix_on] + [dict get $drain ct] + $branch}]
+    set resonant [expr {2.0 / ($w * $w * [dict get $point l1])}]
+
+    dict set state search point $realised
+    dict set state search figures $figures
+    dict set state search setup [dict replace $setup shunt_f $csh]
+    dict set state sizes ct_count [dict get $drawn ct count]
+    dict set state sizes ct_side_um [dict get $drawn ct side_um]
+    dict set state sizes cx_count [dict get $drawn cx count]
+    dict set state sizes cx_side_um [dict get $drawn cx side_um]
+    dict set state sizes csh_count [dict get $drawn csh count]
+    dict set state sizes csh_side_um [dict get $drawn csh side_um]
+    dict set state sizes ct_pf [dict get $drawn ct c_pf]
+    dict set state sizes cx_pf [dict get $drawn cx c_pf]
+    dict set state sizes csh_pf [dict get $drawn csh c_pf]
+    dict set state sizes sw_nf $fingers
+    dict set state sizes sw_wf_um $finger
+    dict set state sizes sw_w_um [expr {$fingers * $finger}]
+    dict set state sizes sw_l_um [dict get $state switch l_um]
+    dict set state sizes ron_sw_ohm [dict get $drain ron]
+    dict set state sizes coff_sw_pf [expr {[dict get $drain coff] * 1e12}]
+    dict set state sizes branch_q [dict get $figures branch_q]
+    dict set state sizes con_pf [expr {$con * 1e12}]
+    dict set state sizes con_resonant_pf [expr {$resonant * 1e12}]
+    dict set state sizes cs_pf [expr {1e12 / ($w * [dict get $figures xc])}]
+    return $state
+}

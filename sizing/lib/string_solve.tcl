@@ -1,0 +1,220 @@
+# Step 5: L1, L2 and the series capacitance from the full solve of the string, searched together
+# with the drain network (Ct, Cx, switch width) that step 6 then draws. Each candidate takes the
+# series reactance from the flat-gain root with the lower string voltage, and the design kept is
+# the one with the highest 4-on drain-to-load efficiency whose worst gain change over the Con
+# spread, power factor, off-drain swing, X swing, string voltage, branch Q and drain load hold.
+namespace eval search {
+    # log-spaced grid, then pattern search
+    variable grid {
+        l1  {0.6e-9 3.0e-9 7}
+        l2  {1.0e-9 6.0e-9 7}
+        cx  {5e-12 40e-12 5}
+        wsw {500 8000 4}
+        ct  {0.05e-12 2.0e-12 3}
+    }
+    variable bounds {
+        l1  {0.3e-9 6e-9}
+        l2  {0.5e-9 10e-9}
+        cx  {1e-12 80e-12}
+        wsw {100 30000}
+        ct  {0.0 10e-12}
+    }
+    variable names {l1 l2 cx wsw ct}
+}
+
+proc search::logspace {low high count} {
+    if {$count == 1} {
+        return [list $low]
+    }
+    set values {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend values [expr {$low * pow($high / $low, double($index) / ($count - 1))}]
+    }
+    return $values
+}
+
+# Drain network of one candidate. The shunt at X is what the X swing rule leaves over the
+# switch's own off capacitance, until step 6 fixes it as drawn (shunt_f).
+proc search::drain {setup point} {
+    dict with setup {}
+    dict with point {}
+    set coff [expr {$switch_coff * $wsw}]
+    if {[info exists shunt_f]} {
+        set csh $shunt_f
+    } else {
+        set csh [expr {max(0.0, $cx * (1.0 / $x_swing_max - 1.0) - $coff)}]
+    }
+    return [dict create cfix_on $cfix_on cfix_off $cfix_off ct $ct cx $cx csh $csh \
+        coff $coff goff [expr {$switch_goff * $wsw}] ron [expr {$switch_ron / $wsw}]]
+}
+
+# Root, figures and the penalised score of one candidate
+proc search::score {setup point} {
+    dict with setup {}
+    set drain [drain $setup $point]
+    set net [dict merge $network [dict filter $point key l1 l2]]
+    set pair [combiner::windings $net]
+    set w [dict get $pair w]
+    set on [combiner::thevenin $pair [combiner::drain_admittance $w $drain 1 1.0]]
+    set off [combiner::thevenin $pair [combiner::drain_admittance $w $drain 0 1.0]]
+    set roots [combiner::series_roots [dict get $network rload] $on $off]
+    if {[llength $roots] == 0} {
+        return [list 1e9 {}]
+    }
+
+    # the root with the lower string voltage at 4 on
+    set best {}
+    foreach xc $roots {
+        set four [combiner::state $pair [dict get $network rload] $on $off 4 $xc]
+        set drive [expr {2.0 * $vpk / [cx::abs [dict get $four v_on]]}]
+        set voltage [expr {[cx::abs [dict get $four is]] * $drive * $xc}]
+        if {$best eq {} || $voltage < [lindex $best 1]} {
+            set best [list $xc $voltage]
+        }
+    }
+    set figures [combiner::figures $net $drain [lindex $best 0] $vpk $spread]
+    set four [dict get $figures state 4]
+    set two [dict get $figures state 2]
+    set branch_q [expr {1.0 / ($w * [dict get $drain cx] * [dict get $drain ron])}]
+    set ratio [expr {[dict get $two eta] * [dict get $two power_factor]
+        / ([dict get $four eta] * [dict get $four power_factor])}]
+    set x_swing [expr {[dict get $drain cx] / ([dict get $drain cx] + [dict get $drain csh] + [dict get $drain coff])}]
+
+    set misses [dict create \
+        gain_change [expr {max(0.0, [dict get $figures gain_change_worst_db] - $gain_change_target)}] \
+        power_factor [expr {max(0.0, $pf_min - [dict get $four power_factor])}] \
+        drain_load [expr {max(0.0, abs([dict get $four z_drain] / $z_target - 1.0) - $z_tolerance)}] \
+        off_swing [expr {max(0.0, [dict get $two off_swing_v] - $off_swing_max) / $off_swing_max}] \
+        x_swing [expr {max(0.0, $x_swing - $x_swing_max)}] \
+        string_voltage [expr {max(0.0, [dict get $four string_v] - $string_v_max) / $string_v_max}] \
+        branch_q [expr {max(0.0, $branch_q_min - $branch_q) / $branch_q_min}] \
+        ratio [expr {max(0.0, $ratio_min - $ratio)}]]
+    set penalty 0.0
+    dict for {name miss} $misses {
+        set penalty [expr {$penalty + $miss}]
+    }
+    set efficiency [expr {[dict get $four eta] * [dict get $four power_factor]}]
+    dict set figures drain $drain
+    dict set figures branch_q $branch_q
+    dict set figures ratio_2on $ratio
+    dict set figures x_swing $x_swing
+    dict set figures misses $misses
+    dict set figures efficiency $efficiency
+    return [list [expr {100.0 * $penalty - $efficiency}] $figures]
+}
+
+# Random local search in the logarithm of every variable, from a fixed seed so that a run
+# repeats. Steps that move all variables at once get past the corners where two bounds meet,
+# which single-variable steps can't. The step halves after 40 trials without a gain.
+proc search::refine {setup point score} {
+    variable names
+    variable bounds
+    expr {srand(7)}
+    set sigma 0.3
+    set failures 0
+    for {set trial 0} {$trial < 3000 && $sigma > 0.004} {incr trial} {
+        set candidate $point
+        set inside 1
+        foreach name $names {
+            set gauss [expr {sqrt(-2.0 * log(1.0 - rand())) * cos(2.0 * acos(-1) * rand())}]
+            set value [dict get $point $name]
+            lassign [dict get $bounds $name] low high
+            if {$name eq "ct"} {
+                set low [dict get $setup ct_min]
+                set value [expr {$value + $sigma * $gauss * 1e-12}]
+            } else {
+                set value [expr {$value * exp($sigma * $gauss)}]
+            }
+            set value [expr {min(max($value, $low), $high)}]
+            dict set candidate $name $value
+        }
+        set result [score $setup $candidate]
+        if {[lindex $result 0] < $score - 1e-9} {
+            set point $candidate
+            set score [lindex $result 0]
+            set failures 0
+        } elseif {[incr failures] >= 40} {
+            set sigma [expr {$sigma / 2.0}]
+            set failures 0
+        }
+    }
+    return [list $point $score]
+}
+
+proc search::run {setup} {
+    variable grid
+    set axes {}
+    dict for {name range} $grid {
+        dict set axes $name [logspace {*}$range]
+    }
+    dict set axes ct [lmap value [dict get $axes ct] {expr {max($value, [dict get $setup ct_min])}}]
+    set scored {}
+    foreach l1 [dict get $axes l1] {
+        foreach l2 [dict get $axes l2] {
+            foreach cx [dict get $axes cx] {
+                foreach wsw [dict get $axes wsw] {
+                    foreach ct [dict get $axes ct] {
+                        set point [dict create l1 $l1 l2 $l2 cx $cx wsw $wsw ct $ct]
+                        lappend scored [list [lindex [score $setup $point] 0] $point]
+                    }
+                }
+            }
+        }
+    }
+    set scored [lsort -real -index 0 $scored]
+
+    set best {}
+    foreach start [lrange $scored 0 3] {
+        lassign [refine $setup [lindex $start 1] [lindex $start 0]] point score
+        if {$best eq {} || $score < [lindex $best 1]} {
+            set best [list $point $score]
+        }
+    }
+    set point [lindex $best 0]
+    return [list $point [lindex [score $setup $point] 1]]
+}
+
+proc step::string_solve {state} {
+    set design [dict get $state design]
+    set sizes [dict get $state sizes]
+    set width [dict get $sizes m2_w_um]
+    set switch [dict get $state switch]
+    set x_bias [dict get $sizes x_bias_v]
+    set off [tables::switch_off [dict get $switch path] $switch tt $x_bias]
+    set cwire [expr {[dict get $design cwire_ff] * $width / [dict get $design cwire_width_um]}]
+
+    set setup [dict create \
+        network [dict create fcarrier [dict get $design fcarrier_hz] qwind [dict get $design qwind] \
+            kcoup [dict get $design kcoup] khalf [dict get $design khalf] rload [dict get $design rload_ohm]] \
+        vpk [dict get $sizes vpk_v] \
+        spread [dict get $design con_spread] \
+        cfix_on [expr {([dict get $design cdrain_on_ff_per_um] * $width + $cwire) * 1e-15}] \
+        cfix_off [expr {([dict get $design cdrain_off_ff_per_um] * $width + $cwire) * 1e-15}] \
+        switch_ron [dict get $switch corners tt ron_rf_ohm_um] \
+        switch_coff [expr {[dict get $off coff_ff_per_um] * 1e-15}] \
+        switch_goff [expr {[dict get $off goff_us_per_um] * 1e-6}] \
+        z_target [dict get $sizes z_target_ohm] \
+        z_tolerance [dict get $design z_tolerance] \
+        gain_change_target [dict get $design gain_change_target_db] \
+        pf_min [dict get $design pf_min] \
+        off_swing_max [dict get $design off_swing_max_v] \
+        x_swing_max [dict get $design x_swing_max] \
+        string_v_max [dict get $design string_v_max] \
+        branch_q_min [dict get $design branch_q_min] \
+        ratio_min [dict get $design ratio_min] \
+        ct_min [expr {[dict get $design ct_min_pf] * 1e-12}]]
+
+    if {[dict exists $state search point]} {
+        set start [dict get $state search point]
+        lassign [search::refine $setup $start [lindex [search::score $setup $start] 0]] point
+        set figures [lindex [search::score $setup $point] 1]
+    } else {
+        lassign [search::run $setup] point figures
+    }
+    dict set state search [dict create setup $setup point $point figures $figures]
+    foreach {key value} [list l1_nh [expr {[dict get $point l1] * 1e9}] l2_nh [expr {[dict get $point l2] * 1e9}] \
+            cwire_ff $cwire] {
+        dict set state sizes $key $value
+    }
+    return $state
+}
