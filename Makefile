@@ -7,7 +7,7 @@ TCLSH ?= tclsh
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG = signoff/pa_core.toml
 
-.PHONY: all build sizing layout signoff test check-cdrain tech cwire clean
+.PHONY: all build sizing layout signoff test check-cdrain check-hand tech cwire clean
 
 all: build signoff
 
@@ -29,6 +29,9 @@ test: build
 check-cdrain:
 	signoff extract $(CONFIG) pa_stack
 	$(TCLSH) sizing/check_cdrain.tcl
+
+check-hand: sizing
+	$(TCLSH) sizing/check_hand.tcl
 
 tech:
 	$(TCLSH) sizing/tech/characterise.tcl

@@ -35,6 +35,7 @@ vfc fc 0 {fcarrier}
 vrl rl 0 {rload}
 
 .control
+set noinit
 set num_threads = 1
 op
 setplot const

@@ -4,34 +4,39 @@ vdd_v 1.2
 rload_ohm 50
 units 4
 fcarrier_hz 2.4e9
-jbias_ua_per_um 8
+jbias_ua_per_um 5
 vdrive_v 0.6
 rdrive_ohm 5
-psat_target_dbm 21.5
+psat_target_dbm 22.5
 kcoup 0.7
 qwind 10
 knee_fraction 0.2
 l_um 0.13
-finger_w_um 5
+finger_w_um 10
 m2_w_ratio 1
 ripple_max_mv 50
 mim_unit_um 50
 strap_margin 1.35
-# Drain wiring capacitance of pa_stack, the extracted unit's larger drain less the schematic's by
-# .ac at 2.4 GHz, printed by make check-cdrain on the 136-finger layout of the working tree on top
-# of commit 0aa22b0 (signoff extract, parasitics rc, tt): extracted DN 983.8 fF, schematic 590.5 fF
-cwire_ff 393.3
-cwire_width_um 680
-# Drain capacitance of the stacked pair per um of m2 width, schematic with drawn junctions
-cdrain_on_ff_per_um 0.868
-cdrain_off_ff_per_um 0.75
+# Drain capacitance of pa_stack at 10 um fingers, printed by make check-cdrain on the layout tiled
+# for 96 fingers of 10 um, 960 um a side (working tree on top of commit 7fa9f05; signoff extract, parasitics rc,
+# tt). cwire is the extracted unit's larger drain less the schematic's: DN 1282.8 fF less
+# 853.9 fF. The tool scales it to the width it draws.
+cwire_ff 428.9
+cwire_width_um 960
+# Schematic drain admittance per um of m2, drawn junctions, from the same run: on (CG at VDD)
+# 853.9 fF, off (CG at VSS, the same deck with vcg at 0) 659.0 fF; the real parts of the same
+# .ac at 98 fingers, 0.793 mS on and 6.2 uS off
+cdrain_on_ff_per_um 0.8895
+cdrain_off_ff_per_um 0.6865
+gdrain_on_us_per_um 0.809
+gdrain_off_us_per_um 0.0063
 # COMBINER AND OFF BRANCH
 khalf 0.99
 con_spread 0.12
 gain_change_target_db 0.5
-pf_min 0.9
+pf_min 0.85
 z_tolerance 0.05
-off_swing_max_v 0.18
+off_swing_max_v 0.185
 x_swing_max 0.8
 string_v_max 12
 branch_q_min 3
@@ -39,7 +44,8 @@ ratio_min 0.8
 ct_min_pf 0.1
 switch_device sg13_lv_nmos
 x_bias_v 0.5
-sw_finger_w_um 5
+sw_finger_w_um 10
+sw_w_max_um 5000
 cser_split 1
 bleed_kohm 50
 # SUPPLY, BIAS AND DRIVER
@@ -56,4 +62,3 @@ rppd_wide_um 20
 inv_wn_um 2
 inv_wp_um 4
 cblock_pf 100
-swing_fraction 1

@@ -92,6 +92,43 @@ test fingers-1.5 {a finger inside the model's range but too narrow for a contact
     list $status [string match "*m1_wf_um of 0.295 um*contact*" $message] [llength $written]
 } -result {1 1 0}
 
+# BOUNDS OF THE DRAIN NETWORK
+# Each bound against a miss just inside what rounding may use up and one just past it
+set bound_design [dict replace $base path case.tcl]
+set index 0
+dict for {name entry} $offstate::slack {
+    lassign $entry allowed key
+    set zero [dict map {miss value} $offstate::slack {expr {0.0}}]
+    test bounds-1.[incr index] "a $name miss just inside its slack passes" -body {
+        offstate::bounds $bound_design [dict replace $zero $name [expr {$allowed * 0.99}]]
+    } -result {}
+    test bounds-1.[incr index] "a $name miss just past its slack stops, naming $key and the file" -body {
+        list [catch {offstate::bounds $bound_design [dict replace $zero $name [expr {$allowed + 1e-4}]]} message] \
+            [string match "case.tcl:*'$key'*" $message]
+    } -result {1 1}
+}
+
+test bounds-1.[incr index] {a switch at its largest width is named with the miss} -body {
+    set zero [dict map {miss value} $offstate::slack {expr {0.0}}]
+    catch {offstate::bounds $bound_design [dict replace $zero off_swing 0.5] [dict get $base sw_w_max_um]} message
+    string match "*'off_swing_max_v'*'sw_w_max_um'*" $message
+} -result 1
+
+test bounds-2.1 {a branch Q beyond any switch stops the tool, naming branch_q_min} -body {
+    fails_naming [size_with [dict replace $base branch_q_min 1000]] branch_q_min
+} -result 1
+
+test bounds-2.2 {a stack capacitance beyond what the tuning allows stops the tool} -body {
+    lassign [size_with [dict replace $base cdrain_on_ff_per_um 8 cdrain_off_ff_per_um 8]] status message written path
+    list $status [string match "*$path*" $message] [regexp {'(pf_min|z_tolerance|cdrain_on_ff_per_um)'} $message] \
+        [llength $written]
+} -result {1 1 1 0}
+
+test bounds-2.3 {an off-drain swing that needs a wider switch than allowed stops the tool, naming both keys} -body {
+    lassign [size_with [dict replace $base sw_w_max_um 300]] status message written path
+    list $status [string match "*$path*" $message] [string match "*'sw_w_max_um'*" $message] [llength $written]
+} -result {1 1 1 0}
+
 # NETLIST WRITER
 proc unit_lines {result pattern} {
     set netlist [file join [lindex $result 4] netlist pa_stack.spice]
@@ -119,8 +156,8 @@ test netlist-1.3 {no instance line carries m=} -body {
     llength [unit_lines [size_with $base] {^x.*\mm\s*=.*$}]
 } -result 0
 
-test netlist-1.4 {every finger carries its junctions, and the outer m1 of a side the whole source strip} -body {
-    set result [size_with $base]
+test netlist-1.4 {every 5 um finger carries its junctions, and the outer m1 of a side the whole source strip} -body {
+    set result [size_with [dict replace $base finger_w_um 5]]
     set bare [unit_lines $result {^x(?!.*\mad=\S+p as=\S+p pd=\S+u ps=\S+u$).*sg13_lv_nmos.*$}]
     set outer [lmap line [unit_lines $result {^xm1[pn]_.*$}] {regexp -inline {as=\S+} $line}]
     list [llength $bare] [lsort -unique [lmap line [unit_lines $result {^xm2.*$}] {regexp -inline {ad=\S+} $line}]] \

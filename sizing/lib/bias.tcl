@@ -1,6 +1,8 @@
 # Step 8: the bias replica, a diode-connected m1 of W / Nrep fed by IBIAS, so the transconductors
 # carry jbias at every corner. Its gate feeds INP and INN through rppd bars of gate_feed_kohm.
-# The quiescent current is the mirrored density on every m1 plus IBIAS itself.
+# The replica sits at VDS = VGS and m1 under its cascode near VDD / 2, so m1 carries jbias times
+# the table's current ratio between the two. The quiescent current is that on every m1, plus
+# IBIAS itself and the X dividers.
 proc step::bias {state} {
     set design [dict get $state design]
     set kit [dict get $state kit]
@@ -9,11 +11,26 @@ proc step::bias {state} {
     set ibias [dict get $design ibias_ua]
     set jbias [dict get $design jbias_ua_per_um]
 
-    set fingers [expr {max(1, round($ibias / $jbias / $finger))}]
+    # The replica's fingers are m1's, because the current density per um moves with the finger
+    # width (15 % between 6.25 and 10 um fingers in a schematic run), so IBIAS must fill whole ones.
+    set width [expr {double($ibias) / $jbias}]
+    set fingers [expr {max(1, round($width / $finger))}]
+    if {abs($fingers * $finger / $width - 1.0) > 0.02} {
+        error "$path: keys 'ibias_ua' and 'jbias_ua_per_um' give a replica of [format %.4g $width] um,\
+            not a whole number of m1 fingers of $finger um"
+    }
     set width [expr {$fingers * $finger}]
     set ratio [expr {[dict get $state sizes m1_w_um] / $width}]
+
+    set table [dict get $state lv]
+    set vdd [tables::corner $table tt vdd_v]
+    set vgs [tables::vgs_for_id $table tt [expr {$ibias / $width / 1000.0}] 0.6]
+    set vgs [tables::vgs_for_id $table tt [expr {$ibias / $width / 1000.0}] $vgs]
+    set lift [expr {[tables::id $table tt $vgs [expr {$vdd / 2.0}]] / [tables::id $table tt $vgs $vgs]}]
     set sides [expr {2 * [dict get $design units]}]
-    set iq [expr {$sides * [dict get $state sizes m1_w_um] * $ibias / $width / 1000.0 + $ibias / 1000.0}]
+    set dividers [expr {[dict get $design units] * $vdd / [dict get $design x_divider_kohm]}]
+    set iq [expr {$sides * [dict get $state sizes m1_w_um] * $ibias / $width * $lift / 1000.0
+        + $ibias / 1000.0 + $dividers}]
 
     set feed [expr {[dict get $design gate_feed_kohm] * 1000.0}]
     if {$feed < 5000.0} {
@@ -30,7 +47,9 @@ proc step::bias {state} {
     set feed_x [rppd_length $kit $narrow [expr {[dict get $design x_feed_kohm] * 1000.0}]]
 
     dict set state sizes rep_nf $fingers
+    dict set state sizes rep_wf_um $finger
     dict set state sizes rep_w_um $width
+    dict set state sizes rep_lift $lift
     dict set state sizes rep_ratio $ratio
     dict set state sizes ibias_ua $ibias
     dict set state sizes iq_pred_ma $iq

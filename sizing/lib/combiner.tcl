@@ -19,20 +19,26 @@ proc combiner::windings {net} {
 
 # DRAIN ADMITTANCE
 # Differential admittance of one unit's drains. The drain dict holds single-ended values: the
-# fixed capacitance (device and wiring) in each state, Ct, Cx, the shunt at X and the switch.
-# Every capacitance is multiplied by scale, which is how the Con spread is run.
-proc combiner::drain_admittance {w drain on scale} {
+# fixed capacitance (device and wiring) and the device's conductance in each state, Ct, Cx with
+# the series resistance of its MIM units, the shunt at X, the switch and the X feed resistor.
+# The MIMs are multiplied by scale and the device and wiring by fixed_scale (the same unless
+# given), which is how the Con spread is run.
+proc combiner::drain_admittance {w drain on scale {fixed_scale {}}} {
     dict with drain {}
-    set jw [expr {$w * $scale}]
-    if {$on} {
-        set fixed [list 0.0 [expr {$jw * ($cfix_on + $ct)}]]
-        set x_node [list $goff [expr {$jw * ($csh + $coff)}]]
-        set branch [cx::series [list 0.0 [expr {$jw * $cx}]] $x_node]
-    } else {
-        set fixed [list 0.0 [expr {$jw * ($cfix_off + $ct)}]]
-        set x_node [list [expr {1.0 / $ron}] [expr {$jw * $csh}]]
-        set branch [cx::series [list 0.0 [expr {$jw * $cx}]] $x_node]
+    if {$fixed_scale eq {}} {
+        set fixed_scale $scale
     }
+    set jw [expr {$w * $scale}]
+    set jwf [expr {$w * $fixed_scale}]
+    if {$on} {
+        set fixed [list $gfix_on [expr {$jwf * $cfix_on + $jw * $ct}]]
+        set x_node [list [expr {$goff + 1.0 / $rx}] [expr {$jw * $csh + $jwf * $coff}]]
+    } else {
+        set fixed [list $gfix_off [expr {$jwf * $cfix_off + $jw * $ct}]]
+        set x_node [list [expr {1.0 / $ron + 1.0 / $rx}] [expr {$jw * $csh}]]
+    }
+    set series [cx::add [list $rcx 0.0] [cx::inv [list 0.0 [expr {$jw * $cx}]]]]
+    set branch [cx::inv [cx::add $series [cx::inv $x_node]]]
     return [cx::scale [cx::add $fixed $branch] 0.5]
 }
 

@@ -22,6 +22,8 @@ namespace eval design {
         cwire_width_um positive
         cdrain_on_ff_per_um positive
         cdrain_off_ff_per_um positive
+        gdrain_on_us_per_um nonnegative
+        gdrain_off_us_per_um nonnegative
         khalf fraction
         con_spread fraction
         gain_change_target_db positive
@@ -36,6 +38,7 @@ namespace eval design {
         switch_device switch
         x_bias_v positive
         sw_finger_w_um positive
+        sw_w_max_um positive
         cg_decouple_pf positive
         lfeed_nh positive
         rfeed_ohm nonnegative
@@ -51,7 +54,6 @@ namespace eval design {
         cser_split flag
         bleed_kohm positive
         cblock_pf positive
-        swing_fraction positive
     }
 }
 

@@ -1,7 +1,8 @@
 # Step 6: the drain network as drawn. Ct, Cx and the shunt at X become whole cap_cmim units, the
 # switch whole fingers, and the string is solved again with them and with Cwire scaled to the
 # device width. Con = Cdev + Cwire + Ct + Cx (Csh + Csw) / (Cx + Csh + Csw) in the on state.
-# The design stops here when the drawn point misses a bound that the search could not hold.
+# Once the fixed point has settled, the design stops when the drawn point misses a bound that the
+# search could not hold.
 namespace eval offstate {
     # slack that rounding to whole units may use up
     variable slack {
@@ -16,6 +17,13 @@ namespace eval offstate {
     }
 }
 
+# Capacitance of the largest MIM unit (F)
+proc offstate::largest {kit side_um} {
+    set area [dict get $kit mim area_ff_per_um2]
+    set fringe [dict get $kit mim fringe_ff_per_um]
+    return [expr {($area * $side_um * $side_um + 4.0 * $fringe * $side_um) * 1e-15}]
+}
+
 # Whole MIM units for a capacitance: as few as the largest unit allows, all of one square size.
 proc offstate::mim_units {kit capacitance_f largest_um} {
     set area [dict get $kit mim area_ff_per_um2]
@@ -28,6 +36,23 @@ proc offstate::mim_units {kit capacitance_f largest_um} {
     set side [expr {max([dict get $kit mim min_side_um], round($side * 200.0) / 200.0)}]
     set value [expr {$count * ($area * $side * $side + 4.0 * $fringe * $side)}]
     return [dict create count $count side_um [format %.3f $side] c_pf [expr {$value / 1000.0}]]
+}
+
+# Every bound the search scores, with what rounding may use up. A switch at its largest width
+# is named as well, because then the width limit is what stopped the search.
+proc offstate::bounds {design misses {switch_w_um 0}} {
+    variable slack
+    dict for {name miss} $misses {
+        lassign [dict get $slack $name] allowed key words
+        if {$miss > $allowed + 1e-12} {
+            set message "[dict get $design path]: no drain network holds $words within key '$key' =\
+                [dict get $design $key] ([format %.3g $miss] past it at the drawn point)"
+            if {$switch_w_um >= 0.99 * [dict get $design sw_w_max_um]} {
+                append message ", with the switch at its largest, key 'sw_w_max_um' = [dict get $design sw_w_max_um]"
+            }
+            error $message
+        }
+    }
 }
 
 proc step::offstate {state} {
@@ -60,14 +85,12 @@ proc step::offstate {state} {
     dict set realised wsw [expr {$fingers * $finger}]
     set csh [expr {[dict get $drawn csh c_pf] * 1e-12}]
     lassign [search::score [dict replace $setup shunt_f $csh] $realised] - figures
-
-    dict for {name miss} [dict get $figures misses] {
-        lassign [dict get $offstate::slack $name] allowed key words
-        if {$miss > $allowed + 1e-12} {
-            error "$path: no drain network holds $words within key '$key' = [dict get $design $key]\
-                ([format %.3g $miss] past it at the drawn point)"
-        }
+    if {$figures eq {}} {
+        error "$path: no drain network of the search has a series capacitance that flattens the gain\
+            change from 4 on to 2 on; the fixed on-state capacitance (keys 'cdrain_on_ff_per_um' and\
+            'cwire_ff') is the first thing to check against what the tuning allows"
     }
+
 
     set drain [dict get $figures drain]
     set w [expr {2.0 * acos(-1) * [dict get $design fcarrier_hz]}]

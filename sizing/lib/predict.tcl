@@ -1,41 +1,48 @@
-# Step 9: what the benches should show. Each state's drive is the lesser of the current that
-# takes an on drain to its full swing and the fundamental that the devices can carry at the
-# corner, and the DC current follows from it by the conduction shape. Peak voltages use the
-# on-state knee and the off-drain swing of the string solve.
+# Step 9: what the benches should show. In each state the drain amplitude of an on unit is where
+# the fundamental of its saturated current, which the stack's knee clips at the drain trough,
+# builds it across the drain load of the string solve. Output power scales from the
+# solve with that current, the DC current and the centre-tap ripple follow from the same
+# waveform, and the off drain's swing scales with the load current.
 proc step::predict {state} {
     set design [dict get $state design]
     set table [dict get $state lv]
     set sizes [dict get $state sizes]
+    set kit [dict get $state kit]
     set figures [dict get $state search figures]
     set width [dict get $sizes m1_w_um]
     set units [dict get $design units]
-    set fraction [dict get $design swing_fraction]
-    set vpk_design [dict get $sizes vpk_v]
     set static [expr {[dict get $sizes ibias_ua] / 1000.0}]
+    set w2 [expr {4.0 * acos(-1) * [dict get $design fcarrier_hz]}]
+
+    # centre-tap admittance a unit sees at 2 fcarrier: its bypass and a share of the damping
+    set bypass [list 0.0 [expr {$w2 * [dict get $sizes bypass_c_pf] * 1e-12}]]
+    set damping [cx::inv [list [dict get $sizes damp_r_ohm] [expr {-1.0 / ($w2 * [dict get $sizes damp_c_pf] * 1e-12)}]]]
+    set centre [cx::abs [cx::add $bypass [cx::scale $damping [expr {1.0 / $units}]]]]
 
     set result [dict create]
     foreach corner $tables::corner_names {
         set vdd [tables::corner $table $corner vdd_v]
-        set vpk [expr {($vdd - [dict get $sizes vknee_v]) * $fraction}]
-        set terms [waveform::terms $table $corner [dict get $state corners $corner vbias_v] \
-            [dict get $design vdrive_v] [expr {$vdd / 2.0}]]
-        set capability [expr {$width * [dict get $terms a1] / 1000.0}]
-        set shape [expr {[dict get $terms a0] / [dict get $terms a1]}]
+        set vbias [dict get $state corners $corner vbias_v]
+        set vdrive [dict get $design vdrive_v]
         set dividers [expr {$units * $vdd / ([dict get $design x_divider_kohm] * 1000.0)}]
 
         set line [dict create]
         foreach count {4 2} {
             set solved [dict get $figures state $count]
-            set drive [expr {[dict get $solved drive_a] * $vpk / $vpk_design}]
-            set current [expr {min($drive, $capability)}]
+            set terms [waveform::saturated $table $corner $vbias $vdrive $vdd $width \
+                [expr {[dict get $solved z_drain] / 2.0}]]
+            set current [expr {[dict get $terms a1] / 1000.0}]
+            set shape 1.0
             set scale [expr {$current / [dict get $solved drive_a]}]
             set pout [expr {[dict get $solved pout_w] * $scale * $scale}]
-            set idc [expr {2 * $count * $current * $shape + $static + $dividers}]
-            set efficiency [expr {100.0 * $pout / ($vdd * $idc)}]
+            set idc [expr {2 * $count * [dict get $terms a0] / 1000.0 * $shape + $static + $dividers}]
             dict set line pout_${count}on_dbm [expr {10.0 * log10($pout * 1000.0)}]
-            dict set line de_${count}on_pct $efficiency
+            dict set line de_${count}on_pct [expr {100.0 * $pout / ($vdd * $idc)}]
             dict set line idc_${count}on_ma [expr {$idc * 1000.0}]
-            if {$count == 2} {
+            dict set line vpk_${count}on_v [dict get $terms vpk]
+            if {$count == 4} {
+                dict set line ripple_ct_mv [expr {2.0 * [dict get $terms a2] * $shape / $centre}]
+            } else {
                 set swing [expr {[dict get $solved off_swing_v] * $scale}]
                 dict set line off_swing_v $swing
                 dict set line vgd_peak_off_v [expr {$vdd + $swing}]
@@ -44,13 +51,42 @@ proc step::predict {state} {
         dict set line de_ratio_2on [expr {[dict get $line de_2on_pct] / [dict get $line de_4on_pct]}]
         dict set line iq_ma [expr {[dict get $sizes iq_pred_ma] * [dict get $state corners $corner iq_ma]
             / [dict get $state corners tt iq_ma]}]
-        dict set line vds_peak_v [expr {$vdd + [dict get $state corners $corner vbias_v] - [dict get $sizes vknee_v]}]
+        dict set line vds_peak_v [expr {$vdd + $vbias - [dict get $sizes vknee_v]}]
         dict set result $corner $line
     }
+
+    # The midway series reactance, between the 4-on and 2-on loop reactances, is the rule that
+    # leaves equal and opposite residues; its gain change is kept to show what the root avoids.
+    set setup [dict get $state search setup]
+    set drain [dict get $figures drain]
+    set net [dict merge [dict get $setup network] [dict filter [dict get $state search point] key l1 l2]]
+    set pair [combiner::windings $net]
+    set w [dict get $pair w]
+    set on [combiner::thevenin $pair [combiner::drain_admittance $w $drain 1 1.0]]
+    set off [combiner::thevenin $pair [combiner::drain_admittance $w $drain 0 1.0]]
+    set rload [dict get $net rload]
+    set midway [expr {(4.0 * [cx::im [dict get $on zth]]
+        + 2.0 * [cx::im [dict get $on zth]] + 2.0 * [cx::im [dict get $off zth]]) / 2.0}]
+    set four [combiner::state $pair $rload $on $off 4 $midway]
+    set two [combiner::state $pair $rload $on $off 2 $midway]
+    # The Con spread with the MIMs alone scaled, as a study on the schematic can run it
+    set xc [dict get $figures xc]
+    foreach {key scale} [list gain_change_mim_low_db [expr {1.0 - [dict get $setup spread]}] \
+            gain_change_mim_high_db [expr {1.0 + [dict get $setup spread]}]] {
+        set mim_on [combiner::thevenin $pair [combiner::drain_admittance $w $drain 1 $scale 1.0]]
+        set mim_off [combiner::thevenin $pair [combiner::drain_admittance $w $drain 0 $scale 1.0]]
+        set four [combiner::state $pair $rload $mim_on $mim_off 4 $xc]
+        set two [combiner::state $pair $rload $mim_on $mim_off 2 $xc]
+        dict set state sizes $key [expr {abs(20.0 * log10([cx::abs [dict get $four is]] / [cx::abs [dict get $two is]]))}]
+    }
+
+    dict set state sizes cs_midway_pf [expr {1e12 / ($w * $midway)}]
+    dict set state sizes gain_change_midway_db [expr {abs(20.0 * log10([cx::abs [dict get $four is]] / [cx::abs [dict get $two is]]))}]
 
     lassign [dict get $figures gain_change_db] nominal low high
     set zth [dict get $figures zth_off]
     dict set state sizes predict $result
+    dict set state sizes ripple_tt_mv [dict get $result tt ripple_ct_mv]
     dict set state sizes gain_change_db [expr {abs($nominal)}]
     dict set state sizes gain_change_low_db [expr {abs($low)}]
     dict set state sizes gain_change_high_db [expr {abs($high)}]

@@ -4,7 +4,7 @@
 # the one with the highest 4-on drain-to-load efficiency whose worst gain change over the Con
 # spread, power factor, off-drain swing, X swing, string voltage, branch Q and drain load hold.
 namespace eval search {
-    # log-spaced grid, then pattern search
+    # log-spaced grid, then evolution from its best distinct points
     variable grid {
         l1  {0.6e-9 3.0e-9 7}
         l2  {1.0e-9 6.0e-9 7}
@@ -44,8 +44,10 @@ proc search::drain {setup point} {
     } else {
         set csh [expr {max(0.0, $cx * (1.0 / $x_swing_max - 1.0) - $coff)}]
     }
-    return [dict create cfix_on $cfix_on cfix_off $cfix_off ct $ct cx $cx csh $csh \
-        coff $coff goff [expr {$switch_goff * $wsw}] ron [expr {$switch_ron / $wsw}]]
+    set units [expr {max(1, int(ceil($cx / $mim_largest_f - 1e-9)))}]
+    return [dict create cfix_on $cfix_on cfix_off $cfix_off gfix_on $gfix_on gfix_off $gfix_off ct $ct cx $cx csh $csh \
+        coff $coff goff [expr {$switch_goff * $wsw}] ron [expr {$switch_ron / $wsw}] \
+        rcx [expr {$mim_series_ohm / $units}] rx $x_feed_ohm]
 }
 
 # Root, figures and the penalised score of one candidate
@@ -80,11 +82,12 @@ proc search::score {setup point} {
         / ([dict get $four eta] * [dict get $four power_factor])}]
     set x_swing [expr {[dict get $drain cx] / ([dict get $drain cx] + [dict get $drain csh] + [dict get $drain coff])}]
 
+    # The on drains of the 2-on state swing close to VDD, not Vpk, so the off drain is judged there
     set misses [dict create \
         gain_change [expr {max(0.0, [dict get $figures gain_change_worst_db] - $gain_change_target)}] \
         power_factor [expr {max(0.0, $pf_min - [dict get $four power_factor])}] \
         drain_load [expr {max(0.0, abs([dict get $four z_drain] / $z_target - 1.0) - $z_tolerance)}] \
-        off_swing [expr {max(0.0, [dict get $two off_swing_v] - $off_swing_max) / $off_swing_max}] \
+        off_swing [expr {max(0.0, [dict get $two off_swing_v] * $vdd / $vpk - $off_swing_max) / $off_swing_max}] \
         x_swing [expr {max(0.0, $x_swing - $x_swing_max)}] \
         string_voltage [expr {max(0.0, [dict get $four string_v] - $string_v_max) / $string_v_max}] \
         branch_q [expr {max(0.0, $branch_q_min - $branch_q) / $branch_q_min}] \
@@ -103,51 +106,62 @@ proc search::score {setup point} {
     return [list [expr {100.0 * $penalty - $efficiency}] $figures]
 }
 
-# Random local search in the logarithm of every variable, from a fixed seed so that a run
-# repeats. Steps that move all variables at once get past the corners where two bounds meet,
-# which single-variable steps can't. The step halves after 40 trials without a gain.
-proc search::refine {setup point score} {
+# Evolution in the logarithm of every variable, from a fixed seed so that a run repeats. Each
+# generation keeps the best ten and draws forty children around them, with a step that shrinks
+# by 7 % a generation. Steps that move all variables at once get past the corners where two
+# bounds meet, which single-variable steps can't.
+proc search::evolve {setup population} {
     variable names
     variable bounds
     expr {srand(7)}
     set sigma 0.3
-    set failures 0
-    for {set trial 0} {$trial < 3000 && $sigma > 0.004} {incr trial} {
-        set candidate $point
-        set inside 1
-        foreach name $names {
-            set gauss [expr {sqrt(-2.0 * log(1.0 - rand())) * cos(2.0 * acos(-1) * rand())}]
-            set value [dict get $point $name]
-            lassign [dict get $bounds $name] low high
-            if {$name eq "ct"} {
-                set low [dict get $setup ct_min]
-                set value [expr {$value + $sigma * $gauss * 1e-12}]
-            } else {
-                set value [expr {$value * exp($sigma * $gauss)}]
+    for {set generation 0} {$generation < 45} {incr generation} {
+        set parents [lrange [lsort -real -index 0 $population] 0 9]
+        set population $parents
+        for {set child 0} {$child < 40} {incr child} {
+            set point [lindex $parents [expr {int(rand() * [llength $parents])}] 1]
+            foreach name $names {
+                set gauss [expr {sqrt(-2.0 * log(1.0 - rand())) * cos(2.0 * acos(-1) * rand())}]
+                set value [dict get $point $name]
+                lassign [dict get $bounds $name] low high
+                if {$name eq "ct"} {
+                    set low [dict get $setup ct_min]
+                    set value [expr {$value + $sigma * $gauss * 1e-12}]
+                } else {
+                    set value [expr {$value * exp($sigma * $gauss)}]
+                }
+                if {$name eq "wsw"} {
+                    set high [dict get $setup wsw_max]
+                }
+                dict set point $name [expr {min(max($value, $low), $high)}]
             }
-            set value [expr {min(max($value, $low), $high)}]
-            dict set candidate $name $value
+            lappend population [list [lindex [score $setup $point] 0] $point]
         }
-        set result [score $setup $candidate]
-        if {[lindex $result 0] < $score - 1e-9} {
-            set point $candidate
-            set score [lindex $result 0]
-            set failures 0
-        } elseif {[incr failures] >= 40} {
-            set sigma [expr {$sigma / 2.0}]
-            set failures 0
-        }
+        set sigma [expr {$sigma * 0.93}]
     }
-    return [list $point $score]
+    return [lindex [lsort -real -index 0 $population] 0]
 }
 
-proc search::run {setup} {
+# Two points are near when no variable differs by more than a factor of 1.5
+proc search::near {a b} {
+    dict for {name value} $a {
+        set other [dict get $b $name]
+        if {$name eq "ct"} continue
+        if {max($value, $other) > 1.5 * min($value, $other)} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc search::run {setup {start {}}} {
     variable grid
     set axes {}
     dict for {name range} $grid {
         dict set axes $name [logspace {*}$range]
     }
     dict set axes ct [lmap value [dict get $axes ct] {expr {max($value, [dict get $setup ct_min])}}]
+    dict set axes wsw [lmap value [dict get $axes wsw] {expr {min($value, [dict get $setup wsw_max])}}]
     set scored {}
     foreach l1 [dict get $axes l1] {
         foreach l2 [dict get $axes l2] {
@@ -163,14 +177,24 @@ proc search::run {setup} {
     }
     set scored [lsort -real -index 0 $scored]
 
-    set best {}
-    foreach start [lrange $scored 0 3] {
-        lassign [refine $setup [lindex $start 1] [lindex $start 0]] point score
-        if {$best eq {} || $score < [lindex $best 1]} {
-            set best [list $point $score]
-        }
+    set starts {}
+    if {$start ne {}} {
+        lappend starts [list [lindex [score $setup $start] 0] $start]
     }
-    set point [lindex $best 0]
+    foreach candidate $scored {
+        set far 1
+        foreach chosen $starts {
+            if {[near [lindex $candidate 1] [lindex $chosen 1]]} {
+                set far 0
+                break
+            }
+        }
+        if {$far} {
+            lappend starts $candidate
+        }
+        if {[llength $starts] == 10} break
+    }
+    set point [lindex [evolve $setup $starts] 1]
     return [list $point [lindex [score $setup $point] 1]]
 }
 
@@ -187,9 +211,12 @@ proc step::string_solve {state} {
         network [dict create fcarrier [dict get $design fcarrier_hz] qwind [dict get $design qwind] \
             kcoup [dict get $design kcoup] khalf [dict get $design khalf] rload [dict get $design rload_ohm]] \
         vpk [dict get $sizes vpk_v] \
+        vdd [dict get $design vdd_v] \
         spread [dict get $design con_spread] \
         cfix_on [expr {([dict get $design cdrain_on_ff_per_um] * $width + $cwire) * 1e-15}] \
         cfix_off [expr {([dict get $design cdrain_off_ff_per_um] * $width + $cwire) * 1e-15}] \
+        gfix_on [expr {[dict get $design gdrain_on_us_per_um] * $width * 1e-6}] \
+        gfix_off [expr {[dict get $design gdrain_off_us_per_um] * $width * 1e-6}] \
         switch_ron [dict get $switch corners tt ron_rf_ohm_um] \
         switch_coff [expr {[dict get $off coff_ff_per_um] * 1e-15}] \
         switch_goff [expr {[dict get $off goff_us_per_um] * 1e-6}] \
@@ -202,15 +229,17 @@ proc step::string_solve {state} {
         string_v_max [dict get $design string_v_max] \
         branch_q_min [dict get $design branch_q_min] \
         ratio_min [dict get $design ratio_min] \
-        ct_min [expr {[dict get $design ct_min_pf] * 1e-12}]]
+        ct_min [expr {[dict get $design ct_min_pf] * 1e-12}] \
+        mim_largest_f [offstate::largest [dict get $state kit] [dict get $design mim_unit_um]] \
+        mim_series_ohm [dict get $state kit mim series_ohm] \
+        x_feed_ohm [expr {[dict get $design x_feed_kohm] * 1000.0}] \
+        wsw_max [dict get $design sw_w_max_um]]
 
+    set start {}
     if {[dict exists $state search point]} {
         set start [dict get $state search point]
-        lassign [search::refine $setup $start [lindex [search::score $setup $start] 0]] point
-        set figures [lindex [search::score $setup $point] 1]
-    } else {
-        lassign [search::run $setup] point figures
     }
+    lassign [search::run $setup $start] point figures
     dict set state search [dict create setup $setup point $point figures $figures]
     foreach {key value} [list l1_nh [expr {[dict get $point l1] * 1e9}] l2_nh [expr {[dict get $point l2] * 1e9}] \
             cwire_ff $cwire] {

@@ -1,6 +1,7 @@
 # Kit figures copied from the SG13G2 process specification (Rev. 1.2, section 2.15, maximum current
 # densities for 11 years at 105 C), the layout rules (Rev. 0.4, section 6.11, MIM) and the kit's
-# ngspice cornerCAP.lib (MIM area capacitance and its bcs and wcs factors).
+# ngspice cornerCAP.lib and capacitors_mod.lib (MIM area capacitance, its bcs and wcs factors and
+# the series resistance of one cap_cmim).
 kit ihp-sg13g2
 em {
     contact_ma 0.3
@@ -20,6 +21,7 @@ mim {
     min_area_um2 1.3
     max_area_um2 5625
     min_side_um 1.14
+    series_ohm 0.055
 }
 # rppd from the kit's resistors_mod.lib and cornerRES.lib (sheet, head and width offset) and the
 # layout rules (Rev. 0.4, section 6.3: Rppd.a width and Rppd.e length)

@@ -13,19 +13,24 @@ layout, extraction and every row of the specification (`signoff/pa_core.limits.t
 
 ## Status
 
-`pa_unit` holds the stacked m1 and m2 devices of both sides, the bypass MIM array and its guard
-ring, and passes signoff's drc, lvs, pex and lef (`doc/pa_unit.md`). The sizing equations and the
-design point are in `doc/sizing.md`. Everything the specification asks for that is not built or
-not met yet is a row of `signoff/pending`, and design faults and their cover are in
-`doc/design_review.rst`.
+The core (`pa_core`) is sized and drawn as a schematic: four `pa_unit` cells, the bias replica and
+the damping branch. Each unit holds the drawn stack `pa_stack` (stacked m1 and m2 of both sides,
+the bypass MIM array and its guard ring), the cascode gate driver, Ct on each drain and the
+off-state branch (Cx from each drain to X, a thin-oxide switch from X to VSS, X biased from EN).
+Only `pa_stack` is laid out so far, and it passes signoff's drc, lvs, pex and lef
+(`doc/pa_stack.md`). The benches in `benches/` run on the schematic, and their figures at the
+three CI corners are in `doc/combiner_study.md`. The sizing equations are in `doc/sizing.md`.
+Everything the specification asks for that is not built or not met yet is a row of
+`signoff/pending`, and design faults and their cover are in `doc/design_review.rst`.
 
 | port | direction | function |
 |---|---|---|
-| INP, INN | in | RF gates |
-| DP, DN | inout | drains, to the unit's primary |
-| CG | in | cascode gate |
-| VDD | supply | bypass top plate |
-| VSS | supply | common source, substrate, bypass bottom plate |
+| INP, INN | in | differential RF input, AC coupled by the driver, biased by the replica |
+| IBIAS | in | reference current into the replica, 100 uA |
+| EN1 .. EN4 | in | unit enables, VDD on and VSS off |
+| DP1, DN1 .. DP4, DN4 | inout | unit drains, to the primaries of the combiner |
+| VDD | supply | centre-tap supply, gate drivers, bypass and damping top plates |
+| VSS | supply | common source, substrate |
 
 ## Tools
 
@@ -35,7 +40,7 @@ not met yet is a row of `signoff/pending`, and design faults and their cover are
 | ngspice 45 with the kit's OSDI models | technology tables, benches |
 | Magic | leaf cells, tiling, LEF |
 | KLayout, netgen | run by `signoff` |
-| OpenVAF, xschem | behavioural model and symbol (not used yet) |
+| OpenVAF, xschem | behavioural model and symbol (not written yet) |
 | `signoff` | the sign-off command |
 
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that
@@ -48,8 +53,11 @@ On a fresh machine, from the project root:
 
 ```
 make        # size, write netlists, draw the layout, run signoff and print its verdict
-make test   # the tcltest suites
+make test   # the tcltest suites and the drain-capacitance check of the drawn stack
 ```
 
-`make tech` remakes the committed technology table `sizing/tech/sg13_lv_nmos.tcl`, and
-`make cwire` prints the drain wiring capacitance of the extracted `pa_unit`.
+`make tech` remakes the committed technology tables `sizing/tech/sg13_lv_nmos.tcl` (with the
+thin-oxide switch entry) and `sizing/tech/sg13_hv_nmos.tcl`. `make check-cdrain` compares the
+schematic stack's drain capacitance plus Cwire with the extracted stack, `make check-hand` runs the
+tool's hand-check decks against its predictions, and `make cwire` prints the sum of the wiring
+capacitors on the drains of the extracted `pa_stack`.

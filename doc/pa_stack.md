@@ -1,4 +1,4 @@
-# pa_unit layout
+# pa_stack layout
 
 The unit is one row of fingers with side P on the left and side N on the right, the p+ guard
 ring around the row, and the bypass MIM array beside it. Each side is drawn as stacked fingers,

@@ -134,3 +134,57 @@ width at the peak gate drive) needs twice the width that carries the peak curren
   sequence that is safe under drive is designed and an EN-edge transient holds VDS, VGD and X.
 - Device stress: the saturated stress run covers 1, 2, 3 and 4 units on and reports the largest
   VDS and VGD over every unit, on and off.
+
+## Hand check
+
+`make check-hand` simulates the schematic at tt with four decks that the tool writes into
+`build/sizing/check/`, and holds the results to the predictions in
+`build/sizing/pa_core.params.tcl`. Each deck runs in its own folder under `build/check/`, one
+ngspice thread each, beside the kit's `.spiceinit` and a `corner.inc` that the checker writes from
+the tt corner of `signoff/pa_core.limits.toml`. The decks therefore hold no corner values, and the
+control blocks read the ones they need through dummy sources.
+
+| deck | circuit | figures |
+|---|---|---|
+| op | core, combiner and supply feed, 4 on, no drive | iq_ma |
+| tran | 4 on at vdrive, step of a 64th of the period, 24 periods, the last two measured | pout_4on_dbm, de_4on_pct, ripple_ct_mv, settle_db |
+| ac | .ac at fcarrier, then a transient at vdrive / 30, each with 4 and 2 on | gain_4on_ac_db, gain_change_db, gain_4on_tran_db, gain_change_tran_db |
+| zth | one pa_unit with EN at 0 on one comb_winding, centre tap at vdd, 1 A into the secondary | zth_off_re_ohm, zth_off_im_ohm |
+
+The off unit's gates are held at the tool's tt gate bias. The voltage across the secondary is
+then Zth in the sign convention of `combiner::thevenin`. The small-drive transient is held to the
+.ac run at one point, to show that the linearised class-AB stage gives the gain a driven stage sees.
+
+| figure | bound |
+|---|---|
+| Iq | 10 % |
+| Pout, 4 on | 1 dB |
+| drain efficiency, 4 on | 5 points |
+| gain change from 4 to 2 on, magnitude | 0.5 dB |
+| \|Zth\| of one off unit | 20 % |
+| centre-tap ripple at 2 fcarrier | 30 % |
+| small-drive gain (4 on) and gain change against .ac | 0.2 dB |
+
+The check fails on a missing tool output, deck, included file or kit file, on an ngspice error
+line or non-zero exit, and on a figure that is missing or not a number.
+
+We ran `make check-hand` on commit 7fa9f05 with the working tree, which held uncommitted changes to
+the tool and the design file besides the check itself. The last two rows take the .ac figure of
+the same deck as the prediction.
+
+| figure | predicted | simulated | error |
+|---|---|---|---|
+| Iq | 49.14 mA | 52.73 mA | +7.3 % |
+| Pout, 4 on | 22.05 dBm | 21.60 dBm | -0.46 dB |
+| drain efficiency, 4 on | 30.68 % | 35.07 % | +4.40 points |
+| gain change | 0.00 dB | 0.008 dB | +0.01 dB |
+| \|Zth_off\| | 12.23 ohm (7.80 + j9.42) | 12.07 ohm (7.92 + j9.11) | -1.3 % |
+| centre-tap ripple | 47.33 mV | 23.44 mV | -50.5 % |
+| small-drive gain, 4 on, against .ac | 5.535 dB | 5.529 dB | -0.01 dB |
+| small-drive gain change against .ac | 0.008 dB | 0.031 dB | +0.02 dB |
+
+The check fails on the ripple. The tool's ripple_ct_mv is the bypass design figure, taken at the
+largest second-harmonic current of the three corners and the least (bcs) MIM value. Its tt
+current and typical MIM would give about 39 mV, and the simulation is still 40 % below that, so
+the second-harmonic estimate or the shared supply network needs a look as well. Over the last two
+saturated periods the output changes by 0.013 dB.
