@@ -23,20 +23,21 @@ strap_margin 1.35
 # 853.9 fF. The tool scales it to the width it draws.
 cwire_ff 428.9
 cwire_width_um 960
-# Schematic drain admittance per um of m2, drawn junctions, from the same run: on (CG at VDD)
-# 853.9 fF, off (CG at VSS, the same deck with vcg at 0) 659.0 fF; the real parts of the same
-# .ac at 98 fingers, 0.793 mS on and 6.2 uS off
+# Schematic drain capacitance per um of m2, drawn junctions, from the same run: on (CG at VDD)
+# 853.9 fF, off (CG at VSS, the same deck with vcg at 0) 659.0 fF. The stack's conductance per um,
+# the real part of a differential .ac of pa_stack at 114 fingers with the inputs at the tt gate
+# bias of 0.464 V: 0.472 mS on and 3.6 uS off between DP and DN.
 cdrain_on_ff_per_um 0.8895
 cdrain_off_ff_per_um 0.6865
-gdrain_on_us_per_um 0.809
+gdrain_on_us_per_um 0.829
 gdrain_off_us_per_um 0.0063
 # COMBINER AND OFF BRANCH
 khalf 0.99
 con_spread 0.12
 gain_change_target_db 0.5
 pf_min 0.85
-z_tolerance 0.05
-off_swing_max_v 0.185
+z_tolerance 0.08
+off_swing_max_v 0.19
 x_swing_max 0.8
 string_v_max 12
 branch_q_min 3

@@ -4,9 +4,10 @@ Design review of the PA core
 The plan was read against the specification before any design work, and again later. Each row
 below is a failing case that was found by hand calculation or a short simulation, with what we do
 about it and the test or run that covers it. Where that test does not exist yet, the row says so
-and ``signoff/pending`` carries a ``plan:`` row for it. Rows DR1 to DR11 came from the first
-reading, and rows R1 to R3 from a second reading of the plan, which was checked by simulation
-where a block of ours already existed.
+and ``signoff/pending`` carries a ``plan:`` or spec row for it. Rows DR1 to DR11 came from the
+first reading, rows R1 to R3 from a second reading of the plan, which was checked by simulation
+where a block of ours already existed, and rows G1 to G5 from the review of the gain-change map
+and of the switch measurement.
 
 .. list-table::
    :header-rows: 1
@@ -24,16 +25,17 @@ where a block of ours already existed.
      - serious
      - The off target is a drain AC short through a large switched Cx. The tool carries R1, R2,
        Ron and the switch capacitance and picks the off target with the least loss.
-     - Not built yet: core schematic study at the three CI corners and the hand check of
-       Zth_off (``plan:review:DR1``).
+     - The core's benches on the schematic at the three CI corners with the real switch
+       (``doc/combiner_study.md``), and the hand check of Zth_off (``make check-hand``). Not yet
+       after extraction (``pa_core:spec:de_ratio_2on``).
    * - DR2
      - With L1 resonating the device capacitance alone, L1 is near 34 nH or the drain load has
        a power factor near 0.63, giving about 26 % drain efficiency and 17 dBm at ss_hot_low.
      - serious
      - A fixed Ct on each drain, the tank tuned for a real drain admittance at 4 on, L1 from
        Re(Y) and W from 2 Vpk abs(Y).
-     - Not built yet: hand check of Pout and drain efficiency against the schematic
-       (``plan:review:DR2``). Steps 1 to 4 of the tool exist and size W from Re(Y) today.
+     - The hand check holds the tool's Pout and drain efficiency at tt to the schematic within
+       1 dB and 5 points (``make check-hand``).
    * - DR3
      - Con is mostly MIM (x 0.9 to x 1.1 over corners) plus 3 to 6 % from extraction. A primary
        loop Q near 10 loses 10 % of Zth_on at 5 % detuning, and the gain change reaches about
@@ -41,8 +43,11 @@ where a block of ours already existed.
      - serious
      - Ct, Cx and the switch are one fixed point with Cwire from the first extraction, and the
        tool must hold 1 dB of gain change at Con x 0.88 and x 1.12.
-     - Cwire is read from pa_unit's extraction (``make cwire``). The spread prediction and the
-       extracted corners are not built yet (``plan:review:DR3``).
+     - Cwire comes from the .ac difference of the extracted and the schematic pa_stack
+       (``make check-cdrain``). The tool holds its predicted gain change at Con x 0.88 and
+       x 1.12 to 0.5 dB, and the gain bench on netlists with the drain MIMs scaled gives
+       0.37 and 0.20 dB at tt (``doc/combiner_study.md``). The extracted corners are not run
+       yet (``pa_core:spec:gain_change``).
    * - DR4
      - A damping resistor in series with the bypass leaves about 5 ohm at 2 fcarrier on the
        centre taps, so 0.5 to 1 V of ripple reaches the drains and costs 3 to 6 dB.
@@ -50,30 +55,34 @@ where a block of ours already existed.
      - Bypass with no series resistance, sized for less than 50 mV of ripple, and a separate RC
        damping branch.
      - The tool sizes the unit bypass from the second-harmonic current at the worst corner and
-       the bcs MIM value (``tests/sizing.test``). The psat bench's ripple_ct_mv and the hand
-       check are not built yet (``plan:review:DR4``).
+       the bcs MIM value (``tests/sizing.test``). The psat bench prints ripple_ct_mv, and the
+       hand check holds the tool's prediction to it within 30 % (``make check-hand``).
    * - DR5
      - A switch from the drain to X conducts near every drain trough in the on state and cannot
        turn on in the off state, so Cx is never switched and the gain change returns to 6 dB.
      - serious
-     - Cx from the drain to X, the hv switch from X to VSS with its gate on ENB, and X biased
-       from EN through a high-value resistor.
-     - Not built yet: netlist-writer topology test and the switch current at ff_cold_high
-       (``plan:review:DR5``).
+     - Cx from the drain to X, a switch from X to VSS with its gate on ENB (thin oxide, see G5),
+       and X biased from EN through a divider and a high-value resistor.
+     - ``tests/combiner.test`` holds the state table by .op of a unit on and off and the branch
+       topology of the netlist (unit-1.1 to 1.3). The psat bench prints the peak switch current
+       of an on unit, 0.20 mA at ff_cold_high on the schematic.
    * - DR6
      - In the 2-on state the off unit's m2 holds the whole drain swing with its gate at VSS,
        1.7 to 1.8 V of VDS and VGD at ff_cold_high, and no figure measured it.
      - serious
      - The off network shorts the off drain. The psat bench prints vds_peak_off_v and
        vgd_peak_off_v, held at 1.5 V by goals.
-     - Not built yet: the goals in ``signoff/pa_core.toml`` (``plan:review:DR6``).
+     - Goals in ``signoff/pa_core.toml``. On the schematic the largest of the two is 1.495 V at
+       ff_cold_high (``doc/combiner_study.md``). Not yet after extraction.
    * - DR7
      - The hv switch needs about 1 ohm for a branch Q of 20, so it is thousands of um wide and its
        own capacitance (0.7 to 0.9 Cx) in series with Cx detunes the on tank.
      - serious
-     - Cx and the switch width are sized together from the hv table, and the tool stops when no
-       width fits.
-     - Not built yet: the feasibility-bound test of the tool (``plan:review:DR7``).
+     - Cx and the switch width are sized together from the switch's table, and the tool stops
+       when no width up to sw_w_max_um holds the bounds of the design file.
+     - ``tests/sizing.test``: every bound of the drawn network just inside and just past what
+       rounding may use up (bounds-1), and a branch Q, a stack capacitance and a switch width
+       past reach, each stopping the tool with a message (bounds-2.1 to 2.3).
    * - DR8
      - A stacked leaf with one finger width can't draw m2 at W/4 beside m1 at W, so the
        quarter_cascode_w fault would fail LVS or test a quartered unit.
@@ -100,7 +109,8 @@ where a block of ours already existed.
        off and the junction charges only to about VDD - Vth.
      - minor
      - Budget corrected to VDD + Vth - Vknee.
-     - Not built yet: the vds_peak stretch row of the psat bench (``plan:review:DR11``).
+     - The psat bench's vds_peak_v, the stretch row: 1.206, 1.093 and 1.298 V at tt,
+       ss_hot_low and ff_cold_high on the schematic.
    * - R1
      - A primary split in two halves coupled at 0.99, each half carrying wLh/Q, has a
        differential Q of 19.9, not 10, so every bench would flatter efficiency and gain change.
@@ -108,7 +118,8 @@ where a block of ours already existed.
      - serious
      - The combiner template puts R1/2 in each half, with R1 = wL1/qwind from the whole
        differential primary inductance, and an .ac test of the template expects qwind.
-     - Not built yet: the combiner template and its test (``plan:case:split_primary_q``).
+     - ``tests/combiner.test`` combiner-1.1 measures the template's primary Q by .ac and expects
+       qwind within 2 %.
    * - R2
      - With drive present, an EN edge can take the cascode gate to VSS before the off switch
        conducts (about 2.3 V drain to gate on m2), and a rising EN leaves X below VSS for many
@@ -117,8 +128,8 @@ where a block of ours already existed.
      - The port tables will state that RF drive is off from before each EN edge until X settles,
        unless an edge sequence that is safe under drive is designed. An EN-edge transient holds
        VDS, VGD and X.
-     - Not built yet: the driver, the off-state branch and the EN-edge bench
-       (``plan:case:en_edges_under_drive``).
+     - Not built yet: the EN-edge bench (``plan:case:en_edges_under_drive``). The driver and the
+       off-state branch now exist in pa_unit.
    * - R3
      - Three units on and one off is a legal state, and the off unit's swing grows with the load
        current, so its m2 may see about 1.62 V where the 2-on run shows 1.5 V. Stress on on
@@ -126,4 +137,51 @@ where a block of ours already existed.
      - serious
      - The saturated stress run covers 1, 2, 3 and 4 units on and reports the largest VDS and
        VGD over all units, on and off, against the same 1.5 V goals.
-     - Not built yet: the psat bench (``plan:case:stress_every_state``).
+     - The psat bench runs 1, 2, 3 and 4 on and prints vds_peak_all_v, vgd_peak_all_v and
+       vsw_peak_v. On the schematic they reach 1.795, 1.584 and 1.781 V at ff_cold_high, past
+       1.5 V, so the case stays open (``plan:case:stress_every_state``).
+   * - G1
+     - Cser midway between the 4-on and 2-on loop reactances leaves equal and opposite residues
+       and 3 to 5 dB of gain change at the gain-change map's designs.
+     - serious
+     - Cser is the root of abs(Zloop,4on) = 2 abs(Zloop,2on) with the lower string voltage.
+     - ``tests/combiner.test``: at the tool's Cser the gain bench on the schematic at tt is
+       within 0.5 dB of the prediction and under 1 dB (combiner-2.1); at the midway value it
+       misses the 1 dB row (combiner-2.2), so a midway rule would be caught. The tool's own
+       midway figure lies more than 0.5 dB below the schematic's, a listed miss (combiner-2.3).
+   * - G2
+     - The switch's off capacitance in series with Cx adds to the on-state drain capacitance,
+       which a fixed branch-Q rule left out.
+     - serious
+     - The tool takes the switch's off admittance from the technology table and has no fixed
+       branch Q. It stops when no switch width up to sw_w_max_um holds the bounds.
+     - ``tests/combiner.test`` combiner-3.1: the tool's on-state drain admittance against a
+       differential .ac of the unit, real and imaginary parts within 5 % at tt.
+       ``tests/sizing.test`` bounds-2.3: a switch width past reach stops the tool.
+   * - G3
+     - With Cser split into 4 Cser beside each secondary, three sections of the string have no
+       DC path.
+     - minor
+     - A 50 kohm bleed from each floating section to ground in the model.
+     - ``tests/combiner.test``: the .op converges with the string in one piece and split with its
+       bleeds (combiner-1.2, 1.3). Without the bleeds ngspice 45 still finds an operating point
+       through gmin, so the missing bleed is not caught by .op, a listed miss (combiner-1.4).
+   * - G4
+     - vmim_peak_v was not a psat figure, its definition left DC out, and X and the cascode gate
+       carry no label after extraction.
+     - minor
+     - The psat bench prints the largest instantaneous voltage, DC included, across every MIM
+       of the core and every series capacitor of the combiner in each of the four states, from
+       the node pairs the tool writes into ``build/sizing/probes.spice``.
+     - A goal at 15 V, the least BVMIM of the SG13G2 process specification (section 2.12). On
+       the schematic the largest is 2.69 V at ff_cold_high. The labels wait for the unit's
+       layout (``plan:cell:pa_unit_complete``).
+   * - G5
+     - The kit's sg13_hv_nmos switch has an off capacitance with a Q of about 4.5 at 2.4 GHz,
+       and that loss sits on every on drain.
+     - serious
+     - Both switches are characterised into the technology tables with their off admittance,
+       and the thin-oxide sg13_lv_nmos switch is drawn, with X biased at 0.5 V from EN.
+     - With the hv switch the tool finds no drain network that holds 0.5 dB of gain change over
+       the Con spread (``doc/combiner_study.md``). The lv switch's own stress is printed as
+       vsw_peak_v and belongs to case R3.

@@ -21,7 +21,7 @@ namespace eval hand {
     }
     variable decks {
         op   {iq_ma}
-        tran {pout_4on_dbm de_4on_pct ripple_ct_mv settle_db}
+        tran {pout_4on_dbm de_4on_pct ripple_ct_mv settle_db vdrain_fund_v vdrain_min_v vdrain_max_v}
         ac   {gain_4on_ac_db gain_2on_ac_db gain_change_db gain_4on_tran_db gain_2on_tran_db gain_change_tran_db}
         zth  {zth_off_re_ohm zth_off_im_ohm}
     }
@@ -169,10 +169,10 @@ proc hand::corner_include {setting folder} {
 proc hand::predictions {path params} {
     variable corner
     set result [dict create]
-    foreach figure {iq_ma pout_4on_dbm de_4on_pct} {
+    foreach figure {iq_ma pout_4on_dbm de_4on_pct ripple_ct_mv} {
         dict set result $figure [dictfile::number $path $params [list predict $corner $figure]]
     }
-    foreach figure {gain_change_db ripple_ct_mv zth_off_re_ohm zth_off_im_ohm} {
+    foreach figure {gain_change_db zth_off_re_ohm zth_off_im_ohm} {
         dict set result $figure [dictfile::number $path $params $figure]
     }
     return $result
@@ -432,6 +432,8 @@ proc hand::main {arguments} {
         [dict get $predicted zth_off_re_ohm] [dict get $predicted zth_off_im_ohm] \
         [dict get $simulated zth_off_re_ohm] [dict get $simulated zth_off_im_ohm]]
     puts [format "v(out) over the last two saturated periods changes by %.3f dB" [dict get $simulated settle_db]]
+    puts [format "DP1 swings from %.3f to %.3f V, with a fundamental of %.3f V a side" \
+        [dict get $simulated vdrain_min_v] [dict get $simulated vdrain_max_v] [dict get $simulated vdrain_fund_v]]
     if {![passed $rows]} {
         puts "check-hand: FAIL"
         return 1

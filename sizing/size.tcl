@@ -99,7 +99,8 @@ proc size_core {state} {
 
 proc switch_table {design lv tech} {
     if {[dict get $design switch_device] eq "sg13_hv_nmos"} {
-        return [tables::read_hv [file join $tech sg13_hv_nmos.tcl]]
+        set path [file join $tech sg13_hv_nmos.tcl]
+        return [dict replace [tables::read_hv $path] path $path]
     }
     set switch [dict get $lv switch]
     dict set switch path [dict get $lv path]

@@ -212,6 +212,7 @@ test combiner-3.1 {the tool's on-state drain admittance matches an .ac of the un
         csh [expr {[dict get $params csh_pf] * 1e-12}] coff [expr {[dict get $params coff_sw_pf] * 1e-12}] \
         goff 0.0 ron [dict get $params ron_sw_ohm] \
         rcx [expr {[dict get [dictfile::read sizing/tech/sg13_kit.tcl] mim series_ohm] / [dict get $params cx_count]}] \
+        rcsh [expr {[dict get [dictfile::read sizing/tech/sg13_kit.tcl] mim series_ohm] / [dict get $params csh_count]}] \
         rx [expr {[dict get $design x_feed_kohm] * 1000.0}]]
     set lv [tables::read_lv sizing/tech/sg13_lv_nmos.tcl]
     set off [tables::switch_off sizing/tech/sg13_lv_nmos.tcl [dict get $lv switch] tt [dict get $params x_bias_v]]

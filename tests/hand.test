@@ -133,7 +133,7 @@ test hand-3.1 {the figures of every deck are read from its output} -body {
         lappend result {*}[hand::parse_file tests/cases/hand_$name.out [dict get $hand::decks $name]]
     }
     set result
-} -result {iq_ma 52.7343 pout_4on_dbm 21.597 de_4on_pct 35.0728 ripple_ct_mv 23.4373 settle_db 0.0128517 gain_4on_ac_db 5.53467 gain_2on_ac_db 5.54289 gain_change_db 0.00822 gain_4on_tran_db 5.52854 gain_2on_tran_db 5.55957 gain_change_tran_db 0.03103 zth_off_re_ohm 7.91974 zth_off_im_ohm 9.10898}
+} -result {iq_ma 52.7343 vdrain_fund_v 0.887 vdrain_min_v 0.2398 vdrain_max_v 2.0025 pout_4on_dbm 21.597 de_4on_pct 35.0728 ripple_ct_mv 23.4373 settle_db 0.0128517 gain_4on_ac_db 5.53467 gain_2on_ac_db 5.54289 gain_change_db 0.00822 gain_4on_tran_db 5.52854 gain_2on_tran_db 5.55957 gain_change_tran_db 0.03103 zth_off_re_ohm 7.91974 zth_off_im_ohm 9.10898}
 
 test hand-3.2 {a missing simulator output fails with a message} -body {
     hand::parse_file tests/cases/hand_missing.out {iq_ma}
@@ -155,7 +155,7 @@ test hand-3.6 {an output without a figure fails} -body {
     set channel [open tests/cases/hand_tran.out r]
     set output [read $channel]
     close $channel
-    hand::parse truncated [join [lrange [split $output \n] 0 51] \n] [dict get $hand::decks tran]
+    hand::parse truncated [join [lrange [split $output \n] 0 54] \n] [dict get $hand::decks tran]
 } -returnCodes error -result {truncated: no value for de_4on_pct}
 
 test hand-3.7 {a value that is not a finite number fails} -body {
@@ -176,7 +176,7 @@ test hand-3.9 {a non-zero exit of ngspice fails with a message} -body {
 # TOOL OUTPUT AND CORNER
 test hand-4.1 {the predictions come from the tt line and the top level of the parameter file} -body {
     hand::predictions tests/cases/hand.params.tcl [dictfile::read tests/cases/hand.params.tcl]
-} -result {iq_ma 49.14 pout_4on_dbm 22.05 de_4on_pct 30.68 gain_change_db 0 ripple_ct_mv 47.33 zth_off_re_ohm 7.8 zth_off_im_ohm 9.42}
+} -result {iq_ma 49.14 pout_4on_dbm 22.05 de_4on_pct 30.68 ripple_ct_mv 47.33 gain_change_db 0 zth_off_re_ohm 7.8 zth_off_im_ohm 9.42}
 
 test hand-4.2 {a missing parameter file fails with a message} -body {
     check -params tests/cases/no_such.params.tcl

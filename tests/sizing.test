@@ -156,8 +156,10 @@ test netlist-1.3 {no instance line carries m=} -body {
     llength [unit_lines [size_with $base] {^x.*\mm\s*=.*$}]
 } -result 0
 
+# A looser off-drain swing lets the string hold with 5 um fingers, whose junctions the hand
+# figures below are for.
 test netlist-1.4 {every 5 um finger carries its junctions, and the outer m1 of a side the whole source strip} -body {
-    set result [size_with [dict replace $base finger_w_um 5]]
+    set result [size_with [dict replace $base finger_w_um 5 off_swing_max_v 0.3]]
     set bare [unit_lines $result {^x(?!.*\mad=\S+p as=\S+p pd=\S+u ps=\S+u$).*sg13_lv_nmos.*$}]
     set outer [lmap line [unit_lines $result {^xm1[pn]_.*$}] {regexp -inline {as=\S+} $line}]
     list [llength $bare] [lsort -unique [lmap line [unit_lines $result {^xm2.*$}] {regexp -inline {ad=\S+} $line}]] \

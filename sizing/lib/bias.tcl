@@ -11,8 +11,8 @@ proc step::bias {state} {
     set ibias [dict get $design ibias_ua]
     set jbias [dict get $design jbias_ua_per_um]
 
-    # The replica's fingers are m1's, because the current density per um moves with the finger
-    # width (15 % between 6.25 and 10 um fingers in a schematic run), so IBIAS must fill whole ones.
+    # The replica's fingers are m1's, because the current density at a given bias moves with the
+    # finger width, so IBIAS must fill whole ones.
     set width [expr {double($ibias) / $jbias}]
     set fingers [expr {max(1, round($width / $finger))}]
     if {abs($fingers * $finger / $width - 1.0) > 0.02} {

@@ -20,7 +20,8 @@ proc combiner::windings {net} {
 # DRAIN ADMITTANCE
 # Differential admittance of one unit's drains. The drain dict holds single-ended values: the
 # fixed capacitance (device and wiring) and the device's conductance in each state, Ct, Cx with
-# the series resistance of its MIM units, the shunt at X, the switch and the X feed resistor.
+# the series resistance of its MIM units, the shunt at X with its own, the switch and the X feed
+# resistor.
 # The MIMs are multiplied by scale and the device and wiring by fixed_scale (the same unless
 # given), which is how the Con spread is run.
 proc combiner::drain_admittance {w drain on scale {fixed_scale {}}} {
@@ -32,7 +33,11 @@ proc combiner::drain_admittance {w drain on scale {fixed_scale {}}} {
     set jwf [expr {$w * $fixed_scale}]
     if {$on} {
         set fixed [list $gfix_on [expr {$jwf * $cfix_on + $jw * $ct}]]
-        set x_node [list [expr {$goff + 1.0 / $rx}] [expr {$jw * $csh + $jwf * $coff}]]
+        set shunt {0.0 0.0}
+        if {$csh > 0.0} {
+            set shunt [cx::inv [cx::add [list $rcsh 0.0] [cx::inv [list 0.0 [expr {$jw * $csh}]]]]]
+        }
+        set x_node [cx::add $shunt [list [expr {$goff + 1.0 / $rx}] [expr {$jwf * $coff}]]]
     } else {
         set fixed [list $gfix_off [expr {$jwf * $cfix_off + $jw * $ct}]]
         set x_node [list [expr {1.0 / $ron + 1.0 / $rx}] [expr {$jw * $csh}]]

@@ -37,6 +37,9 @@ proc step::devices {state} {
             error "$path: key '$key' gives a finger width of $value um, outside the model's range $wf_min to $wf_max um"
         }
     }
+    if {[catch {geometry::fingers $wf1 $wf2} message]} {
+        error "$path: $message"
+    }
     set l_table [dict get $table l_um]
     if {abs([dict get $design l_um] - $l_table) > 1e-9} {
         error "$path: key 'l_um' = [dict get $design l_um] differs from the table's $l_table um"

@@ -28,6 +28,19 @@ proc geometry::need_nm {params key args} {
 
 # Drawn dimensions in nm of one period of the stacked row, from the parameter file's sizes and
 # strap table. The tiling script and the netlist writer both take them from here.
+# Rows of contacts a strip of a finger of the given width (nm) holds
+proc geometry::contact_rows {width} {
+    return [expr {($width - 140 + 180) / 340}]
+}
+
+proc geometry::fingers {m1_um m2_um} {
+    foreach {key value} [list m1_wf_um $m1_um m2_wf_um $m2_um] {
+        if {[contact_rows [nm $value $key]] < 1} {
+            error "$key of $value um is under the 0.3 um that a contact needs"
+        }
+    }
+}
+
 proc geometry::stack {params} {
     set nf [dict get $params nf]
     set l [nm [dict get $params l_um] l_um]
@@ -38,14 +51,9 @@ proc geometry::stack {params} {
     set strips_source [expr {2 * ($nf / 2 + 1)}]
 
     # Contact columns for the strip that needs most; a 300 nm finger takes one row
-    set fit_rows {{w} {expr {($w - 140 + 180) / 340}}}
-    set rows_source [apply $fit_rows $w1]
-    set rows_drain [apply $fit_rows $w2]
-    foreach {key rows} [list m1_wf_um $rows_source m2_wf_um $rows_drain] {
-        if {$rows < 1} {
-            error "$key of [dict get $params $key] um is under the 0.3 um that a contact needs"
-        }
-    }
+    fingers [dict get $params m1_wf_um] [dict get $params m2_wf_um]
+    set rows_source [contact_rows $w1]
+    set rows_drain [contact_rows $w2]
     set columns 1
     while {$columns * $rows_source < [need $params source_strip contacts]
             || $columns * $rows_drain < [need $params drain_strip contacts]} {

@@ -107,6 +107,13 @@ proc handcheck::tran {root header} {
         {meas tran vrms_early rms v(out) from=$&tstart to=$&tmid} \
         {meas tran vrms_late rms v(out) from=$&tmid to=$&tstop} \
         "let settle = abs(20 * log10(vrms_late / vrms_early))" \
+        {*}[fourier vdrain1 (v(dp1)-v(dn1)) 1] \
+        "let vdrain = vdrain1 / 2" \
+        {meas tran vdrain_low min v(dp1) from=$&tstart to=$&tstop} \
+        {meas tran vdrain_high max v(dp1) from=$&tstart to=$&tstop} \
+        {echo "vdrain_fund_v = $&vdrain"} \
+        {echo "vdrain_min_v = $&vdrain_low"} \
+        {echo "vdrain_max_v = $&vdrain_high"} \
         {echo "pout_4on_dbm = $&pout_dbm"} \
         {echo "de_4on_pct = $&de"} \
         {echo "ripple_ct_mv = $&ripple"} \

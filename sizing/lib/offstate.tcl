@@ -38,21 +38,26 @@ proc offstate::mim_units {kit capacitance_f largest_um} {
     return [dict create count $count side_um [format %.3f $side] c_pf [expr {$value / 1000.0}]]
 }
 
-# Every bound the search scores, with what rounding may use up. A switch at its largest width
-# is named as well, because then the width limit is what stopped the search.
+# Every bound the search scores, with what rounding may use up. Each bound the drawn point misses
+# is named; a switch at its largest width is named as well, because then the width limit is
+# what stopped the search.
 proc offstate::bounds {design misses {switch_w_um 0}} {
     variable slack
+    set missed {}
     dict for {name miss} $misses {
         lassign [dict get $slack $name] allowed key words
         if {$miss > $allowed + 1e-12} {
-            set message "[dict get $design path]: no drain network holds $words within key '$key' =\
-                [dict get $design $key] ([format %.3g $miss] past it at the drawn point)"
-            if {$switch_w_um >= 0.99 * [dict get $design sw_w_max_um]} {
-                append message ", with the switch at its largest, key 'sw_w_max_um' = [dict get $design sw_w_max_um]"
-            }
-            error $message
+            lappend missed "$words within key '$key' = [dict get $design $key] ([format %.3g $miss] past it)"
         }
     }
+    if {[llength $missed] == 0} {
+        return
+    }
+    set message "[dict get $design path]: no drain network holds [join $missed {, nor }] at the drawn point"
+    if {$switch_w_um >= 0.99 * [dict get $design sw_w_max_um]} {
+        append message ", with the switch at its largest, key 'sw_w_max_um' = [dict get $design sw_w_max_um]"
+    }
+    error $message
 }
 
 proc step::offstate {state} {

@@ -1,6 +1,6 @@
 # Step 9: what the benches should show. In each state the drain amplitude of an on unit is where
 # the fundamental of its saturated current, which the stack's knee clips at the drain trough,
-# builds it across the drain load of the string solve. Output power scales from the
+# builds it across the drain load of the string solve, but no more than VDD less the knee. Output power scales from the
 # solve with that current, the DC current and the centre-tap ripple follow from the same
 # waveform, and the off drain's swing scales with the load current.
 proc step::predict {state} {
@@ -26,13 +26,24 @@ proc step::predict {state} {
         set vdrive [dict get $design vdrive_v]
         set dividers [expr {$units * $vdd / ([dict get $design x_divider_kohm] * 1000.0)}]
 
+        # The knee is the stack's on resistance times the peak current, so it scales from the
+        # design point (Vknee at the fundamental i1_ma) with the corner's resistance and with the
+        # current of the state, which is 2 vpk over the drain load.
+        set r1 [expr {0.05 / [tables::id $table $corner [expr {$vbias + $vdrive}] 0.05]}]
+        set r2 [expr {0.05 / [tables::id $table $corner [expr {$vdd - [dict get $sizes vknee_v] / 2.0}] 0.05]}]
+        set r_stack [expr {($r1 + $r2 / [dict get $design m2_w_ratio]) * 1000.0}]
+        set knee_per_amp [expr {[dict get $sizes vknee_v] * $r_stack / [dict get $sizes r_stack_ohm_um]
+            / ([dict get $sizes i1_ma] / 1000.0)}]
+
         set line [dict create]
         foreach count {4 2} {
             set solved [dict get $figures state $count]
-            set terms [waveform::saturated $table $corner $vbias $vdrive $vdd $width \
-                [expr {[dict get $solved z_drain] / 2.0}]]
-            set current [expr {[dict get $terms a1] / 1000.0}]
-            set shape 1.0
+            set z [dict get $solved z_drain]
+            set knee [expr {$vdd * 2.0 * $knee_per_amp / ($z + 2.0 * $knee_per_amp)}]
+            set terms [waveform::saturated $table $corner $vbias $vdrive $vdd $knee \
+                $width [expr {$z / 2.0}]]
+            set current [expr {min([dict get $terms a1] / 1000.0, 2.0 * [dict get $terms vpk] / [dict get $solved z_drain])}]
+            set shape [expr {$current / ([dict get $terms a1] / 1000.0)}]
             set scale [expr {$current / [dict get $solved drive_a]}]
             set pout [expr {[dict get $solved pout_w] * $scale * $scale}]
             set idc [expr {2 * $count * [dict get $terms a0] / 1000.0 * $shape + $static + $dividers}]
@@ -69,6 +80,7 @@ proc step::predict {state} {
         + 2.0 * [cx::im [dict get $on zth]] + 2.0 * [cx::im [dict get $off zth]]) / 2.0}]
     set four [combiner::state $pair $rload $on $off 4 $midway]
     set two [combiner::state $pair $rload $on $off 2 $midway]
+    set midway_change [expr {abs(20.0 * log10([cx::abs [dict get $four is]] / [cx::abs [dict get $two is]]))}]
     # The Con spread with the MIMs alone scaled, as a study on the schematic can run it
     set xc [dict get $figures xc]
     foreach {key scale} [list gain_change_mim_low_db [expr {1.0 - [dict get $setup spread]}] \
@@ -81,7 +93,7 @@ proc step::predict {state} {
     }
 
     dict set state sizes cs_midway_pf [expr {1e12 / ($w * $midway)}]
-    dict set state sizes gain_change_midway_db [expr {abs(20.0 * log10([cx::abs [dict get $four is]] / [cx::abs [dict get $two is]]))}]
+    dict set state sizes gain_change_midway_db $midway_change
 
     lassign [dict get $figures gain_change_db] nominal low high
     set zth [dict get $figures zth_off]

@@ -47,7 +47,8 @@ proc search::drain {setup point} {
     set units [expr {max(1, int(ceil($cx / $mim_largest_f - 1e-9)))}]
     return [dict create cfix_on $cfix_on cfix_off $cfix_off gfix_on $gfix_on gfix_off $gfix_off ct $ct cx $cx csh $csh \
         coff $coff goff [expr {$switch_goff * $wsw}] ron [expr {$switch_ron / $wsw}] \
-        rcx [expr {$mim_series_ohm / $units}] rx $x_feed_ohm]
+        rcx [expr {$mim_series_ohm / $units}] \
+        rcsh [expr {$mim_series_ohm / max(1, int(ceil($csh / $mim_largest_f - 1e-9)))}] rx $x_feed_ohm]
 }
 
 # Root, figures and the penalised score of one candidate

@@ -2,32 +2,42 @@ namespace eval waveform {
     variable points 256
 }
 
-# Fourier terms per um of one side's drain current for vgs = vbias + vdrive cos(theta):
-# peak, dc (a0), fundamental (a1) and second harmonic (a2), all in mA/um.
-proc waveform::terms {table corner vbias vdrive vds} {
-    variable points
+# Peak, dc (a0), fundamental (a1) and second harmonic (a2) of samples taken evenly over one
+# period, starting at theta = 0
+proc waveform::fourier {samples} {
+    set count [llength $samples]
     set pi [expr {acos(-1)}]
     set sum0 0.0
     set sum1 0.0
     set cos2 0.0
     set sin2 0.0
-    set peak 0.0
-    for {set index 0} {$index < $points} {incr index} {
-        set theta [expr {2.0 * $pi * $index / $points}]
-        set vgs [expr {$vbias + $vdrive * cos($theta)}]
-        set vgs [expr {max($vgs, [lindex [dict get $table vgs_v] 0])}]
-        set current [tables::id $table $corner $vgs $vds]
-        set peak [expr {max($peak, $current)}]
+    set index 0
+    foreach current $samples {
+        set theta [expr {2.0 * $pi * $index / $count}]
         set sum0 [expr {$sum0 + $current}]
         set sum1 [expr {$sum1 + $current * cos($theta)}]
         set cos2 [expr {$cos2 + $current * cos(2.0 * $theta)}]
         set sin2 [expr {$sin2 + $current * sin(2.0 * $theta)}]
+        incr index
     }
     return [dict create \
-        peak $peak \
-        a0 [expr {$sum0 / $points}] \
-        a1 [expr {2.0 * $sum1 / $points}] \
-        a2 [expr {2.0 * hypot($cos2, $sin2) / $points}]]
+        peak [tcl::mathfunc::max {*}$samples] \
+        a0 [expr {$sum0 / $count}] \
+        a1 [expr {2.0 * $sum1 / $count}] \
+        a2 [expr {2.0 * hypot($cos2, $sin2) / $count}]]
+}
+
+# Fourier terms per um of one side's drain current for vgs = vbias + vdrive cos(theta), in mA/um
+proc waveform::terms {table corner vbias vdrive vds} {
+    variable points
+    set pi [expr {acos(-1)}]
+    set floor [lindex [dict get $table vgs_v] 0]
+    set samples {}
+    for {set index 0} {$index < $points} {incr index} {
+        set vgs [expr {max($vbias + $vdrive * cos(2.0 * $pi * $index / $points), $floor)}]
+        lappend samples [tables::id $table $corner $vgs $vds]
+    }
+    return [fourier $samples]
 }
 
 # Current density (mA/um) of one device with the drain below the table's first VDS taken as a
@@ -65,11 +75,13 @@ proc waveform::stack {table corner vg vd vdd} {
 
 # Saturated drain current of one side, with the drain at vdd - vpk cos(theta) while the gate is at
 # vbias + vdrive cos(theta). The amplitude is where the fundamental of the stack's current builds
-# it across the side's load, vpk = a1 z_side. Returns vpk (V) and peak, a0, a1, a2 in mA for the
+# it across the side's load, vpk = a1 z_side, but no more than vdd - vknee: the drain's second
+# harmonic deepens the trough, so the fundamental can't reach the knee (0.89 V against 0.96 V a
+# side in a tt run of the committed design). Returns vpk (V) and peak, a0, a1, a2 in mA for the
 # whole width.
-proc waveform::saturated {table corner vbias vdrive vdd width z_side} {
+proc waveform::saturated {table corner vbias vdrive vdd vknee width z_side} {
     set low 0.0
-    set high [expr {0.999 * $vdd}]
+    set high [expr {$vdd - $vknee}]
     for {set step 0} {$step < 22} {incr step} {
         set vpk [expr {0.5 * ($low + $high)}]
         set terms [clipped $table $corner $vbias $vdrive $vdd $vpk $width]
@@ -85,22 +97,12 @@ proc waveform::saturated {table corner vbias vdrive vdd width z_side} {
 proc waveform::clipped {table corner vbias vdrive vdd vpk width} {
     set count 64
     set pi [expr {acos(-1)}]
-    set sum0 0.0
-    set sum1 0.0
-    set cos2 0.0
-    set sin2 0.0
-    set peak 0.0
+    set samples {}
     for {set index 0} {$index < $count} {incr index} {
         set theta [expr {2.0 * $pi * $index / $count}]
         set vg [expr {$vbias + $vdrive * cos($theta)}]
         set drain [expr {$vdd - $vpk * cos($theta)}]
-        set current [expr {$width * [stack $table $corner $vg $drain $vdd]}]
-        set peak [expr {max($peak, $current)}]
-        set sum0 [expr {$sum0 + $current}]
-        set sum1 [expr {$sum1 + $current * cos($theta)}]
-        set cos2 [expr {$cos2 + $current * cos(2.0 * $theta)}]
-        set sin2 [expr {$sin2 + $current * sin(2.0 * $theta)}]
+        lappend samples [expr {$width * [stack $table $corner $vg $drain $vdd]}]
     }
-    return [dict create peak $peak a0 [expr {$sum0 / $count}] a1 [expr {2.0 * $sum1 / $count}] \
-        a2 [expr {2.0 * hypot($cos2, $sin2) / $count}]]
+    return [fourier $samples]
 }
