@@ -55,7 +55,7 @@ of the string of 0.8. Steps 2 to 6 run as one fixed point with the device width.
 
 ## Chosen point
 
-`tclsh sizing/size.tcl` at commit COMMIT (single-ended values a side unless marked):
+`tclsh sizing/size.tcl` at commit f0aa96d (single-ended values a side unless marked):
 
 | quantity | value |
 |---|---|
@@ -78,7 +78,7 @@ of the string of 0.8. Steps 2 to 6 run as one fixed point with the device width.
 ## Bench figures on the schematic
 
 Every figure below comes from `signoff sim signoff/pa_core.toml BENCH --schematic` (all three
-corners in one run) on the netlists of commit COMMIT. Units go off from unit 4, so with 2 on the
+corners in one run) on the netlists of commit f0aa96d. Units go off from unit 4, so with 2 on the
 off units are 3 and 4.
 
 | row | limit | tt | ss_hot_low | ff_cold_high |

@@ -194,7 +194,7 @@ check holds the committed figure to it within 5 %.
 
 ## Design point
 
-`tclsh sizing/size.tcl` on `design/pa_core.tcl` at commit COMMIT (design target 22.5 dBm,
+`tclsh sizing/size.tcl` on `design/pa_core.tcl` at commit f0aa96d (design target 22.5 dBm,
 VDD = 1.2 V, jbias = 5 uA/um, vdrive = 0.6 V, knee at 0.2 VDD) settles in two passes. The
 combiner and the off branch are tabled in `doc/combiner_study.md`.
 
@@ -246,7 +246,7 @@ then Zth in the sign convention of `combiner::thevenin`. The small-drive transie
 The check fails on a missing tool output, deck, included file or kit file, on an ngspice error
 line or non-zero exit, and on a figure that is missing or not a number.
 
-We ran `make check-hand` on the tree of commit COMMIT. The last two rows take the .ac figure of
+We ran `make check-hand` on the tree of commit f0aa96d. The last two rows take the .ac figure of
 the same deck as the prediction.
 
 | figure | predicted | simulated | error |
