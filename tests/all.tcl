@@ -33,6 +33,8 @@ foreach file [lsort [glob tests/$pattern.test]] {
     }
 }
 
+# tcltest names a failed test on two lines, at its start and at its end
+set failed [lsort -unique $failed]
 set unlisted {}
 foreach name $failed {
     if {[dict exists $misses $name]} {

@@ -102,6 +102,11 @@ off units are 3 and 4.
 | switch current of an on unit, peak | 0.11 mA | 0.01 mA | 0.20 mA |
 | settle_db, largest of the four states | 0.018 | 0.018 | 0.039 |
 
+The two-tone stretch row (im3_6db, at most -30 dBc, tt only) gives -22.6 dBc in the CI run of
+`signoff run signoff/pa_core.toml` on commit f0aa96d. Its bench drives each tone at vdrive / 4, 6 dB
+under the saturating drive in peak envelope, where the two tones together come out at 10.5 dBm,
+11 dB under psat_4on rather than the 6 dB of output back-off the row names.
+
 The gain change over the Con spread was run on netlists whose drain MIMs (Ct, Cx and the shunt)
 the tool scaled in area (`tclsh sizing/size.tcl -out build/study/mim_F -mim-scale F`, then
 `signoff sim signoff/pa_core.toml gain --corner tt --schematic -D netlist=build/study/mim_F/netlist`):
@@ -161,5 +166,6 @@ builds the replica from whole m1 fingers and stops when IBIAS can't fill them.
   drain sits near its trough. The hand check holds the 4-on figures only.
 - The search of step 5 is a seeded random one and sits close to its bounds, so a small change of
   the model can move it to a different point or make it miss a bound (attempt 5).
+- The two-tone bench does not search its drive for 6 dB of output back-off yet.
 - The damping branch takes 216 MIM units of 50 um (0.54 mm2) at three times the bypass; its size
   and the MIM area budget are for the layout to settle.
