@@ -25,7 +25,7 @@ stops, writing nothing, when one falls short of the tool's figure.
 ## Counts
 
 Drawn against asked, for one side's drain and the unit's source, from the tiling script's report
-on the layout of commit 7611d54 (42.5 mA a drain):
+on the layout of commit 7611d54 (136 fingers of 5 um, 42.5 mA a drain):
 
 | strap | contacts | Via1 | Via4 | TopVia1 | TopVia2 | TopMetal1 | TopMetal2 |
 |---|---|---|---|---|---|---|---|
@@ -55,7 +55,7 @@ slits over a MIM; density is not run on this cell yet.
 Magic counts the whole outline of a diffusion region, gate edges included, and splits the
 region's area and perimeter equally between the devices beside it. An inner source strip, a drain
 strip and an m1-m2 junction each serve two fingers, and the outer source strip of a side serves
-one. The schematic follows the same split. For the 5 um fingers of the committed design (380 nm
+one. The schematic follows the same split. For the 5 um fingers of the design of commit 0aa22b0 (380 nm
 strips, 230 nm junction) it writes exactly what the extraction holds:
 
 | finger | ad | as | pd | ps |
@@ -86,3 +86,15 @@ On the layout of the working tree on top of commit 0aa22b0 (136 fingers of 5 um 
 
 With cwire_ff at 393.3 fF the check predicts 983.8 fF for the larger drain against 983.8 fF
 extracted, an error of 0.00 %. The drawn junctions take 102.4 fF off each drain.
+
+On the layout of commit 7feaed0 (112 fingers of 10 um a side), in the CI run of `.ci/run` on a
+clean clone of that commit:
+
+| netlist | DP | DN |
+|---|---|---|
+| schematic, drawn junctions | 993.1 fF | 993.1 fF |
+| extracted | 1429.0 fF | 1478.0 fF |
+
+cwire_ff scaled to this width is 500.4 fF, so the check predicts 1493.4 fF for the larger drain
+against 1478.0 fF extracted, an error of +1.05 %. The same run gives pa_stack 58971 um2 and
+1668 fF of wiring, and drc, lvs, pex and lef pass.
