@@ -3,6 +3,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib dictfile.tcl]
+source [file join $here lib options.tcl]
 
 namespace eval cdrain {
     variable tolerance 0.05
@@ -177,29 +178,18 @@ proc cdrain::report {schematic extracted verdict design} {
     return [join $lines \n]
 }
 
-proc cdrain::option {arguments name default} {
-    set index [lsearch -exact $arguments $name]
-    if {$index < 0} {
-        return $default
-    }
-    if {$index + 1 >= [llength $arguments]} {
-        error "option $name needs a value"
-    }
-    return [lindex $arguments [expr {$index + 1}]]
-}
-
 proc cdrain::main {arguments} {
     global env
     foreach argument $arguments {
-        if {[string match -* $argument] && $argument ni {-schematic -extracted -design -out}} {
+        if {[string match -* $argument] && $argument ni {-schematic -extracted -design -params -out}} {
             error "unknown option $argument"
         }
     }
-    set schematic_path [option $arguments -schematic build/netlist/pa_stack.spice]
-    set extracted_path [option $arguments -extracted build/extracted/pa_stack.spice]
-    set design_path [option $arguments -design design/pa_core.tcl]
-    set params_path [option $arguments -params build/sizing/pa_core.params.tcl]
-    set folder [option $arguments -out build/cdrain]
+    set schematic_path [options::value $arguments -schematic build/netlist/pa_stack.spice]
+    set extracted_path [options::value $arguments -extracted build/extracted/pa_stack.spice]
+    set design_path [options::value $arguments -design design/pa_core.tcl]
+    set params_path [options::value $arguments -params build/sizing/pa_core.params.tcl]
+    set folder [options::value $arguments -out build/cdrain]
 
     # INPUTS
     set design [dictfile::read $design_path]

@@ -3,6 +3,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib dictfile.tcl]
+source [file join $here lib options.tcl]
 
 namespace eval hand {
     variable corner tt
@@ -376,17 +377,6 @@ proc hand::simulate {folders} {
     return $result
 }
 
-proc hand::option {arguments name default} {
-    set index [lsearch -exact $arguments $name]
-    if {$index < 0} {
-        return $default
-    }
-    if {$index + 1 >= [llength $arguments]} {
-        error "option $name needs a value"
-    }
-    return [lindex $arguments [expr {$index + 1}]]
-}
-
 proc hand::main {arguments} {
     global env
     variable corner
@@ -396,10 +386,10 @@ proc hand::main {arguments} {
             error "unknown option $name"
         }
     }
-    set params_path [option $arguments -params build/sizing/pa_core.params.tcl]
-    set limits_path [option $arguments -limits signoff/pa_core.limits.toml]
-    set deck_folder [option $arguments -decks build/sizing/check]
-    set out [option $arguments -out build/check]
+    set params_path [options::value $arguments -params build/sizing/pa_core.params.tcl]
+    set limits_path [options::value $arguments -limits signoff/pa_core.limits.toml]
+    set deck_folder [options::value $arguments -decks build/sizing/check]
+    set out [options::value $arguments -out build/check]
 
     # INPUTS
     set predicted [predictions $params_path [dictfile::read $params_path]]

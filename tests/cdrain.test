@@ -56,6 +56,11 @@ test cdrain-2.3 {the check compares the larger drains of both netlists, in eithe
 } -result {{DP 600.0 DP 1000.0} {DN 1000.0 DP 1000.0}}
 
 # BAD INPUT
+test cdrain-3.6 {a missing parameter file given with -params fails with a message naming it} -body {
+    lassign [check -params tests/cases/no_such.params.tcl -out build/tests/cdrain] status output
+    list $status [string match "*tests/cases/no_such.params.tcl*" $output] [string match "*unknown option*" $output]
+} -result {1 1 0}
+
 test cdrain-3.1 {a missing extracted netlist fails with a message} -body {
     check -schematic tests/cases/cdrain_pa_stack.spice -extracted tests/cases/no_such_pa_stack.spice \
         -out build/tests/cdrain
