@@ -7,7 +7,9 @@ about it and the test or run that covers it. Where that test does not exist yet,
 and ``signoff/pending`` carries a ``plan:`` or spec row for it. Rows DR1 to DR11 came from the
 first reading, rows R1 to R3 from a second reading of the plan, which was checked by simulation
 where a block of ours already existed, and rows G1 to G5 from the review of the gain-change map
-and of the switch measurement.
+and of the switch measurement. Figures in the last column come from the schematic runs of
+``signoff sim`` and ``make check-hand`` on commit f0aa96d that ``doc/combiner_study.md`` and
+``doc/sizing.md`` record.
 
 .. list-table::
    :header-rows: 1
