@@ -16,8 +16,15 @@ build: sizing layout
 sizing:
 	$(TCLSH) sizing/size.tcl
 
+KLAYOUT = klayout -zz
+
 layout: sizing
 	$(MAGIC) layout/pa_stack.tcl < /dev/null
+	$(MAGIC) layout/pa_unit.tcl < /dev/null
+	$(KLAYOUT) -r layout/extblock.py -rd gds=build/layout/pa_unit.gds
+	$(MAGIC) layout/pa_core.tcl < /dev/null
+	$(KLAYOUT) -r layout/extblock.py -rd gds=build/layout/pa_core.gds
+	$(KLAYOUT) -r layout/labels.py -rd gds=build/layout/pa_core.gds -rd labels=build/layout/pa_core.labels.txt
 
 signoff:
 	signoff run $(CONFIG)

@@ -3,6 +3,8 @@ PA core at the saturating drive, 4, 3, 2 and 1 units on
 * (EN4 first), so with 2 on, units 3 and 4 are the off ones. Every run has a fixed step of a
 * 64th of the carrier period and stops after 24 periods; the last two are kept and measured.
 * Output power is the carrier's Fourier term of v(out) over those two periods.
+* The switch current of an on unit is not measured, since an extracted netlist cannot name the
+* device. Its lowest X node stands for it: the switch conducts once X falls about a threshold below VSS.
 .include $ROOT/build/sizing/combiner.spice
 .include $ROOT/build/sizing/design.param
 .include $ROOT/build/sizing/probes.spice
@@ -51,7 +53,6 @@ let tmid = tstop - period
 * 4 ON
 alterparam units_on = 4
 reset
-save all @n.xdut.xu1.xswp.nsg13_lv_nmos[ids]
 tran $&tstep $&tstop $&tstart
 let phase = 2 * pi * f0 * (time - tstart)
 let last = length(time) - 1
@@ -88,16 +89,18 @@ echo "vmim_peak_v = $&mim"
 echo "vds_peak_all_v = $&all_vds"
 echo "vgd_peak_all_v = $&all_vgd"
 echo "vsw_peak_v = $&all_switch"
+meas tran xlow1 min v(xlow_u1) from=$&tstart to=$&tstop
+meas tran xlow2 min v(xlow_u2) from=$&tstart to=$&tstop
+meas tran xlow3 min v(xlow_u3) from=$&tstart to=$&tstop
+meas tran xlow4 min v(xlow_u4) from=$&tstart to=$&tstop
+let x_on_min = min(min(xlow1, xlow2), min(xlow3, xlow4))
+echo "x_on_min_v = $&x_on_min"
 let cosine2 = integ(v(vdd) * cos(2 * phase))
 let sine2 = integ(v(vdd) * sin(2 * phase))
 let ripple = 1000 * sqrt(cosine2[last] * cosine2[last] + sine2[last] * sine2[last]) / period
-meas tran isw_max max @n.xdut.xu1.xswp.nsg13_lv_nmos[ids] from=$&tstart to=$&tstop
-meas tran isw_min min @n.xdut.xu1.xswp.nsg13_lv_nmos[ids] from=$&tstart to=$&tstop
-let isw_peak = 1000 * max(isw_max, -isw_min)
 let vds_peak = max(all_vds, all_switch)
 echo "vds_peak_v = $&vds_peak"
 echo "ripple_ct_mv = $&ripple"
-echo "isw_on_peak_ma = $&isw_peak"
 
 * 3 ON
 alterparam units_on = 3
@@ -138,6 +141,11 @@ echo "vmim_peak_v = $&mim"
 echo "vds_peak_all_v = $&all_vds"
 echo "vgd_peak_all_v = $&all_vgd"
 echo "vsw_peak_v = $&all_switch"
+meas tran xlow1 min v(xlow_u1) from=$&tstart to=$&tstop
+meas tran xlow2 min v(xlow_u2) from=$&tstart to=$&tstop
+meas tran xlow3 min v(xlow_u3) from=$&tstart to=$&tstop
+let x_on_min = min(min(xlow1, xlow2), xlow3)
+echo "x_on_min_v = $&x_on_min"
 
 * 2 ON
 alterparam units_on = 2
@@ -178,6 +186,10 @@ echo "vmim_peak_v = $&mim"
 echo "vds_peak_all_v = $&all_vds"
 echo "vgd_peak_all_v = $&all_vgd"
 echo "vsw_peak_v = $&all_switch"
+meas tran xlow1 min v(xlow_u1) from=$&tstart to=$&tstop
+meas tran xlow2 min v(xlow_u2) from=$&tstart to=$&tstop
+let x_on_min = min(xlow1, xlow2)
+echo "x_on_min_v = $&x_on_min"
 let off_vds = max(vds3, vds4)
 let off_vgd = max(vgd3, vgd4)
 let ratio = de / tran1.de
@@ -224,5 +236,8 @@ echo "vmim_peak_v = $&mim"
 echo "vds_peak_all_v = $&all_vds"
 echo "vgd_peak_all_v = $&all_vgd"
 echo "vsw_peak_v = $&all_switch"
+meas tran xlow1 min v(xlow_u1) from=$&tstart to=$&tstop
+let x_on_min = xlow1
+echo "x_on_min_v = $&x_on_min"
 .endc
 .end

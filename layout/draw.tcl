@@ -14,6 +14,9 @@ namespace eval stack {
         via5 {620 220 220 0}
         via6 {1900 60 60 0}
     }
+
+    # Metal past a cut region that the upper metal's overlap rule asks for
+    variable inset {via1 50 via2 50 via3 50 via4 50 via5 320 via6 100}
 }
 
 foreach library {dictfile geometry} {
@@ -90,4 +93,20 @@ proc stack::pin {name index layer x0 y0 x1 y1} {
     box [um $x0] [um $y0] [um $x1] [um $y1]
     label $name c $layer
     port make $index
+}
+
+# Via stack from metal level low to high over a box, each cut array inset
+# far enough for the metals' overlap rules.
+proc stack::post {x0 y0 x1 y1 low high} {
+    variable inset
+    for {set level $low} {$level <= $high} {incr level} {
+        rect m$level $x0 $y0 $x1 $y1
+    }
+    set placed 0
+    for {set level $low} {$level < $high} {incr level} {
+        set cut [dict get $inset via$level]
+        incr placed [lindex [fill via$level [expr {$x0 + $cut}] [expr {$y0 + $cut}] \
+            [expr {$x1 - $cut}] [expr {$y1 - $cut}]] 0]
+    }
+    return $placed
 }

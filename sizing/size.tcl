@@ -46,6 +46,9 @@ proc params_text {state header} {
         }
         lappend lines "$key $value"
     }
+    foreach key {inv_wn_um inv_wp_um} {
+        lappend lines "$key [dict get $state design $key]"
+    }
     lappend lines "straps \{"
     dict for {strap counts} [dict get $state sizes straps] {
         lappend lines "    $strap \{$counts\}"

@@ -64,9 +64,12 @@ proc benchfiles::design_param {sizes design header} {
 # Probes a bench reads as single nodes. vmim is the largest instantaneous voltage across every MIM
 # of the core and every series capacitor of the combiner, DC included. vds_uN and vgd_uN are the
 # largest drain-source and drain-gate voltages of m1 and m2 in unit N (first and last finger of
-# each side), and vsw_uN the larger of the switch's drain-source and drain-gate voltages. A chain
-# of behavioural sources each takes the larger of the one before and its own term.
-proc benchfiles::chain {name terms} {
+# each side), vsw_uN the larger of the switch's drain-source and drain-gate voltages, and xlow_uN
+# the lower of the unit's two X nodes. A chain of behavioural sources each takes the larger (or
+# the smaller) of the one before and its own term.
+# After extraction the stack's junctions are reached only where the top cell labels them, because
+# the match cannot tell one finger's junction from another's and leaves them unnamed.
+proc benchfiles::chain {name terms {pick max}} {
     set lines {}
     set previous {}
     set index 0
@@ -75,7 +78,7 @@ proc benchfiles::chain {name terms} {
         if {$previous eq {}} {
             lappend lines "b${name}_$index ${name}_$index 0 v=$term"
         } else {
-            lappend lines "b${name}_$index ${name}_$index 0 v=max(v($previous),$term)"
+            lappend lines "b${name}_$index ${name}_$index 0 v=${pick}(v($previous),$term)"
         }
         set previous ${name}_$index
     }
@@ -100,6 +103,7 @@ proc benchfiles::probes {sizes design header} {
         set vds {}
         set vgd {}
         set switch {}
+        set low {}
         foreach {side drain gate x} [list p dp$unit inp xp n dn$unit inn xn] {
             foreach finger [lsort -unique [list 1 $last]] {
                 set junction v($u.xstack.j${side}_$finger)
@@ -107,8 +111,10 @@ proc benchfiles::probes {sizes design header} {
                 lappend vgd "v($drain)-v($u.cg)" "$junction-v($gate)"
             }
             lappend switch "v($u.$x)" "v($u.$x)-v($u.enb)"
+            lappend low "v($u.$x)"
         }
-        lappend lines {*}[chain vds_u$unit $vds] {*}[chain vgd_u$unit $vgd] {*}[chain vsw_u$unit $switch]
+        lappend lines {*}[chain vds_u$unit $vds] {*}[chain vgd_u$unit $vgd] {*}[chain vsw_u$unit $switch] \
+            {*}[chain xlow_u$unit $low min]
     }
     return "[join $lines \n]\n"
 }

@@ -33,9 +33,15 @@ proc corenet::junctions {fingers width} {
     return [format "ad=%.6gp as=%.6gp pd=%.6gu ps=%.6gu" $drain_area $source_area $drain_perimeter $source_perimeter]
 }
 
-proc corenet::mos {name drain gate source body device width length fingers} {
+# A device drawn as rows of fingers; each row starts and ends with a source strip
+proc corenet::mos {name drain gate source body device width length fingers {rows 1}} {
     set finger [expr {double($width) / $fingers}]
-    return "$name $drain $gate $source $body $device w=[um $width] l=[um $length] ng=$fingers [junctions $fingers $finger]"
+    set row [junctions [expr {$fingers / $rows}] $finger]
+    set junctions [lmap term $row {
+        regexp {^(\w+)=([0-9.e+-]+)(\w)$} $term -> key value unit
+        format "%s=%.6g%s" $key [expr {$rows * $value}] $unit
+    }]
+    return "$name $drain $gate $source $body $device w=[um $width] l=[um $length] ng=$fingers [join $junctions]"
 }
 
 proc corenet::mims {prefix top bottom count side} {
@@ -77,7 +83,7 @@ proc corenet::pa_unit {sizes design header} {
         lappend lines {*}[mims xcx$side $drain $x [dict get $sizes cx_count] [dict get $sizes cx_side_um]]
         lappend lines {*}[mims xcsh$side $x VSS [dict get $sizes csh_count] [dict get $sizes csh_side_um]]
         lappend lines [mos xsw$side $x ENB VSS VSS $switch [dict get $sizes sw_w_um] [dict get $sizes sw_l_um] \
-            [dict get $sizes sw_nf]]
+            [dict get $sizes sw_nf] [geometry::switch_rows [dict get $sizes sw_nf]]]
     }
 
     lappend lines "* X BIAS"

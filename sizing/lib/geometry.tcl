@@ -124,3 +124,14 @@ proc geometry::junctions {params} {
         m1 [dict create ad $junction_area as $source_area pd $junction_perimeter ps $source_perimeter] \
         m2 [dict create ad $drain_area as $junction_area pd $drain_perimeter ps $junction_perimeter]]
 }
+
+# Rows of the off-state switch: the fewest rows of an even finger count, each short enough to
+# stand beside the Cx grid (170 fingers of a 510 nm pitch).
+proc geometry::switch_rows {fingers} {
+    for {set rows 1} {$rows <= $fingers} {incr rows} {
+        if {$fingers % $rows == 0 && ($fingers / $rows) % 2 == 0 && $fingers / $rows <= 170} {
+            return $rows
+        }
+    }
+    error "no even split of $fingers switch fingers into rows of at most 170"
+}

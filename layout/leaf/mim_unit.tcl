@@ -4,7 +4,7 @@ namespace eval leaf {}
 # and TopMetal1 plates keep 600 nm around the MIM (MIM.c), so units placed
 # 1.2 um apart share both plates. The Vmim field sits 200 nm inside the MIM,
 # as the kit's generator draws it.
-proc leaf::bypass_cap {name width length} {
+proc leaf::mim_unit {name width length} {
     load $name
     stack::rect m5 -600 -600 [expr {$width + 600}] [expr {$length + 600}]
     stack::rect m6 -600 -600 [expr {$width + 600}] [expr {$length + 600}]

@@ -1,0 +1,309 @@
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
+namespace eval core {
+    variable root [pwd]
+}
+
+proc core::read_params {path} {
+    set params [::dictfile::read $path]
+    foreach key {damp_count damp_side_um damp_bars damp_w_um damp_l_um rep_nf rep_wf_um l_um
+            feed_w_um feed_l_um} {
+        ::dictfile::number $path $params $key
+    }
+    foreach key {damp_count damp_bars rep_nf} {
+        set value [dict get $params $key]
+        if {![string is integer -strict $value] || $value < 1} {
+            error "$path: $key must be a positive count, not $value"
+        }
+    }
+    return $params
+}
+
+proc core::shift {box dx {dy 0}} {
+    lassign $box x0 y0 x1 y1
+    return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+}
+
+proc core::area {entry} {
+    return [lrange $entry 1 4]
+}
+
+# MAIN
+proc core::main {} {
+    variable root
+    global env
+
+    set params_file build/sizing/pa_core.params.tcl
+    set cell pa_core
+    set layout_dir build/layout
+    set lef_dir build/lef
+    foreach {variable name} {CORE_PARAMS params_file CORE_CELL cell
+            CORE_LAYOUT layout_dir CORE_LEF lef_dir} {
+        if {[info exists env($variable)] && $env($variable) ne ""} {
+            set $name $env($variable)
+        }
+    }
+    set mag_dir [file join $root $layout_dir]
+    set lef_file [file join $root $lef_dir $cell.lef]
+    foreach name [concat $cell [lmap leaf {damp bar feed replica replica_ring ring} {string cat ${cell}_$leaf}]] {
+        file delete [file join $mag_dir $name.mag]
+    }
+    file delete [file join $mag_dir $cell.gds] [file join $mag_dir $cell.labels.txt] $lef_file
+
+    set params [read_params [file join $root $params_file]]
+    set unit [::dictfile::read [file join $mag_dir pa_unit.terminals.tcl]]
+    foreach leaf {mim_unit guard_ring switch rppd} {
+        uplevel #0 [list source [file join $stack::here leaf $leaf.tcl]]
+    }
+    file mkdir $mag_dir [file dirname $lef_file]
+    cd $mag_dir
+
+    # UNIT ROW
+    # Units stand side by side, each gap carrying the INN riser of the unit on
+    # its left and the INP riser of the unit on its right.
+    set units 4
+    lassign [dict get $unit ring] unit_left unit_bottom unit_right unit_top
+    set pitch [stack::snap [expr {$unit_right - $unit_left + 20000}]]
+    set origins {}
+    for {set k 0} {$k < $units} {incr k} {
+        lappend origins [expr {$k * $pitch}]
+    }
+    set row_left [expr {$unit_left - 12000}]
+    set row_right [expr {[lindex $origins end] + $unit_right + 12000}]
+    set riser 6000
+
+    # INPUT BUSES
+    set inp_bus [list [expr {$unit_top + 3000}] [expr {$unit_top + 11000}]]
+    set inn_bus [list [expr {$unit_top + 14000}] [expr {$unit_top + 22000}]]
+
+    # DAMPING PLAN
+    set side [stack::nm [dict get $params damp_side_um] damp_side_um]
+    set count [dict get $params damp_count]
+    set columns [expr {($row_right - $row_left + 1200) / ($side + 1200)}]
+    set rows [expr {($count + $columns - 1) / $columns}]
+    set array_w [expr {$columns * ($side + 1200) - 1200}]
+    set array_left [expr {(($row_left + $row_right - $array_w) / 20) * 10}]
+    set array_top [expr {$unit_bottom - 34000}]
+    set array_bottom [expr {$array_top - $rows * ($side + 1200) + 1200}]
+    set bar_w [stack::nm [dict get $params damp_w_um] damp_w_um]
+    set bar_l [expr {round([dict get $params damp_l_um] * 1000.0)}]
+    set bars [dict get $params damp_bars]
+
+    # RING PLAN
+    set ring 600
+    set feed_left [expr {$row_left - 50000}]
+    set inner_left [expr {$feed_left - 2000}]
+    set inner_right [expr {$row_right + 2000}]
+    set inner_bottom [expr {$array_bottom - 600 - 2000}]
+    set inner_top [expr {[lindex $inn_bus 1] + 2000}]
+    set outer_left [expr {$inner_left - $ring}]
+    set outer_right [expr {$inner_right + $ring}]
+    set outer_top [expr {$inner_top + $ring}]
+
+    # LEAF CELLS
+    leaf::mim_unit ${cell}_damp $side $side
+    set bar [leaf::rppd ${cell}_bar $bar_w $bar_l]
+    set narrow [stack::nm [dict get $params feed_w_um] feed_w_um]
+    set feed [leaf::rppd ${cell}_feed $narrow [expr {round([dict get $params feed_l_um] * 1000.0)}]]
+    set replica [leaf::switch ${cell}_replica [dict get $params rep_nf] \
+        [stack::nm [dict get $params rep_wf_um] rep_wf_um] [stack::nm [dict get $params l_um] l_um]]
+    lassign [dict get $replica size] rep_w rep_h
+    set rep_ring [list [expr {$feed_left + 2000}] [expr {$unit_top - 40000}] \
+        [expr {$feed_left + 2000 + $rep_w + 4000}] [expr {$unit_top - 40000 + $rep_h + 4000}]]
+    leaf::guard_ring ${cell}_replica_ring [expr {[lindex $rep_ring 2] - [lindex $rep_ring 0]}] \
+        [expr {[lindex $rep_ring 3] - [lindex $rep_ring 1]}] $ring
+    leaf::guard_ring ${cell}_ring [expr {$inner_right - $inner_left}] \
+        [expr {$inner_top - $inner_bottom}] $ring
+
+    load $cell
+    foreach origin $origins {
+        stack::place pa_unit $origin 0
+    }
+
+    # INPUT RISERS
+    # TopMetal1 risers from each unit's gate pin up to the buses; INN climbs
+    # to TopMetal2 under the INP bus and crosses it there.
+    set inp_left {}
+    set inn_right {}
+    foreach origin $origins {
+        lassign [core::shift [core::area [dict get $unit INP]] $origin] px0 py0 px1 py1
+        set x1 [expr {$px0 - 2000}]
+        set x0 [expr {$x1 - $riser}]
+        stack::rect m2 $x0 $py0 $px1 $py1
+        stack::post $x0 $py0 $x1 $py1 2 6
+        stack::rect m6 $x0 $py0 $x1 [lindex $inp_bus 1]
+        lappend inp_left $x0
+
+        lassign [core::shift [core::area [dict get $unit INN]] $origin] nx0 ny0 nx1 ny1
+        set x0 [expr {$nx1 + 2000}]
+        set x1 [expr {$x0 + $riser}]
+        stack::rect m2 $nx0 $ny0 $x1 $ny1
+        stack::post $x0 $ny0 $x1 $ny1 2 6
+        set turn [expr {[lindex $inp_bus 0] - 1640}]
+        stack::rect m6 $x0 $ny0 $x1 $turn
+        stack::rect m7 $x0 [expr {$turn - 4000}] $x1 [lindex $inn_bus 1]
+        stack::fill via6 [expr {$x0 + 100}] [expr {$turn - 3900}] [expr {$x1 - 100}] [expr {$turn - 100}]
+        lappend inn_right $x1
+    }
+    set bus_left [expr {$feed_left - 1000}]
+    stack::rect m6 $bus_left [lindex $inp_bus 0] [lindex $inn_right end] [lindex $inp_bus 1]
+    stack::rect m7 $bus_left [lindex $inn_bus 0] [lindex $inn_right end] [lindex $inn_bus 1]
+
+    # BIAS REPLICA AND FEEDS
+    # The replica's drain sheet covers its gate bus, so one post ties gate and
+    # drain to IBIAS; the feeds run from IBIAS up to the buses.
+    lassign $rep_ring rx0 ry0 rx1 ry1
+    set rep_x [expr {$rx0 + 2000}]
+    set rep_y [expr {$ry0 + 2000}]
+    stack::place ${cell}_replica $rep_x $rep_y
+    lassign [core::shift [core::area [dict get $replica G]] $rep_x $rep_y] gx0 gy0 gx1 gy1
+    stack::post $gx0 $gy0 $gx1 [expr {$gy1 + 600}] 2 5
+    lassign [core::shift [core::area [dict get $replica S]] $rep_x $rep_y] sx0 sy0 sx1 sy1
+    stack::rect m1 $rx0 $sy0 $sx1 $sy1
+    set ibias_y [expr {$ry1 + $ring + 3000}]
+    stack::rect m2 $gx0 $gy0 [expr {$gx0 + 600}] [expr {$ibias_y + 600}]
+    stack::rect m2 $outer_left $ibias_y [expr {$feed_left + 30000}] [expr {$ibias_y + 600}]
+
+    set feeds {}
+    foreach {name bus level} [list inp $inp_bus 6 inn $inn_bus 7] offset {12000 24000} {
+        set fx [expr {$feed_left + $offset}]
+        set fy [expr {[lindex $bus 0] - [lindex [dict get $feed size] 1] - 3000}]
+        stack::place ${cell}_feed $fx $fy
+        lassign [core::shift [core::area [dict get $feed A]] $fx $fy] ax0 ay0 ax1 ay1
+        stack::rect m1 $ax0 [expr {$ay0 - 400}] $ax1 $ay1
+        stack::post $ax0 [expr {$ay0 - 400}] $ax1 $ay1 1 2
+        stack::rect m2 $ax0 $ibias_y $ax1 $ay1
+        lassign [core::shift [core::area [dict get $feed B]] $fx $fy] bx0 by0 bx1 by1
+        set post [list [expr {$bx0 - 1500}] [lindex $bus 0] [expr {$bx1 + 1500}] [expr {[lindex $bus 0] + 2500}]]
+        stack::rect m1 $bx0 $by0 $bx1 [lindex $post 3]
+        stack::post {*}$post 1 $level
+    }
+
+    # DAMPING
+    # Bars along the array's top edge, under the gap between units 2 and 3:
+    # DMP reaches the Metal5 bottom plates, VSS a TopMetal2 spine in the gap.
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {$array_left + ($k % $columns) * ($side + 1200)}]
+        set y [expr {$array_top - $side - ($k / $columns) * ($side + 1200)}]
+        stack::place ${cell}_damp $x $y
+    }
+    set gap_middle [expr {(([lindex $origins 1] + $unit_right + [lindex $origins 2] + $unit_left) / 20) * 10}]
+    lassign [dict get $bar size] bar_cell_w bar_cell_h
+    set bars_w [expr {$bars * ($bar_w + 1000) - 1000}]
+    set bars_left [expr {(($gap_middle - $bars_w / 2) / 10) * 10}]
+    set bar_y [expr {$array_top + 3000}]
+    for {set k 0} {$k < $bars} {incr k} {
+        set x [expr {$bars_left + $k * ($bar_w + 1000)}]
+        stack::place ${cell}_bar $x $bar_y
+        lassign [core::shift [core::area [dict get $bar A]] $x $bar_y] ax0 ay0 ax1 ay1
+        stack::rect m1 $ax0 [expr {$array_top + 1000}] $ax1 $ay1
+        stack::post $ax0 [expr {$array_top + 1000}] $ax1 [expr {$ay0 - 300}] 1 5
+        stack::rect m5 $ax0 [expr {$array_top + 600}] $ax1 [expr {$ay0 - 300}]
+        lassign [core::shift [core::area [dict get $bar B]] $x $bar_y] bx0 by0 bx1 by1
+        stack::rect m1 $bx0 $by0 $bx1 [expr {$by1 + 3000}]
+        stack::post $bx0 [expr {$by1 + 300}] $bx1 [expr {$by1 + 3000}] 1 7
+    }
+    lassign [core::area [dict get $bar B]] - - - b_top
+    set vss_strap [list $bars_left [expr {$bar_y + $b_top + 300}] \
+        [expr {$bars_left + $bars_w}] [expr {$bar_y + $b_top + 3000}]]
+    foreach level {m1 m2 m3 m4 m5 m6 m7} {
+        stack::rect $level {*}$vss_strap
+    }
+
+    # SUPPLY
+    # VSS: a TopMetal2 bus over the bypass plates, tapped to each unit's VSS
+    # strap, with the damping spine in the middle gap. VDD: TopMetal1 bridges
+    # from each bypass plate down to the damping top plates.
+    lassign [dict get $unit bypass] bp0 bp1 bp2 bp3
+    set vss_bus [list [expr {$bp1 + 94000}] [expr {$bp1 + 114000}]]
+    stack::rect m7 [expr {[lindex $origins 0] + $bp0}] [lindex $vss_bus 0] \
+        [expr {[lindex $origins end] + $bp2}] [lindex $vss_bus 1]
+    lassign [core::area [dict get $unit VSS]] vx0 vy0 vx1 vy1
+    foreach origin $origins {
+        foreach tap [list 60000 [expr {$bp2 - 60000}]] {
+            stack::rect m7 [expr {$origin + $tap}] [lindex $vss_bus 0] [expr {$origin + $tap + 10000}] $vy1
+        }
+    }
+    set spine [list [expr {$gap_middle - 7000}] [lindex $vss_strap 1] [expr {$gap_middle + 7000}] [lindex $vss_bus 1]]
+    stack::rect m7 {*}$spine
+
+    set bridges {}
+    foreach origin $origins index {1 2 3 4} {
+        foreach offset {40000 160000 260000} {
+            set x0 [expr {$origin + $offset}]
+            set bridge [list $x0 [expr {$array_top + 600}] [expr {$x0 + 25000}] [expr {$bp1 + 1000}]]
+            if {[lindex $bridge 2] + 1640 > [lindex $vss_strap 0] - 10000 &&
+                    [lindex $bridge 0] - 1640 < [lindex $vss_strap 2] + 10000} {
+                continue
+            }
+            stack::rect m6 {*}$bridge
+            lappend bridges $bridge
+        }
+    }
+
+    # RING
+    stack::place ${cell}_ring $inner_left $inner_bottom
+    stack::place ${cell}_replica_ring $rx0 $ry0
+    foreach origin $origins {
+        set x [expr {$origin + 10000}]
+        if {$x + 4000 > $bars_left - 2000 && $x < $bars_left + $bars_w + 2000} {
+            set x [expr {$origin + 250000}]
+        }
+        stack::rect m1 $x [expr {$inner_bottom - 300}] [expr {$x + 4000}] [expr {$unit_bottom + 300}]
+    }
+    stack::rect m1 [expr {$rx0 - $ring}] [expr {$ry0 + 1000}] [expr {$outer_left + 300}] [expr {$ry0 + 3000}]
+
+    # PORTS
+    set edge 2000
+    stack::pin INP 1 metal6 $bus_left [lindex $inp_bus 0] [expr {$bus_left + $edge}] [lindex $inp_bus 1]
+    stack::pin INN 2 metal7 $bus_left [lindex $inn_bus 0] [expr {$bus_left + $edge}] [lindex $inn_bus 1]
+    stack::pin IBIAS 3 metal2 $outer_left $ibias_y [expr {$outer_left + $edge}] [expr {$ibias_y + 600}]
+    lassign [core::area [dict get $unit EN]] ex0 - ex1 -
+    foreach origin $origins index {1 2 3 4} {
+        stack::rect m4 [expr {$origin + $ex0}] $unit_top [expr {$origin + $ex1}] $outer_top
+        stack::pin EN$index [expr {3 + $index}] metal4 [expr {$origin + $ex0}] [expr {$outer_top - $edge}] \
+            [expr {$origin + $ex1}] $outer_top
+    }
+    set index 8
+    foreach origin $origins unit_index {1 2 3 4} {
+        foreach name {DP DN} {
+            set box [core::shift [core::area [dict get $unit $name]] $origin]
+            stack::rect m7 {*}$box
+            stack::pin $name$unit_index $index metal7 {*}$box
+            incr index
+        }
+    }
+    set vdd_box [lindex $bridges 0]
+    stack::pin VDD 16 metal6 {*}$vdd_box
+    stack::pin VSS 17 metal7 {*}$spine
+
+    # PROBE LABELS
+    # Inner nets that the benches probe, written as texts on their drawing
+    # layers by layout/labels.py after the GDS is written.
+    set channel [open $cell.labels.txt w]
+    puts $channel "# Generated by layout/pa_core.tcl: probe texts of $cell, name layer x y in nm"
+    foreach origin $origins index {1 2 3 4} {
+        dict for {name spot} [dict get $unit labels] {
+            lassign $spot layer x y
+            puts $channel [list xu${index}_$name $layer [expr {$origin + $x}] $y]
+        }
+        dict for {name spot} [dict get $unit junctions] {
+            lassign $spot layer x y
+            puts $channel [list xu${index}_xstack_$name $layer [expr {$origin + $x}] $y]
+        }
+    }
+    puts $channel [list dmp m5 [expr {$array_left + $side / 2}] [expr {$array_top + 300}]]
+    close $channel
+
+    # OUTPUT
+    stack::write_cell $cell
+    gds write $cell
+    lef write $lef_file
+    cd $root
+}
+
+if {[catch core::main message]} {
+    puts stderr "pa_core: $message\n$::errorInfo"
+    exit 1
+}
+exit 0
