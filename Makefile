@@ -5,26 +5,45 @@ export OMP_NUM_THREADS = 1
 
 TCLSH ?= tclsh
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT = klayout -zz
 CONFIG = signoff/pa_core.toml
 
-.PHONY: all build sizing layout signoff test check-cdrain check-hand tech cwire clean
+SIZING_SOURCES = design/pa_core.tcl sizing/size.tcl $(wildcard sizing/lib/*.tcl sizing/tech/*.tcl models/*)
+LAYOUT_SOURCES = $(wildcard layout/*.tcl layout/*.py layout/leaf/*.tcl)
+PARAMS = build/sizing/pa_core.params.tcl
+
+.PHONY: all build sizing layout views signoff test check-cdrain check-hand tech cwire clean
 
 all: build signoff
 
 build: sizing layout
 
-sizing:
+# The layout takes minutes, so each stage is a file target and a second make
+# remakes only what its sources changed.
+sizing: $(PARAMS)
+
+$(PARAMS): $(SIZING_SOURCES)
 	$(TCLSH) sizing/size.tcl
 
-KLAYOUT = klayout -zz
+layout: build/layout/pa_core.gds
 
-layout: sizing
+build/layout/pa_stack.gds: $(PARAMS) $(LAYOUT_SOURCES)
 	$(MAGIC) layout/pa_stack.tcl < /dev/null
+
+build/layout/pa_unit.gds: build/layout/pa_stack.gds
 	$(MAGIC) layout/pa_unit.tcl < /dev/null
-	$(KLAYOUT) -r layout/extblock.py -rd gds=build/layout/pa_unit.gds
+	$(KLAYOUT) -r layout/extblock.py -rd gds=$@
+
+build/layout/pa_core.gds: build/layout/pa_unit.gds
 	$(MAGIC) layout/pa_core.tcl < /dev/null
-	$(KLAYOUT) -r layout/extblock.py -rd gds=build/layout/pa_core.gds
-	$(KLAYOUT) -r layout/labels.py -rd gds=build/layout/pa_core.gds -rd labels=build/layout/pa_core.labels.txt
+	$(KLAYOUT) -r layout/extblock.py -rd gds=$@
+	$(KLAYOUT) -r layout/labels.py -rd gds=$@ -rd labels=build/layout/pa_core.labels.txt
+
+# Committed copies of the built netlists and LEF, held equal by signoff's rebuilt check
+views: build
+	mkdir -p netlist views
+	cp build/netlist/pa_stack.spice build/netlist/pa_unit.spice build/netlist/pa_core.spice netlist/
+	cp build/lef/pa_core.lef views/
 
 signoff:
 	signoff run $(CONFIG)

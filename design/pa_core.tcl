@@ -7,7 +7,8 @@ fcarrier_hz 2.4e9
 jbias_ua_per_um 5
 vdrive_v 0.6
 rdrive_ohm 5
-psat_target_dbm 22.5
+# Raised from 22.5 dBm, whose extracted core (parasitics c) gave 19.86 dBm at ss_hot_low
+psat_target_dbm 23.0
 kcoup 0.7
 qwind 10
 knee_fraction 0.2
@@ -17,12 +18,16 @@ m2_w_ratio 1
 ripple_max_mv 50
 mim_unit_um 50
 strap_margin 1.35
-# Drain capacitance of pa_stack at 10 um fingers, printed by make check-cdrain on the layout tiled
-# for 96 fingers of 10 um, 960 um a side (working tree on top of commit 7fa9f05; signoff extract, parasitics rc,
-# tt). cwire is the extracted unit's larger drain less the schematic's: DN 1282.8 fF less
-# 853.9 fF. The tool scales it to the width it draws.
-cwire_ff 428.9
-cwire_width_um 960
+# Wiring capacitance of the drawn unit, from pa_core tiled at commit f0aa96d's point (1120 um a
+# side, switch 4980 um) and extracted with parasitics c (signoff extract): the capacitance that
+# touches DP1 less its 132.3 fF to XP (sizing/cwire.tcl), and that of XP, mostly the switch's
+# drain sheet over its source wiring. The tool scales them with the stack and the switch width.
+# Together they give 1360 fF more on-state drain capacitance; the .ac of DP1 with unit 1 on gives
+# 1377.5 fF more, extracted against schematic.
+cwire_ff 629.8
+cwire_width_um 1120
+xwire_ff 1192.2
+xwire_width_um 4980
 # Schematic drain capacitance per um of m2, drawn junctions, from the same run: on (CG at VDD)
 # 853.9 fF, off (CG at VSS, the same deck with vcg at 0) 659.0 fF. The stack's conductance per um,
 # the real part of a differential .ac of pa_stack at 114 fingers with the inputs at the tt gate
@@ -46,7 +51,8 @@ ct_min_pf 0.1
 switch_device sg13_lv_nmos
 x_bias_v 0.5
 sw_finger_w_um 10
-sw_w_max_um 5000
+# 5000 um held no network once the drawn branch's wiring at X was known
+sw_w_max_um 5500
 cser_split 1
 bleed_kohm 50
 # SUPPLY, BIAS AND DRIVER

@@ -15,20 +15,21 @@ def read_labels(path):
                 continue
             fields = line.split()
             if len(fields) != 4 or fields[1] not in LAYERS:
-                raise SystemExit(f"{path}:{number}: expected 'name layer x y', got '{line}'")
+                raise ValueError(f"{path}:{number}: expected 'name layer x y', got '{line}'")
             name, layer, x, y = fields
             labels.append((name, layer, int(x), int(y)))
     if not labels:
-        raise SystemExit(f"{path}: no labels")
+        raise ValueError(f"{path}: no labels")
     return labels
 
 
 def main(gds_path, label_path):
+    labels = read_labels(label_path)
     layout = db.Layout()
     layout.read(gds_path)
     top = layout.top_cell()
     scale = 0.001 / layout.dbu
-    for name, layer, x, y in read_labels(label_path):
+    for name, layer, x, y in labels:
         index = layout.layer(*LAYERS[layer])
         top.shapes(index).insert(db.Text(name, db.Trans(round(x * scale), round(y * scale))))
     layout.write(gds_path)

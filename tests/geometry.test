@@ -37,4 +37,26 @@ test geometry-2.2 {a finger too narrow for a contact names its key} -body {
     geometry::stack [dict replace $params m2_wf_um 0.295 m2_w_um 1.18]
 } -returnCodes error -result {m2_wf_um of 0.295 um is under the 0.3 um that a contact needs}
 
+# SWITCH ROWS
+test geometry-3.1 {the design's 498 fingers stand in three rows of 166} -body {
+    geometry::switch_rows 498
+} -result 3
+
+test geometry-3.2 {170 fingers fit one row, 172 take two} -body {
+    list [geometry::switch_rows 170] [geometry::switch_rows 172]
+} -result {1 2}
+
+test geometry-3.3 {an odd count has no even split} -body {
+    geometry::switch_rows 499
+} -returnCodes error -result {no even split of 499 switch fingers into rows of at most 170}
+
+test geometry-3.4 {a switch that needs 586 fingers draws four rows of 148} -body {
+    set fingers [geometry::switch_fingers 586]
+    list $fingers [geometry::switch_rows $fingers]
+} -result {592 4}
+
+test geometry-3.5 {498 and 170 fingers are drawn as they are} -body {
+    list [geometry::switch_fingers 498] [geometry::switch_fingers 170] [geometry::switch_fingers 171]
+} -result {498 170 172}
+
 cleanupTests

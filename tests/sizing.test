@@ -169,6 +169,15 @@ test netlist-1.4 {every 5 um finger carries its junctions, and the outer m1 of a
 # STRAP COUNTS
 set kit [dictfile::read sizing/tech/sg13_kit.tcl]
 
+test netlist-1.5 {a switch of three rows of 166 fingers carries three rows' junctions, against the extracted row} -body {
+    # One row of 166 x 10 um fingers extracted by Magic: ad 315.4p, as 318.4p, pd 1723.08u, ps 1743.68u
+    lrange [corenet::mos xsw X G VSS VSS sg13_lv_nmos 4980 0.13 498 3] 9 12
+} -result {ad=946.2p as=955.2p pd=5169.24u ps=5231.04u}
+
+test netlist-1.6 {one row of the same switch has two end strips, not six} -body {
+    lrange [corenet::mos xsw X G VSS VSS sg13_lv_nmos 4980 0.13 498] 9 12
+} -result {ad=946.2p as=949.2p pd=5169.24u ps=5189.84u}
+
 test straps-1.1 {42 mA of drain current against the hand figure} -body {
     set counts [step::strap_counts $kit 42.0]
     dict with counts {

@@ -20,6 +20,8 @@ namespace eval design {
         strap_margin atleastone
         cwire_ff nonnegative
         cwire_width_um positive
+        xwire_ff nonnegative
+        xwire_width_um positive
         cdrain_on_ff_per_um positive
         cdrain_off_ff_per_um positive
         gdrain_on_us_per_um nonnegative

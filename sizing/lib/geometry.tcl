@@ -135,3 +135,12 @@ proc geometry::switch_rows {fingers} {
     }
     error "no even split of $fingers switch fingers into rows of at most 170"
 }
+
+# Finger count of a switch that needs at least the given count: the fewest rows of at most 170,
+# each row an even count, so that switch_rows splits it back the same way.
+proc geometry::switch_fingers {needed} {
+    set rows [expr {max(1, int(ceil($needed / 170.0)))}]
+    set per_row [expr {int(ceil(double($needed) / $rows))}]
+    incr per_row [expr {$per_row % 2}]
+    return [expr {$rows * $per_row}]
+}

@@ -81,7 +81,7 @@ proc step::offstate {state} {
     if {$finger < $low || $finger > $high} {
         error "$path: key 'sw_finger_w_um' = $finger um is outside the switch model's range $low to $high um"
     }
-    set fingers [expr {2 * max(1, int(ceil([dict get $point wsw] / $finger / 2.0 - 1e-9)))}]
+    set fingers [geometry::switch_fingers [expr {int(ceil([dict get $point wsw] / $finger - 1e-9))}]]
 
     # the point as drawn, solved again
     set realised $point

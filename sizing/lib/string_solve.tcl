@@ -33,12 +33,13 @@ proc search::logspace {low high count} {
     return $values
 }
 
-# Drain network of one candidate. The shunt at X is what the X swing rule leaves over the
-# switch's own off capacitance, until step 6 fixes it as drawn (shunt_f).
+# Drain network of one candidate. X carries the switch's off capacitance and the wiring of the
+# drawn branch, both per um of switch; the shunt at X is what the X swing rule leaves over them,
+# until step 6 fixes it as drawn (shunt_f).
 proc search::drain {setup point} {
     dict with setup {}
     dict with point {}
-    set coff [expr {$switch_coff * $wsw}]
+    set coff [expr {($switch_coff + $x_wire) * $wsw}]
     if {[info exists shunt_f]} {
         set csh $shunt_f
     } else {
@@ -220,6 +221,7 @@ proc step::string_solve {state} {
         gfix_off [expr {[dict get $design gdrain_off_us_per_um] * $width * 1e-6}] \
         switch_ron [dict get $switch corners tt ron_rf_ohm_um] \
         switch_coff [expr {[dict get $off coff_ff_per_um] * 1e-15}] \
+        x_wire [expr {[dict get $design xwire_ff] / [dict get $design xwire_width_um] * 1e-15}] \
         switch_goff [expr {[dict get $off goff_us_per_um] * 1e-6}] \
         z_target [dict get $sizes z_target_ohm] \
         z_tolerance [dict get $design z_tolerance] \
