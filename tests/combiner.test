@@ -51,13 +51,18 @@ proc tt_params {} {
     return [join $lines \n]
 }
 
-# The tool's outputs for the committed design, made once
+# The tool's outputs for the committed design, made once. The schematic has no wiring at X, so the
+# design is sized here with xwire_ff at 0 and the tool models exactly the schematic's branch.
 set sized [folder sized]
-if {[catch {exec [info nameofexecutable] sizing/size.tcl -out $sized} message]} {
+set channel [open design/pa_core.tcl]
+set design_text [regsub -line {^xwire_ff .*$} [read $channel] {xwire_ff 0}]
+close $channel
+write_text [file join $sized design.tcl] $design_text
+if {[catch {exec [info nameofexecutable] sizing/size.tcl -design [file join $sized design.tcl] -out $sized} message]} {
     error "size: $message"
 }
 set params [dictfile::read [file join $sized sizing pa_core.params.tcl]]
-set design [design::read design/pa_core.tcl]
+set design [design::read [file join $sized design.tcl]]
 
 # Runs one deck at tt in its own folder; returns the name = value lines as a dict
 proc simulate {name body} {

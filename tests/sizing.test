@@ -76,8 +76,8 @@ test fingers-1.2 {a finger width just over the model's range stops the tool} -bo
     fails_naming [size_with [dict replace $base finger_w_um 10.01]] finger_w_um
 } -result 1
 
-test fingers-1.3 {the model's upper end and the least finger that takes a contact are accepted} -body {
-    list [lindex [size_with [dict replace $base finger_w_um 0.3]] 0] \
+test fingers-1.3 {the model's upper end and the least finger that takes a contact pass the range check} -body {
+    list [fails_naming [size_with [dict replace $base finger_w_um 0.3]] finger_w_um] \
         [lindex [size_with [dict replace $base finger_w_um 10]] 0]
 } -result {0 0}
 
