@@ -12,7 +12,7 @@ SIZING_SOURCES = design/pa_core.tcl sizing/size.tcl $(wildcard sizing/lib/*.tcl 
 LAYOUT_SOURCES = $(wildcard layout/*.tcl layout/*.py layout/leaf/*.tcl)
 PARAMS = build/sizing/pa_core.params.tcl
 
-.PHONY: all build sizing layout views signoff test check-cdrain check-hand tech cwire clean
+.PHONY: all build sizing layout views signoff rc-study test check-cdrain check-hand tech cwire clean
 
 all: build signoff
 
@@ -48,6 +48,12 @@ views: build
 signoff:
 	signoff run $(CONFIG)
 
+# The psat bench on the core extracted with wire resistance, which CI does not run
+rc-study: build
+	mkdir -p build/study
+	sed 's/^parasitics = "c"$$/parasitics = "rc"/' $(CONFIG) > build/study/pa_core_rc.toml
+	signoff sim build/study/pa_core_rc.toml psat --out build/study/rc
+
 test: build
 	$(TCLSH) tests/all.tcl
 	$(MAKE) --no-print-directory check-cdrain
@@ -56,8 +62,14 @@ check-cdrain:
 	signoff extract $(CONFIG) pa_stack
 	$(TCLSH) sizing/check_cdrain.tcl
 
-check-hand: sizing
-	$(TCLSH) sizing/check_hand.tcl
+# The schematic has no wiring at X, so the hand check sizes the design without it and holds
+# that point's predictions to its own decks.
+check-hand:
+	mkdir -p build/hand
+	sed 's/^xwire_ff .*/xwire_ff 0/' design/pa_core.tcl > build/hand/design.tcl
+	$(TCLSH) sizing/size.tcl -design build/hand/design.tcl -out build/hand
+	$(TCLSH) sizing/check_hand.tcl -params build/hand/sizing/pa_core.params.tcl \
+		-decks build/hand/sizing/check -out build/hand/check
 
 tech:
 	$(TCLSH) sizing/tech/characterise.tcl

@@ -6,10 +6,11 @@ below is a failing case that was found by hand calculation or a short simulation
 about it and the test or run that covers it. Where that test does not exist yet, the row says so
 and ``signoff/pending`` carries a ``plan:`` or spec row for it. Rows DR1 to DR11 came from the
 first reading, rows R1 to R3 from a second reading of the plan, which was checked by simulation
-where a block of ours already existed, and rows G1 to G5 from the review of the gain-change map
-and of the switch measurement. Figures in the last column come from the schematic runs of
-``signoff sim`` and ``make check-hand`` on commit f0aa96d that ``doc/combiner_study.md`` and
-``doc/sizing.md`` record.
+where a block of ours already existed, rows G1 to G5 from the review of the gain-change map
+and of the switch measurement, and rows L1 to L3 from the first layout of the whole core.
+Schematic figures in the last column come from the runs of ``signoff sim`` and
+``make check-hand`` on commit f0aa96d that ``doc/combiner_study.md`` and ``doc/sizing.md``
+record. Extracted figures come from the runs that ``doc/core_layout.md`` names.
 
 .. list-table::
    :header-rows: 1
@@ -48,8 +49,10 @@ and of the switch measurement. Figures in the last column come from the schemati
      - Cwire comes from the .ac difference of the extracted and the schematic pa_stack
        (``make check-cdrain``). The tool holds its predicted gain change at Con x 0.88 and
        x 1.12 to 0.5 dB, and the gain bench on netlists with the drain MIMs scaled gives
-       0.37 and 0.20 dB at tt (``doc/combiner_study.md``). The extracted corners are not run
-       yet (``pa_core:spec:gain_change``).
+       0.37 and 0.20 dB at tt (``doc/combiner_study.md``). The first extraction of the whole
+       core gave more wiring than Cwire held, 1377 fF on a drain, and the fixed point was
+       re-run with the drain and X wiring apart (``doc/core_layout.md``). Extracted with
+       capacitance, the gain change is at most 0.30 dB at the three CI corners.
    * - DR4
      - A damping resistor in series with the bypass leaves about 5 ohm at 2 fcarrier on the
        centre taps, so 0.5 to 1 V of ripple reaches the drains and costs 3 to 6 dB.
@@ -66,16 +69,18 @@ and of the switch measurement. Figures in the last column come from the schemati
      - Cx from the drain to X, a switch from X to VSS with its gate on ENB (thin oxide, see G5),
        and X biased from EN through a divider and a high-value resistor.
      - ``tests/combiner.test`` holds the state table by .op of a unit on and off and the branch
-       topology of the netlist (unit-1.1 to 1.3). The psat bench prints the peak switch current
-       of an on unit, 0.20 mA at ff_cold_high on the schematic.
+       topology of the netlist (unit-1.1 to 1.3). An extracted netlist cannot name the switch, so
+       the psat and stress benches print x_on_min_v, the lowest X of the units that are on; the
+       switch conducts once X falls about a threshold below VSS. On the schematic it is -0.264 V
+       at 4 on and -0.297 V at worst (3 on) at ff_cold_high.
    * - DR6
      - In the 2-on state the off unit's m2 holds the whole drain swing with its gate at VSS,
        1.7 to 1.8 V of VDS and VGD at ff_cold_high, and no figure measured it.
      - serious
      - The off network shorts the off drain. The psat bench prints vds_peak_off_v and
        vgd_peak_off_v, held at 1.5 V by goals.
-     - Goals in ``signoff/pa_core.toml``. On the schematic the largest of the two is 1.495 V at
-       ff_cold_high (``doc/combiner_study.md``). Not yet after extraction.
+     - Goals in ``signoff/pa_core.toml``. Extracted with capacitance the largest of the two is
+       1.482 V at ff_cold_high.
    * - DR7
      - The hv switch needs about 1 ohm for a branch Q of 20, so it is thousands of um wide and its
        own capacitance (0.7 to 0.9 Cx) in series with Cx detunes the on tank.
@@ -91,14 +96,21 @@ and of the switch measurement. Figures in the last column come from the schemati
      - serious
      - Two width keys, and the stacked leaf steps the shared junction when they differ.
      - ``tests/layout.test`` reads m2's width from the extracted netlist of a stacked device
-       with unequal widths. The fault itself is not built yet (``plan:fault:quarter_cascode_w``).
+       with unequal widths. The fault ``quarter_cascode_w`` rebuilds netlist and layout from the
+       patched tool and must fail spec:psat_4on; on the schematic the patch gives 15.16 dBm at
+       ss_hot_low and 17.97 dBm at tt.
    * - DR9
      - At 3 minutes an extracted transient, the benches and faults pass the 60-minute CI budget
        before build and tests, and a 10 MHz two-tone needs 15,000 points.
      - serious
      - gain by .ac on the extracted netlist, the two-tone at 2.36 and 2.44 GHz, and transient
        point counts fixed from the first timed extracted psat run.
-     - Not built yet: the timed run (``plan:review:DR9``).
+     - Timed on this 8-core machine: the core's rc extraction took 19 minutes and its transient
+       about 47 s a carrier period, against 2.75 minutes and 23 s with capacitance only. The
+       core is judged with capacitance only in CI, the psat bench keeps 4 and 2 on and a new
+       stress bench runs 3 and 1 on beside it, both stopping at 16 periods (settle_db at most
+       0.022 dB on the schematic). The rc psat is ``make rc-study``, and its shortfall is the
+       row L2 below.
    * - DR10
      - The budget said about 300 mA at Psat, where 140 mW at 35 % is 333 mA, 42 mA a drain.
      - minor
@@ -139,9 +151,10 @@ and of the switch measurement. Figures in the last column come from the schemati
      - serious
      - The saturated stress run covers 1, 2, 3 and 4 units on and reports the largest VDS and
        VGD over all units, on and off, against the same 1.5 V goals.
-     - The psat bench runs 1, 2, 3 and 4 on and prints vds_peak_all_v, vgd_peak_all_v and
-       vsw_peak_v. On the schematic they reach 1.795, 1.584 and 1.781 V at ff_cold_high, past
-       1.5 V, so the case stays open (``plan:case:stress_every_state``).
+     - The psat bench (4 and 2 on) and the stress bench (3 and 1 on) print vds_peak_all_v,
+       vgd_peak_all_v and vsw_peak_v. On the core extracted with capacitance they reach 1.766 V
+       (1 on), 1.565 V (3 on) and 1.734 V (1 on) at ff_cold_high, past 1.5 V, so the case stays
+       open (``plan:case:stress_every_state``).
    * - G1
      - Cser midway between the 4-on and 2-on loop reactances leaves equal and opposite residues
        and 3 to 5 dB of gain change at the gain-change map's designs.
@@ -174,10 +187,12 @@ and of the switch measurement. Figures in the last column come from the schemati
      - minor
      - The psat bench prints the largest instantaneous voltage, DC included, across every MIM
        of the core and every series capacitor of the combiner in each of the four states, from
-       the node pairs the tool writes into ``build/sizing/probes.spice``.
-     - A goal at 15 V, the least BVMIM of the SG13G2 process specification (section 2.12). On
-       the schematic the largest is 2.69 V at ff_cold_high. The labels wait for the unit's
-       layout (``plan:cell:pa_unit_complete``).
+       the node pairs the tool writes into ``build/sizing/probes.spice``. X and CG are labelled
+       in the core's top cell.
+     - Goals at 15 V, the least BVMIM of the SG13G2 process specification (section 2.12), on
+       vmim_peak (4 and 2 on, psat bench) and vmim_peak_odd (3 and 1 on, stress bench).
+       signoff names extracted nets only from texts in the top cell, so ``layout/labels.py``
+       writes CG, XP, XN, ENB, XB, DMP and the end junctions of each stack into pa_core's GDS.
    * - G5
      - The kit's sg13_hv_nmos switch has an off capacitance with a Q of about 4.5 at 2.4 GHz,
        and that loss sits on every on drain.
@@ -187,3 +202,30 @@ and of the switch measurement. Figures in the last column come from the schemati
      - With the hv switch the tool finds no drain network that holds 0.5 dB of gain change over
        the Con spread (``doc/combiner_study.md``). The lv switch's own stress is printed as
        vsw_peak_v and belongs to case R3.
+   * - L1
+     - The kit's deck recommends at most 174800 um2 of MIM a chip (MIM.gR). The plan's
+       decoupling alone, 150 pF of bypass and 450 pF of damping as cap_cmim, is about 0.4 mm2,
+       and the drawn core holds 1126600 um2.
+     - serious
+     - Not fixed. Bypass, damping and cascode-gate decoupling as thin-oxide MOS capacitors would
+       leave about 0.15 mm2 of MIM (Cx, Csh, Ct); that changes the plan's decoupling.
+     - signoff's drc fails MIM.gR on all three cells, a pending row.
+   * - L2
+     - Wire resistance of the drawn core costs output power that an extraction with
+       capacitance only does not show: on the first drawn core psat_4on fell from 21.47 dBm (c)
+       to 18.89 dBm (rc) at tt. With every VSS piece joined to the port it came back to
+       20.15 dBm, so about half of it was the VSS path to a port at one end of the core.
+     - serious
+     - The VSS port moved to the middle of two TopMetal2 buses with four taps a unit. The rest is
+       not found yet.
+     - ``make rc-study``; the figures of the present core are in ``doc/core_layout.md``.
+   * - L3
+     - The drawn off-state branch puts 1.19 pF of wiring on X (the switch's drain sheet over its
+       source wiring), which the tool had left out, so the first drawn core was tuned low and
+       lost 4 points of drain efficiency at tt.
+     - serious
+     - The tool takes the wiring at the drain (cwire_ff) and at X (xwire_ff) from the extracted
+       core and shrinks Csh by the wiring at X.
+     - The design file records both from the extraction and the .ac check that their sum
+       predicts (1360 against 1377.5 fF).
+

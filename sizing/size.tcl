@@ -152,10 +152,10 @@ proc main {} {
         [file join $out sizing combiner.spice] [benchfiles::combiner [file join $::here .. models combiner.spice] $sizes $design $header] \
         [file join $out sizing design.param] [benchfiles::design_param $sizes $design $header] \
         [file join $out sizing probes.spice] [benchfiles::probes $sizes $design $header] \
-        [file join $out sizing check op.sp] [handcheck::op [file dirname $::here] $header] \
-        [file join $out sizing check tran.sp] [handcheck::tran [file dirname $::here] $header] \
-        [file join $out sizing check ac.sp] [handcheck::ac [file dirname $::here] $header] \
-        [file join $out sizing check zth.sp] [handcheck::zth [file dirname $::here] $header $sizes]]
+        [file join $out sizing check op.sp] [handcheck::op [file normalize $out] $header] \
+        [file join $out sizing check tran.sp] [handcheck::tran [file normalize $out] $header] \
+        [file join $out sizing check ac.sp] [handcheck::ac [file normalize $out] $header] \
+        [file join $out sizing check zth.sp] [handcheck::zth [file normalize $out] $header $sizes]]
 
     dict for {path text} $files {
         file mkdir [file dirname $path]

@@ -1,6 +1,6 @@
 namespace eval handcheck {
-    variable includes {build/netlist/pa_stack.spice build/netlist/pa_unit.spice build/netlist/pa_core.spice
-        build/sizing/combiner.spice build/sizing/design.param}
+    variable includes {netlist/pa_stack.spice netlist/pa_unit.spice netlist/pa_core.spice
+        sizing/combiner.spice sizing/design.param}
 }
 
 # The checker writes corner.inc beside each deck when it runs it, so every corner parameter

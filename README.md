@@ -13,15 +13,16 @@ layout, extraction and every row of the specification (`signoff/pa_core.limits.t
 
 ## Status
 
-The core (`pa_core`) is sized and drawn as a schematic: four `pa_unit` cells, the bias replica and
-the damping branch. Each unit holds the drawn stack `pa_stack` (stacked m1 and m2 of both sides,
-the bypass MIM array and its guard ring), the cascode gate driver, Ct on each drain and the
-off-state branch (Cx from each drain to X, a thin-oxide switch from X to VSS, X biased from EN).
-Only `pa_stack` is laid out so far, and it passes signoff's drc, lvs, pex and lef
-(`doc/pa_stack.md`). The benches in `benches/` run on the schematic, and their figures at the
-three CI corners are in `doc/combiner_study.md`. The sizing equations are in `doc/sizing.md`.
-Everything the specification asks for that is not built or not met yet is a row of
-`signoff/pending`, and design faults and their cover are in `doc/design_review.rst`.
+The core (`pa_core`) is drawn whole: four `pa_unit` cells, the bias replica with its feeds, the
+damping branch and an outer ring (`doc/core_layout.md`). Each unit holds the drawn stack
+`pa_stack` (stacked m1 and m2 of both sides, the bypass MIM array and its guard ring), the
+cascode gate driver, Ct on each drain and the off-state branch (Cx from each drain to X, a
+thin-oxide switch from X to VSS, X biased from EN). All three cells pass signoff's lvs, and drc
+but for the kit's recommended MIM area a chip. The benches in `benches/` run on the core extracted
+with capacitance, at the three CI corners. The sizing equations are in `doc/sizing.md`, the
+schematic study in `doc/combiner_study.md`. Everything the specification asks for that is not
+built or not met yet is a row of `signoff/pending`, and design faults and their cover are in
+`doc/design_review.rst`.
 
 | port | direction | function |
 |---|---|---|
@@ -39,7 +40,8 @@ Everything the specification asks for that is not built or not met yet is a row 
 | tclsh 8.6 | sizing tool, tests |
 | ngspice 45 with the kit's OSDI models | technology tables, benches |
 | Magic | leaf cells, tiling, LEF |
-| KLayout, netgen | run by `signoff` |
+| KLayout (Python) | EXTBlock and probe texts added to the written GDS |
+| netgen | run by `signoff` |
 | OpenVAF, xschem | behavioural model and symbol (not written yet) |
 | `signoff` | the sign-off command |
 
@@ -55,6 +57,10 @@ On a fresh machine, from the project root:
 make        # size, write netlists, draw the layout, run signoff and print its verdict
 make test   # the tcltest suites and the drain-capacitance check of the drawn stack
 ```
+
+`make views` copies the built netlists and LEF into `netlist/` and `views/`, which signoff holds
+equal to the built ones. `make rc-study` runs the psat bench on the core extracted with wire
+resistance, which CI leaves out for time (`doc/core_layout.md`).
 
 `make tech` remakes the committed technology tables `sizing/tech/sg13_lv_nmos.tcl` (with the
 thin-oxide switch entry) and `sizing/tech/sg13_hv_nmos.tcl`. `make check-cdrain` compares the

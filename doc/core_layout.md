@@ -35,3 +35,21 @@ The damping array lies under the units, with its 18 rppd bars along its top edge
 - signoff names an extracted net only from texts in the top cell. `layout/pa_core.tcl` writes the probed nets (CG, XP, XN, ENB, XB, DMP and the first and last stack junction of each side) to `build/layout/pa_core.labels.txt`, and `layout/labels.py` writes them into the GDS as texts on their drawing layers, because Magic writes no text on diffusion.
 - Magic's hierarchical output processing took minutes on the core and is off for the unit and the core. The top cells only add metal and cuts of nets that their subcells already carry, and drc and lvs pass on the GDS written that way.
 - The LEF is written with `-hide`, which covers the core in one obstruction a layer.
+
+## Design point and results
+
+The first drawn core, tiled at commit f0aa96d's point, met every binding row but two after extraction: at ss_hot_low psat_4on gave 19.86 dBm and de_4on 24.6 %. Its drains carried more wiring than the tool's Cwire (1377.5 fF against 500 fF), most of it through the switch's drain sheet at X. The tool now takes the wiring at the drain and at X apart (`cwire_ff`, `xwire_ff` in `design/pa_core.tcl`) and shrinks Csh by the wiring at X. With the output target raised to 23.0 dBm and the switch allowed up to 5500 um, the fixed point gives 126 fingers of 10 um a side, L1 0.945 nH, eight Cx units of 46.8 um a side, Csh 2.27 pF and a 5520 um switch in four rows of 138 fingers.
+
+Figures of `signoff run signoff/pa_core.toml` on commit 9168aa9, the core extracted with capacitance:
+
+| row | tt | ss_hot_low | ff_cold_high | limit |
+|---|---|---|---|---|
+| psat_4on | 22.04 dBm | 20.58 dBm | 23.08 dBm | at least 20 dBm |
+| de_4on | 31.3 % | 27.0 % | 34.3 % | at least 25 % |
+| de_ratio_2on | 1.06 | 1.18 | 0.99 | at least 0.8 |
+| gain_change | 0.30 dB | 0.22 dB | 0.30 dB | at most 1 dB |
+| vds_peak_off (goal) | | | 1.482 V | at most 1.5 V |
+| vgd_peak_off (goal) | | | 1.479 V | at most 1.5 V |
+| vmim_peak (goal) | | | 2.84 V | at most 15 V |
+
+iq over the 30 mismatch samples at tt lies between 57.2 and 65.9 mA (at most 100 mA). The two-tone IM3 at tt is -22.4 dBc at the bench's drive, which lies 11 dB under psat_4on, not 6 dB (stretch row). With 1 or 3 units on, the stress reaches 1.766 V (VDS, 1 on), 1.565 V (VGD, 3 on) and 1.734 V (switch, 1 on) at ff_cold_high, past the 1.5 V that the project holds (case R3).
