@@ -53,3 +53,16 @@ Figures of `signoff run signoff/pa_core.toml` on commit 9168aa9, the core extrac
 | vmim_peak (goal) | | | 2.84 V | at most 15 V |
 
 iq over the 30 mismatch samples at tt lies between 57.2 and 65.9 mA (at most 100 mA). The two-tone IM3 at tt is -22.4 dBc at the bench's drive, which lies 11 dB under psat_4on, not 6 dB (stretch row). With 1 or 3 units on, the stress reaches 1.766 V (VDS, 1 on), 1.565 V (VGD, 3 on) and 1.734 V (switch, 1 on) at ff_cold_high, past the 1.5 V that the project holds (case R3).
+
+## Wire resistance
+
+CI judges the core with capacitance only, because its rc extraction and transients do not fit the 60 minute budget (design review DR9). `make rc-study` runs the psat bench on the core extracted with wire resistance. On commit 9168aa9 it gave:
+
+| figure | tt | ss_hot_low |
+|---|---|---|
+| pout_4on_dbm | 19.86 dBm | 18.44 dBm |
+| de_4on_pct | 23.5 % | 20.4 % |
+
+So psat_4on and de_4on are not met once the wiring's resistance is in, and both stand in `signoff/pending` with these figures (design review L2). On the first drawn core, joining every VSS piece to the port recovered half of a 2.6 dB loss at tt; the other half is not found yet.
+
+`make check-hand` passes at the point sized without the X wiring but for Pout, which the tool predicts 1.31 dB higher than the schematic gives at tt (bound 1 dB).
