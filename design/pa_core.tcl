@@ -28,6 +28,11 @@ cwire_ff 629.8
 cwire_width_um 1120
 xwire_ff 1192.2
 xwire_width_um 4980
+# Wiring of pa_stack alone, which make check-cdrain holds the extracted stack to: printed by
+# make check-cdrain on the stack tiled for 96 fingers of 10 um, 960 um a side (working tree on top
+# of commit 7fa9f05; signoff extract, parasitics rc, tt), DN 1282.8 fF less 853.9 fF.
+cwire_stack_ff 428.9
+cwire_stack_width_um 960
 # Schematic drain capacitance per um of m2, drawn junctions, from the same run: on (CG at VDD)
 # 853.9 fF, off (CG at VSS, the same deck with vcg at 0) 659.0 fF. The stack's conductance per um,
 # the real part of a differential .ac of pa_stack at 114 fingers with the inputs at the tt gate

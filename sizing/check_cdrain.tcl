@@ -169,7 +169,7 @@ proc cdrain::report {schematic extracted verdict design} {
     }
     dict with verdict {
         lappend lines \
-            [format "schematic (%s) %.1f fF + cwire %.1f fF (cwire_ff of %s at this width) = %.1f fF" \
+            [format "schematic (%s) %.1f fF + cwire %.1f fF (cwire_stack_ff of %s at this width) = %.1f fF" \
                 $schematic_side $schematic_ff $cwire_ff $design $predicted_ff] \
             [format "extracted (%s) %.1f fF, error %+.2f %%, bound %.0f %%" \
                 $extracted_side $extracted_ff [expr {100.0 * $error}] [expr {100.0 * $tolerance}]] \
@@ -193,13 +193,13 @@ proc cdrain::main {arguments} {
 
     # INPUTS
     set design [dictfile::read $design_path]
-    set cwire_ff [dictfile::number $design_path $design cwire_ff]
+    set cwire_ff [dictfile::number $design_path $design cwire_stack_ff]
 
-    # The committed Cwire comes from one layout, so it is scaled to the width being drawn, as
-    # the sizing tool scales it.
+    # The stack's own Cwire comes from one layout, so it is scaled to the width being drawn, as
+    # the sizing tool scales the unit's.
     set params [dictfile::read $params_path]
     set width [dictfile::number $params_path $params m2_w_um]
-    set reference [dictfile::number $design_path $design cwire_width_um]
+    set reference [dictfile::number $design_path $design cwire_stack_width_um]
     set cwire_ff [expr {$cwire_ff * $width / $reference}]
     if {![dict exists $design kit]} {
         error "$design_path: key 'kit' is missing"

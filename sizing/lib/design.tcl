@@ -22,6 +22,8 @@ namespace eval design {
         cwire_width_um positive
         xwire_ff nonnegative
         xwire_width_um positive
+        cwire_stack_ff nonnegative
+        cwire_stack_width_um positive
         cdrain_on_ff_per_um positive
         cdrain_off_ff_per_um positive
         gdrain_on_us_per_um nonnegative
