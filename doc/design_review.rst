@@ -216,9 +216,10 @@ record. Extracted figures come from the runs that ``doc/core_layout.md`` names.
        to 18.89 dBm (rc) at tt. With every VSS piece joined to the port it came back to
        20.15 dBm, so about half of it was the VSS path to a port at one end of the core.
      - serious
-     - The VSS port moved to the middle of two TopMetal2 buses with four taps a unit. The rest is
-       not found yet.
-     - ``make rc-study``; the figures of the present core are in ``doc/core_layout.md``.
+     - The VSS port moved to the middle of two TopMetal2 buses with four taps a unit. On the
+       present core the loss is 2.2 dB at tt, of which the gate buses take 1.2 dB and VSS
+       0.6 dB; a wider gate bus in pa_stack, fed from its middle, is not drawn yet.
+     - ``make rc-study``, and runs with one net's pieces joined (``doc/core_layout.md``).
    * - L3
      - The drawn off-state branch puts 1.19 pF of wiring on X (the switch's drain sheet over its
        source wiring), which the tool had left out, so the first drawn core was tuned low and

@@ -63,6 +63,16 @@ CI judges the core with capacitance only, because its rc extraction and transien
 | pout_4on_dbm | 19.86 dBm | 18.44 dBm |
 | de_4on_pct | 23.5 % | 20.4 % |
 
-So psat_4on and de_4on are not met once the wiring's resistance is in, and both stand in `signoff/pending` with these figures (design review L2). On the first drawn core, joining every VSS piece to the port recovered half of a 2.6 dB loss at tt; the other half is not found yet.
+So psat_4on and de_4on are not met once the wiring's resistance is in, and both stand in `signoff/pending` with these figures (design review L2). To find where the power goes, the rc netlist of the tt run was simulated at 4 on (16 periods) with the pieces of one net at a time joined to its port:
+
+| pieces joined | pout_4on_dbm | de_4on_pct |
+|---|---|---|
+| none (rc as extracted) | 19.86 | 23.5 |
+| DP1 .. DN4 | 19.93 | 23.9 |
+| VSS | 20.50 | 25.5 |
+| INP, INN | 21.08 | 27.2 |
+| all wiring resistance left out (parasitics c) | 22.04 | 31.3 |
+
+The gate distribution costs most, 1.2 dB, and the VSS path 0.6 dB. The gate bus inside pa_stack is 2 um of Metal2 along each side, fed from one end, and the next step is a wider gate bus fed from its middle.
 
 `make check-hand` passes at the point sized without the X wiring but for Pout, which the tool predicts 1.31 dB higher than the schematic gives at tt (bound 1 dB).

@@ -103,7 +103,7 @@ distinct grid points and the last pass's point.
 **Drawn network (step 6).** Ct, Cx and the shunt become whole square cap_cmim units (as few as
 mim_unit_um allows), and the switch whole fingers of sw_finger_w_um, and the string is solved
 again with them and with Cwire scaled to the device width. On the drawn point
-Con = Cdev + Cwire + Ct + Cx (Csh + Csw) / (Cx + Csh + Csw). Once the fixed point has settled,
+Con = Cdev + Cwire + Ct + Cx (Csh + Csw + Cxwire) / (Cx + Csh + Csw + Cxwire). Once the fixed point has settled,
 the tool stops with a message naming the key of any bound the drawn point misses by more than the
 slack that rounding may use up, and names sw_w_max_um as well when the switch is at its largest.
 
@@ -165,11 +165,20 @@ A drain of 42 mA thus needs 140 contacts, 105 vias a level, 30 TopVia1 and 5 Top
 
 ## Drain wiring capacitance (step 6)
 
-cwire_ff in the design file is what the layout adds to each drain over the schematic pa_stack. We
-take it from the .ac difference of the extracted and the schematic unit that `make check-cdrain`
-prints (larger drain of each, operating point in `doc/pa_stack.md`), not from the sum of
-extracted capacitors that `make cwire` prints. On the same layout the sum is 473.8 fF and the
-difference 393.3 fF.
+Two keys of the design file carry the wiring of the drawn unit. cwire_ff is what the unit's layout
+adds to each drain, and xwire_ff what it adds at X, mostly the switch's drain sheet over its own
+source wiring. The tool scales the first with the stack width and the second with the switch
+width, and counts the wiring at X with the switch's off capacitance, so the shunt Csh shrinks by
+it. Both come from the whole core extracted with capacitance, and their sum predicts the
+on-state drain capacitance that an .ac of the extracted core gives to 1.3 % (`doc/core_layout.md`).
+The schematic has no wiring at X, so `make check-hand` and the combiner tests size the design with
+xwire_ff at 0.
+
+cwire_stack_ff is the stack's share alone, which `make check-cdrain` holds the extracted pa_stack
+to. We take it from the .ac difference of the extracted and the schematic stack that
+`make check-cdrain` prints (larger drain of each, operating point in `doc/pa_stack.md`), not from
+the sum of extracted capacitors that `make cwire` prints. On the same layout the sum is 473.8 fF
+and the difference 393.3 fF.
 
 The reader is not at fault. We split the gap on DP with the extracted netlist:
 
@@ -196,7 +205,8 @@ check holds the committed figure to it within 5 %.
 
 `tclsh sizing/size.tcl` on `design/pa_core.tcl` at commit f0aa96d (design target 22.5 dBm,
 VDD = 1.2 V, jbias = 5 uA/um, vdrive = 0.6 V, knee at 0.2 VDD) settles in two passes. The
-combiner and the off branch are tabled in `doc/combiner_study.md`.
+combiner and the off branch are tabled in `doc/combiner_study.md`. That is the point the first
+core was drawn at; the present one, sized with the extracted wiring, is in `doc/core_layout.md`.
 
 | quantity | value |
 |---|---|
