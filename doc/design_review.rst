@@ -105,8 +105,11 @@ record. Extracted figures come from the runs that ``doc/core_layout.md`` names.
      - serious
      - gain by .ac on the extracted netlist, the two-tone at 2.36 and 2.44 GHz, and transient
        point counts fixed from the first timed extracted psat run.
-     - Timed on this 8-core machine: the core's rc extraction took 19 minutes and its transient
-       about 47 s a carrier period, against 2.75 minutes and 23 s with capacitance only. The
+     - Timed on this 8-core machine, on the core tiled at commit f0aa96d's point: the rc
+       extraction of ``signoff sim signoff/pa_core.toml psat`` took 19 minutes, and a 2-period
+       psat deck on its netlist about 47 s a carrier period, against 2.75 minutes
+       (``signoff extract``) and 23 s with capacitance only. ``.ci/run`` on a clean clone of
+       commit da0f660 took 41 min 47 s. The
        core is judged with capacitance only in CI, the psat bench keeps 4 and 2 on and a new
        stress bench runs 3 and 1 on beside it, both stopping at 16 periods (settle_db at most
        0.022 dB on the schematic). The rc psat is ``make rc-study``, and its shortfall is the

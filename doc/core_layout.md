@@ -1,6 +1,6 @@
 # pa_unit and pa_core layout
 
-The unit and the core are tiled by `layout/pa_unit.tcl` and `layout/pa_core.tcl` from `build/sizing/pa_core.params.tcl`, so a change of size reaches the layout through `make build` with no hand edit. Both read the terminal boxes that the level below writes (`build/layout/pa_stack.terminals.tcl`, `build/layout/pa_unit.terminals.tcl`). The design point of commit f0aa96d gives a unit of 374.3 x 456.5 um and a core of 1636.6 x 926.7 um.
+The unit and the core are tiled by `layout/pa_unit.tcl` and `layout/pa_core.tcl` from `build/sizing/pa_core.params.tcl`, so a change of size reaches the layout through `make build` with no hand edit. Both read the terminal boxes that the level below writes (`build/layout/pa_stack.terminals.tcl`, `build/layout/pa_unit.terminals.tcl`). At the design point of commit 9168aa9 the unit is 416.5 x 487.0 um and the core 1805.2 x 957.2 um (LEF sizes of `make build`).
 
 ## Unit
 
