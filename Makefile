@@ -12,7 +12,7 @@ SIZING_SOURCES = design/pa_core.tcl sizing/size.tcl $(wildcard sizing/lib/*.tcl 
 LAYOUT_SOURCES = $(wildcard layout/*.tcl layout/*.py layout/leaf/*.tcl)
 PARAMS = build/sizing/pa_core.params.tcl
 
-.PHONY: all build sizing layout views signoff rc-study test check-cdrain check-hand tech cwire clean
+.PHONY: all build sizing layout views signoff rc-study test check-cdrain check-mim check-hand tech cwire clean
 
 all: build signoff
 
@@ -57,10 +57,16 @@ rc-study: build
 test: build
 	$(TCLSH) tests/all.tcl
 	$(MAKE) --no-print-directory check-cdrain
+	$(MAKE) --no-print-directory check-mim
 
 check-cdrain:
 	signoff extract $(CONFIG) pa_stack
 	$(TCLSH) sizing/check_cdrain.tcl
+
+# signoff's drc counts pa_unit's MIM on its own and again in pa_core, so the core's own total
+# stands in for MIM.gR.
+check-mim: build/layout/pa_core.gds
+	$(KLAYOUT) -r layout/mim_area.py -rd gds=build/layout/pa_core.gds -rd pdk_root=$(PDK_ROOT)
 
 # The schematic has no wiring at X, so the hand check sizes the design without it and holds
 # that point's predictions to its own decks.

@@ -17,6 +17,15 @@ finger_w_um 10
 m2_w_ratio 1
 ripple_max_mv 50
 mim_unit_um 50
+# NMOS decoupling tiles of decap_rows rows. The bypass and the cascode gates take 2 um gates,
+# whose channel resistance puts the bypass Q near 3 at 2 fcarrier; the damping capacitor only
+# works near the feed resonance, so its longer gates keep the device count down.
+decap_wf_um 10
+decap_rows 4
+bypass_gate_l_um 2
+bypass_fingers 20
+damp_gate_l_um 8
+damp_fingers 6
 strap_margin 1.35
 # Wiring capacitance of the drawn unit, from pa_core tiled at commit f0aa96d's point (1120 um a
 # side, switch 4980 um) and extracted with parasitics c (signoff extract): the capacitance that

@@ -59,9 +59,10 @@ record. Extracted figures come from the runs that ``doc/core_layout.md`` names.
      - serious
      - Bypass with no series resistance, sized for less than 50 mV of ripple, and a separate RC
        damping branch.
-     - The tool sizes the unit bypass from the second-harmonic current at the worst corner and
-       the bcs MIM value (``tests/sizing.test``). The psat bench prints ripple_ct_mv, and the
-       hand check holds the tool's prediction to it within 30 % (``make check-hand``).
+     - The tool sizes the unit bypass from the second-harmonic current at the worst corner, the
+       least NMOS capacitance and its channel resistance (``tests/sizing.test`` figures-1.3 and
+       1.4). The psat bench prints ripple_ct_mv, and the hand check holds the tool's prediction
+       to it within 30 % (``make check-hand``).
    * - DR5
      - A switch from the drain to X conducts near every drain trough in the on state and cannot
        turn on in the off state, so Cx is never switched and the gain change returns to 6 dB.
@@ -208,11 +209,22 @@ record. Extracted figures come from the runs that ``doc/core_layout.md`` names.
    * - L1
      - The kit's deck recommends at most 174800 um2 of MIM a chip (MIM.gR). The plan's
        decoupling alone, 150 pF of bypass and 450 pF of damping as cap_cmim, is about 0.4 mm2,
-       and the drawn core holds 1126600 um2.
+       and the first drawn core held about 1.1 mm2.
      - serious
-     - Not fixed. Bypass, damping and cascode-gate decoupling as thin-oxide MOS capacitors would
-       leave about 0.15 mm2 of MIM (Cx, Csh, Ct); that changes the plan's decoupling.
-     - signoff's drc fails MIM.gR on all three cells, a pending row.
+     - The bypass, the damping capacitor and the cascode-gate decoupling are thin-oxide NMOS
+       capacitors (``layout/leaf/moscap.tcl``), which leaves Cx, Csh and Ct as the only MIM,
+       154676 um2 in the GDS of ``make build``. Their channel resistance, Rsq L / 12 W with
+       3995 ohm/sq at ss_hot_low, puts 0.21 ohm in each unit's bypass, which the tool sizes the
+       ripple with, and 0.26 ohm in the damping capacitor, which the tool takes off the rppd
+       bars. The kit's model is quasi-static, so the benches see neither. In an off unit CG sits
+       at VSS, where the NMOS keeps about an eighth of its capacitance and the driver's
+       inverter holds the node.
+     - signoff's drc on the three cells but for MIM.gR, which signoff counts over pa_unit and
+       pa_core placed side by side (a ``tool:`` row of ``signoff/pending``). ``make check-mim``
+       holds pa_core's own MIM to the kit's figure (``tests/layout.test`` layout-8.1 to 8.7
+       test it against the hand sum of the plates). The .ac of each array's netlist line against the
+       tool's capacitance (``tests/combiner.test`` decap-1.1), and the kit figures from
+       ``sizing/tech/moscap.sp`` at the three CI corners.
    * - L2
      - Wire resistance of the drawn core costs output power that an extraction with
        capacitance only does not show: on the first drawn core psat_4on fell from 21.47 dBm (c)

@@ -6,11 +6,11 @@ namespace eval core {
 
 proc core::read_params {path} {
     set params [::dictfile::read $path]
-    foreach key {damp_count damp_side_um damp_bars damp_w_um damp_l_um rep_nf rep_wf_um l_um
-            feed_w_um feed_l_um} {
+    foreach key {damp_tiles damp_rows damp_fingers damp_wf_um damp_gate_l_um damp_bars damp_w_um
+            damp_l_um rep_nf rep_wf_um l_um feed_w_um feed_l_um} {
         ::dictfile::number $path $params $key
     }
-    foreach key {damp_count damp_bars rep_nf} {
+    foreach key {damp_tiles damp_rows damp_fingers damp_bars rep_nf} {
         set value [dict get $params $key]
         if {![string is integer -strict $value] || $value < 1} {
             error "$path: $key must be a positive count, not $value"
@@ -52,7 +52,7 @@ proc core::main {} {
 
     set params [read_params [file join $root $params_file]]
     set unit [::dictfile::read [file join $mag_dir pa_unit.terminals.tcl]]
-    foreach leaf {mim_unit guard_ring switch rppd} {
+    foreach leaf {moscap guard_ring switch rppd} {
         uplevel #0 [list source [file join $stack::here leaf $leaf.tcl]]
     }
     file mkdir $mag_dir [file dirname $lef_file]
@@ -77,14 +77,23 @@ proc core::main {} {
     set inn_bus [list [expr {$unit_top + 14000}] [expr {$unit_top + 22000}]]
 
     # DAMPING PLAN
-    set side [stack::nm [dict get $params damp_side_um] damp_side_um]
-    set count [dict get $params damp_count]
-    set columns [expr {($row_right - $row_left + 1200) / ($side + 1200)}]
+    # The tiles carry Metal1, so the ring jumpers of the outer units pass
+    # outside the array and the inner units' rings reach VSS through their stacks.
+    set damp_tile [list [dict get $params damp_fingers] [dict get $params damp_rows] \
+        [stack::nm [dict get $params damp_wf_um] damp_wf_um] [stack::nm [dict get $params damp_gate_l_um] damp_gate_l_um]]
+    lassign [dict get [geometry::moscap {*}$damp_tile] size] tile_w tile_h
+    set count [dict get $params damp_tiles]
+    set jumpers [list [expr {$unit_left + 4000}] [expr {[lindex $origins end] + $unit_right - 8000}]]
+    set span [expr {[lindex $jumpers 1] - [lindex $jumpers 0] - 4000 - 2 * 3000}]
+    set columns [expr {min($count, ($span + 1200) / ($tile_w + 1200))}]
+    if {$columns < 1} {
+        error "a damping tile of [expr {$tile_w / 1000.0}] um is wider than the core's row"
+    }
     set rows [expr {($count + $columns - 1) / $columns}]
-    set array_w [expr {$columns * ($side + 1200) - 1200}]
+    set array_w [expr {$columns * ($tile_w + 1200) - 1200}]
     set array_left [expr {(($row_left + $row_right - $array_w) / 20) * 10}]
     set array_top [expr {$unit_bottom - 34000}]
-    set array_bottom [expr {$array_top - $rows * ($side + 1200) + 1200}]
+    set array_bottom [expr {$array_top - $rows * ($tile_h + 1200) + 1200}]
     set bar_w [stack::nm [dict get $params damp_w_um] damp_w_um]
     set bar_l [expr {round([dict get $params damp_l_um] * 1000.0)}]
     set bars [dict get $params damp_bars]
@@ -101,7 +110,7 @@ proc core::main {} {
     set outer_top [expr {$inner_top + $ring}]
 
     # LEAF CELLS
-    leaf::mim_unit ${cell}_damp $side $side
+    leaf::moscap ${cell}_damp {*}$damp_tile
     set bar [leaf::rppd ${cell}_bar $bar_w $bar_l]
     set narrow [stack::nm [dict get $params feed_w_um] feed_w_um]
     set feed [leaf::rppd ${cell}_feed $narrow [expr {round([dict get $params feed_l_um] * 1000.0)}]]
@@ -180,11 +189,13 @@ proc core::main {} {
     }
 
     # DAMPING
-    # Bars along the array's top edge, under the gap between units 2 and 3:
-    # DMP reaches the Metal5 bottom plates, VSS a TopMetal2 spine in the gap.
+    # Bars along the array's top edge, centred under the gap between units 2
+    # and 3: DMP reaches the tiles' Metal5 sheet, VSS a Metal1 to Metal5 strap
+    # that climbs to a TopMetal2 spine in the gap. The strap keeps off
+    # TopMetal1, so the VDD bridges cross it.
     for {set k 0} {$k < $count} {incr k} {
-        set x [expr {$array_left + ($k % $columns) * ($side + 1200)}]
-        set y [expr {$array_top - $side - ($k / $columns) * ($side + 1200)}]
+        set x [expr {$array_left + ($k % $columns) * ($tile_w + 1200)}]
+        set y [expr {$array_top - $tile_h - ($k / $columns) * ($tile_h + 1200)}]
         stack::place ${cell}_damp $x $y
     }
     set gap_middle [expr {(([lindex $origins 1] + $unit_right + [lindex $origins 2] + $unit_left) / 20) * 10}]
@@ -201,24 +212,29 @@ proc core::main {} {
         stack::rect m5 $ax0 [expr {$array_top + 600}] $ax1 [expr {$ay0 - 300}]
         lassign [core::shift [core::area [dict get $bar B]] $x $bar_y] bx0 by0 bx1 by1
         stack::rect m1 $bx0 $by0 $bx1 [expr {$by1 + 3000}]
-        stack::post $bx0 [expr {$by1 + 300}] $bx1 [expr {$by1 + 3000}] 1 7
+        stack::post $bx0 [expr {$by1 + 300}] $bx1 [expr {$by1 + 3000}] 1 5
     }
     lassign [core::area [dict get $bar B]] - - - b_top
     set vss_strap [list $bars_left [expr {$bar_y + $b_top + 300}] \
         [expr {$bars_left + $bars_w}] [expr {$bar_y + $b_top + 3000}]]
-    foreach level {m1 m2 m3 m4 m5 m6 m7} {
+    foreach level {m1 m2 m3 m4 m5} {
         stack::rect $level {*}$vss_strap
     }
 
     # SUPPLY
-    # VSS: a TopMetal2 bus over the bypass plates, tapped to each unit's VSS
-    # strap, with the damping spine in the middle gap. VDD: TopMetal1 bridges
-    # from each bypass plate down to the damping top plates.
-    # The VSS port sits on the upper bus midway along the core, so the source
-    # current of the outer units crosses two units of bus, not four.
+    # VSS: two TopMetal2 buses across the core, under the units' VDD straps,
+    # tapped to each unit's VSS strap, with the damping spine in the middle
+    # gap. VDD: TopMetal1 bridges from each bypass array down to the damping
+    # array. The VSS port sits on the upper bus midway along the core, so the
+    # source current of the outer units crosses two units of bus, not four.
     lassign [dict get $unit bypass] bp0 bp1 bp2 bp3
-    set vss_buses [list [list [expr {$bp1 + 60000}] [expr {$bp1 + 85000}]] \
-        [list [expr {$bp1 + 90000}] [expr {$bp1 + 115000}]]]
+    set vdd_low [expr {$bp3 - 32000}]
+    set vss_buses [list [list [expr {$array_top + 1000}] [expr {$array_top + 24000}]] \
+        [list [expr {$array_top + 29000}] [expr {min($array_top + 52000, $vdd_low - 5000)}]]]
+    if {[lindex $vss_buses 1 1] - [lindex $vss_buses 1 0] < 10000} {
+        error "the upper VSS bus is [expr {([lindex $vss_buses 1 1] - [lindex $vss_buses 1 0]) / 1000.0}] um\
+            tall under the units' VDD straps"
+    }
     foreach bus $vss_buses {
         stack::rect m7 [expr {[lindex $origins 0] + $bp0}] [lindex $bus 0] \
             [expr {[lindex $origins end] + $bp2}] [lindex $bus 1]
@@ -235,15 +251,17 @@ proc core::main {} {
     }
     set spine [list [expr {$gap_middle - 7000}] [lindex $vss_strap 1] [expr {$gap_middle + 7000}] [lindex $vss_bus 1]]
     stack::rect m7 {*}$spine
+    stack::post [lindex $spine 0] [lindex $vss_strap 1] [lindex $spine 2] [lindex $vss_strap 3] 5 7
     set vss_port [list [expr {$gap_middle - 7000}] [lindex $vss_bus 0] [expr {$gap_middle + 7000}] [lindex $vss_bus 1]]
 
     set bridges {}
+    set bridge_step [expr {(($bp2 - $bp0 - 2000 - 25000) / 2 / 10) * 10}]
     foreach origin $origins index {1 2 3 4} {
-        foreach offset {40000 160000 260000} {
-            set x0 [expr {$origin + $offset}]
+        foreach k {0 1 2} {
+            set x0 [expr {$origin + $bp0 + 1000 + $k * $bridge_step}]
             set bridge [list $x0 [expr {$array_top + 600}] [expr {$x0 + 25000}] [expr {$bp1 + 1000}]]
-            if {[lindex $bridge 2] + 1640 > [lindex $vss_strap 0] - 10000 &&
-                    [lindex $bridge 0] - 1640 < [lindex $vss_strap 2] + 10000} {
+            if {[lindex $bridge 2] + 1640 > [lindex $spine 0] - 10000 &&
+                    [lindex $bridge 0] - 1640 < [lindex $spine 2] + 10000} {
                 continue
             }
             stack::rect m6 {*}$bridge
@@ -253,12 +271,15 @@ proc core::main {} {
 
     # RING
     stack::place ${cell}_ring $inner_left $inner_bottom
+    # Damping tap straps down to the ring
+    for {set column 0} {$column < min($count, $columns)} {incr column} {
+        set last [expr {($count - 1 - $column) / $columns}]
+        set x [expr {$array_left + $column * ($tile_w + 1200)}]
+        set y [expr {$array_top - $tile_h - $last * ($tile_h + 1200)}]
+        stack::rect m1 [expr {$x - 900}] [expr {$inner_bottom - 300}] [expr {$x - 400}] $y
+    }
     stack::place ${cell}_replica_ring $rx0 $ry0
-    foreach origin $origins {
-        set x [expr {$origin + 10000}]
-        if {$x + 4000 > $bars_left - 2000 && $x < $bars_left + $bars_w + 2000} {
-            set x [expr {$origin + 250000}]
-        }
+    foreach x $jumpers {
         stack::rect m1 $x [expr {$inner_bottom - 300}] [expr {$x + 4000}] [expr {$unit_bottom + 300}]
     }
     stack::rect m1 [expr {$rx0 - $ring}] [expr {$ry0 + 1000}] [expr {$outer_left + 300}] [expr {$ry0 + 3000}]
@@ -308,7 +329,8 @@ proc core::main {} {
             puts $channel [list xu${index}_xstack_$name $layer [expr {$origin + $x}] $y]
         }
     }
-    puts $channel [list dmp m5 [expr {$array_left + $side / 2}] [expr {$array_top + 300}]]
+    # DMP on the damping sheet's top margin, clear of the tiles' holes
+    puts $channel [list dmp m5 [expr {$array_left + $tile_w / 2}] [expr {$array_top + 450}]]
     close $channel
 
     # OUTPUT

@@ -10,7 +10,8 @@ namespace eval stack {
 proc stack::read_params {path} {
     variable keys
     set params [::dictfile::read $path]
-    foreach key {l_um nf m1_wf_um m2_wf_um m1_w_um m2_w_um bypass_count bypass_w_um bypass_l_um} {
+    foreach key {l_um nf m1_wf_um m2_wf_um m1_w_um m2_w_um bypass_tiles bypass_rows bypass_fingers
+            bypass_wf_um bypass_gate_l_um} {
         if {![dict exists $params $key]} {
             error "$path has no $key"
         }
@@ -84,7 +85,7 @@ proc stack::main {} {
     file delete [file join $mag_dir $cell.gds] $lef_file
 
     set params [read_params [file join $root $params_file]]
-    foreach leaf {stack_core contact_strip mim_unit guard_ring} {
+    foreach leaf {stack_core contact_strip moscap guard_ring} {
         uplevel #0 [list source [file join $here leaf $leaf.tcl]]
     }
 
@@ -94,19 +95,16 @@ proc stack::main {} {
             island_half half pitch junction step} {
         set $key [dict get $drawn $key]
     }
-    set count [dict get $params bypass_count]
-    set cap_w [nm [dict get $params bypass_w_um] bypass_w_um]
-    set cap_l [nm [dict get $params bypass_l_um] bypass_l_um]
-    if {![string is integer -strict $count] || $count < 1} {
-        error "bypass_count must be a positive count, not $count"
+    set count [dict get $params bypass_tiles]
+    foreach key {bypass_tiles bypass_rows bypass_fingers} {
+        set value [dict get $params $key]
+        if {![string is integer -strict $value] || $value < 1} {
+            error "$key must be a positive count, not $value"
+        }
     }
-    if {$cap_w < 1140 || $cap_l < 1140} {
-        error "a bypass unit under 1.14 um (MIM.a) cannot be drawn"
-    }
-    if {double($cap_w) * $cap_l > 5625e6} {
-        error "a bypass unit of [dict get $params bypass_w_um] x [dict get $params bypass_l_um] um\
-            is over the kit's 5625 um2 of MIM per device (MIM.g)"
-    }
+    set bypass [list [dict get $params bypass_fingers] [dict get $params bypass_rows] \
+        [nm [dict get $params bypass_wf_um] bypass_wf_um] [nm [dict get $params bypass_gate_l_um] bypass_gate_l_um]]
+    lassign [dict get [geometry::moscap {*}$bypass] size] cap_w cap_l
 
     # VERTICAL PLAN
     # The row sits on y = 0, the drain straps above it, the VSS strap and
@@ -144,8 +142,10 @@ proc stack::main {} {
         }
     }
 
+    # The last channel's hole in the tiles' Metal5 sheet reaches 300 nm past
+    # the tile, so the band keeps clear of it.
     set vdd_top [expr {$source_bottom - 1640}]
-    set mim_top [expr {$vdd_top - 600}]
+    set array_top [expr {$vdd_top - 900}]
     set band_low [expr {$vdd_top - 300}]
 
     # The lower edge of the row is its farthest N+ from the ring, which sits
@@ -170,7 +170,7 @@ proc stack::main {} {
     set row_right [expr {$last_source + $half_c + $l}]
 
     # Bypass columns that give the smallest cell
-    set above [expr {$inner_top - $mim_top}]
+    set above [expr {$inner_top - $array_top}]
     set best 0
     for {set trial 1} {$trial <= $count} {incr trial} {
         set trial_rows [expr {($count + $trial - 1) / $trial}]
@@ -185,7 +185,7 @@ proc stack::main {} {
     set array_w [expr {$cap_columns * ($cap_w + 1200) - 1200}]
     set array_h [expr {$cap_rows * ($cap_l + 1200) - 1200}]
     set array_left [expr {(($row_left + $row_right - $array_w) / 20) * 10}]
-    set array_bottom [expr {$mim_top - $array_h}]
+    set array_bottom [expr {$array_top - $array_h}]
     set band_left [expr {min($array_left - 600, -$metal5 / 2)}]
     set band_right [expr {max($array_left + $array_w + 600, $last_source + $metal5 / 2)}]
 
@@ -206,7 +206,7 @@ proc stack::main {} {
     leaf::stack_core [dict get $names core] $geo
     set placed_source [leaf::contact_strip [dict get $names source] $geo source]
     set placed_drain [leaf::contact_strip [dict get $names drain] $geo drain]
-    leaf::mim_unit [dict get $names cap] $cap_w $cap_l
+    leaf::moscap [dict get $names cap] {*}$bypass
     set ring_contacts [leaf::guard_ring [dict get $names ring] \
         [expr {$inner_right - $inner_left}] [expr {$inner_top - $inner_bottom}] $ring]
 
@@ -223,10 +223,18 @@ proc stack::main {} {
     }
     for {set k 0} {$k < $count} {incr k} {
         set x [expr {$array_left + ($k % $cap_columns) * ($cap_w + 1200)}]
-        set y [expr {$mim_top - $cap_l - ($k / $cap_columns) * ($cap_l + 1200)}]
+        set y [expr {$array_top - $cap_l - ($k / $cap_columns) * ($cap_l + 1200)}]
         place [dict get $names cap] $x $y
     }
     place [dict get $names ring] $inner_left $inner_bottom
+
+    # Tap straps of the bypass columns down to the ring
+    for {set column 0} {$column < min($count, $cap_columns)} {incr column} {
+        set last [expr {($count - 1 - $column) / $cap_columns}]
+        set x [expr {$array_left + $column * ($cap_w + 1200)}]
+        set y [expr {$array_top - $cap_l - $last * ($cap_l + 1200)}]
+        rect m1 [expr {$x - 900}] [expr {$inner_bottom - 300}] [expr {$x - 400}] $y
+    }
 
     # STRAPS
     # Drain straps, one a side
@@ -252,9 +260,9 @@ proc stack::main {} {
     # Metal5 band from the source strips to the bottom plates
     rect m5 $band_left [expr {$vdd_top - 600}] $band_right $vdd_top
 
-    # VDD port on a copy of the first unit's top plate
-    set plate [list [expr {$array_left - 600}] [expr {$mim_top - $cap_l - 600}] \
-        [expr {$array_left + $cap_w + 600}] $vdd_top]
+    # VDD port on the first tile's upper TopMetal1 margin, which a full plate
+    # would close over the tile's slits
+    set plate [list [expr {$array_left - 600}] $array_top [expr {$array_left + $cap_w + 600}] $vdd_top]
     rect m6 {*}$plate
 
     # Ring tied to the outermost source strips in Metal1
@@ -287,7 +295,7 @@ proc stack::main {} {
         VDD [list m6 {*}$plate] \
         VSS [list m7 {*}[dict get $straps VSS]] \
         bypass [list [expr {$array_left - 600}] [expr {$array_bottom - 600}] \
-            [expr {$array_left + $array_w + 600}] [expr {$mim_top + 600}]] \
+            [expr {$array_left + $array_w + 600}] [expr {$array_top + 600}]] \
         ring [list $outer_left [expr {$inner_bottom - $ring}] $outer_right [expr {$inner_top + $ring}]]]
     # First and last junction of each side, for the probe labels of the core
     set labels [dict create]
@@ -342,7 +350,7 @@ proc stack::main {} {
     if {[llength $short] > 0} {
         error "the drawing falls short of the strap table:\n[join $short \n]"
     }
-    puts "bypass: $count units of [dict get $params bypass_w_um] x [dict get $params bypass_l_um] um, guard ring: $ring_contacts contacts"
+    puts "bypass: $count tiles of [format %.3f [expr {$cap_w / 1000.0}]] x [format %.3f [expr {$cap_l / 1000.0}]] um, guard ring: $ring_contacts contacts"
 
     # OUTPUT
     select top cell

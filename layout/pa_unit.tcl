@@ -7,7 +7,8 @@ namespace eval unit {
 # PARAMETERS
 proc unit::read_params {path} {
     set params [::dictfile::read $path]
-    foreach key {cx_count cx_side_um csh_count csh_side_um ct_count ct_side_um cg_count cg_side_um
+    foreach key {cx_count cx_side_um csh_count csh_side_um ct_count ct_side_um cg_tiles cg_rows cg_fingers
+            cg_wf_um cg_gate_l_um
             sw_nf sw_wf_um sw_l_um l_um inv_wn_um inv_wp_um feed_w_um xdiv_top_l_um
             xdiv_bottom_l_um xfeed_l_um} {
         ::dictfile::number $path $params $key
@@ -17,7 +18,7 @@ proc unit::read_params {path} {
             error "$path: $key is [dict get $params $key]; the unit draws one such MIM a side"
         }
     }
-    foreach key {cx_count cg_count sw_nf} {
+    foreach key {cx_count cg_tiles cg_rows cg_fingers sw_nf} {
         set value [dict get $params $key]
         if {![string is integer -strict $value] || $value < 1} {
             error "$path: $key must be a positive count, not $value"
@@ -60,7 +61,7 @@ proc unit::main {} {
 
     set params [read_params [file join $root $params_file]]
     set stack [::dictfile::read [file join $mag_dir pa_stack.terminals.tcl]]
-    foreach leaf {mim_unit guard_ring switch inverter rppd} {
+    foreach leaf {mim_unit moscap guard_ring switch inverter rppd} {
         uplevel #0 [list source [file join $stack::here leaf $leaf.tcl]]
     }
     file mkdir $mag_dir [file dirname $lef_file]
@@ -70,7 +71,9 @@ proc unit::main {} {
     set cx [stack::nm [dict get $params cx_side_um] cx_side_um]
     set csh [stack::nm [dict get $params csh_side_um] csh_side_um]
     set ct [stack::nm [dict get $params ct_side_um] ct_side_um]
-    set cg [stack::nm [dict get $params cg_side_um] cg_side_um]
+    set cg_tile [list [dict get $params cg_fingers] [dict get $params cg_rows] \
+        [stack::nm [dict get $params cg_wf_um] cg_wf_um] [stack::nm [dict get $params cg_gate_l_um] cg_gate_l_um]]
+    lassign [dict get [geometry::moscap {*}$cg_tile] size] cg_w cg_h
     set slot [stack::snap [expr {max($cx, $csh)}]]
     set gap 6000
     set bridge_gap 8000
@@ -112,16 +115,25 @@ proc unit::main {} {
     set grid_top [expr {$row1 + $rows * $slot + ($rows - 1) * $gap}]
 
     # CG COLUMN PLAN
-    set cg_count [dict get $params cg_count]
+    # The column hangs below the INP crossing, whose Metal2 to Metal4 must
+    # clear the tiles' own, and TopMetal1 climbs over it to the CG bus.
+    set cg_count [dict get $params cg_tiles]
     set cg_right [expr {$stack_left - 4000}]
-    set cg_left [expr {$cg_right - $cg}]
-    set cg_top 17000
+    set cg_left [expr {$cg_right - $cg_w}]
+    lassign [unit::area [dict get $stack INP]] - inp_low - inp_high
+    set cg_top [expr {$inp_low - 3000}]
+    set cg_bottom [expr {$cg_top - $cg_count * ($cg_h + 1200) + 1200}]
+    set tie [list [expr {max(-60000, $cg_bottom - 600)}] [expr {min(-20000, $cg_top)}]]
+    if {[lindex $tie 1] - [lindex $tie 0] < 4000} {
+        error "the CG column from [expr {$cg_bottom / 1000.0}] to [expr {$cg_top / 1000.0}] um\
+            leaves under 4 um for its VSS tie"
+    }
 
     # RING PLAN
     set ring 600
     set inner_left [expr {$cg_left - 600 - 1000}]
     set inner_right [expr {$stack_right + 1000}]
-    set inner_bottom [expr {min($stack_bottom, $cg_top - $cg_count * ($cg + 1200)) - 1000}]
+    set inner_bottom [expr {min($stack_bottom, $cg_bottom - 600) - 1000}]
     set top [expr {max($grid_top + 600, $sw_top + 2500)}]
     set inner_top [expr {$top + 5000}]
     set outer_left [expr {$inner_left - $ring}]
@@ -131,7 +143,7 @@ proc unit::main {} {
     leaf::mim_unit ${cell}_cx $cx $cx
     leaf::mim_unit ${cell}_csh $csh $csh
     leaf::mim_unit ${cell}_ct $ct $ct
-    leaf::mim_unit ${cell}_cg $cg $cg
+    leaf::moscap ${cell}_cg {*}$cg_tile
     leaf::guard_ring ${cell}_ring [expr {$inner_right - $inner_left}] \
         [expr {$inner_top - $inner_bottom}] $ring
     leaf::guard_ring ${cell}_switch_ring [expr {[lindex $block 2] - [lindex $block 0]}] \
@@ -434,8 +446,11 @@ proc unit::main {} {
     set vdd_y [expr {$by1 - 20000}]
     set vdd_x [expr {$cg_left + 6000}]
     set vdd_top [expr {$dy1 - 300 - $vdd_w}]
-    stack::rect m7 $vdd_x [expr {$vdd_y - 12000}] [expr {$bx0 + 12000}] $vdd_y
-    stack::fill via6 [expr {$bx0 + 1000}] [expr {$vdd_y - 12000 + 100}] [expr {$bx0 + 12000 - 100}] [expr {$vdd_y - 100}]
+    # TopVia2 lands on a TopMetal1 pad left of the bypass tiles, whose own
+    # sheets are slit.
+    stack::rect m7 $vdd_x [expr {$vdd_y - 12000}] $bx0 $vdd_y
+    stack::rect m6 [expr {$bx0 - 12000}] [expr {$vdd_y - 12000}] [expr {$bx0 + 600}] $vdd_y
+    stack::fill via6 [expr {$bx0 - 12000 + 100}] [expr {$vdd_y - 12000 + 100}] [expr {$bx0 - 100}] [expr {$vdd_y - 100}]
     stack::rect m7 $vdd_x [expr {$vdd_y - 12000}] [expr {$vdd_x + $vdd_w}] [expr {$vdd_top + $vdd_w}]
     stack::rect m7 $vdd_x $vdd_top [expr {$dx1 - 300}] [expr {$vdd_top + $vdd_w}]
     set pad [list [expr {$dx1 - 5000}] $vdd0 [expr {$dx1 - 800}] [expr {$dy1 - 300}]]
@@ -446,19 +461,19 @@ proc unit::main {} {
 
     # CG COLUMN
     for {set k 0} {$k < $cg_count} {incr k} {
-        stack::place ${cell}_cg $cg_left [expr {$cg_top - $cg - $k * ($cg + 1200)}]
+        stack::place ${cell}_cg $cg_left [expr {$cg_top - $cg_h - $k * ($cg_h + 1200)}]
     }
     lassign [unit::area [dict get $stack CG]] - cg_low - cg_high
+    stack::rect m6 [expr {$cg_right + 600 - 12000}] $cg_top [expr {$cg_right + 600}] $cg_high
     stack::rect m6 [expr {$cg_right + 600}] $cg_low -2830 $cg_high
     stack::post -4800 $cg_low -2830 $cg_high 2 6
     stack::rect m2 -4800 $cg_low [expr {$stack_left + 230}] $cg_high
-    stack::rect m5 [expr {$cg_right + 600}] -60000 -2830 -20000
-    stack::post -4800 -60000 -2830 -20000 1 5
-    stack::rect m1 -4800 -60000 [expr {$stack_left + 500}] -20000
+    stack::rect m5 [expr {$cg_right + 600}] {*}[linsert $tie 1 -2830]
+    stack::post -4800 [lindex $tie 0] -2830 [lindex $tie 1] 1 5
+    stack::rect m1 -4800 [lindex $tie 0] [expr {$stack_left + 500}] [lindex $tie 1]
 
     # RF INPUTS TO THE UNIT EDGES
-    # INP crosses the CG column on Metal2 to Metal4, since its gate current is large
-    lassign [unit::area [dict get $stack INP]] - inp_low - inp_high
+    # INP crosses above the CG column on Metal2 to Metal4, since its gate current is large
     stack::rect m2 $outer_left $inp_low [expr {$stack_left + 230}] $inp_high
     stack::post $outer_left [expr {$inp_low - 2000}] [expr {$stack_left - 2000}] $inp_high 2 4
     lassign [unit::area [dict get $stack INN]] - inn_low - inn_high
@@ -467,6 +482,7 @@ proc unit::main {} {
     # RINGS
     # Each ring joins the stack's ring in Metal1, as the substrate is no VSS wire
     stack::place ${cell}_ring $inner_left $inner_bottom
+    stack::rect m1 [expr {$cg_left - 900}] [expr {$inner_bottom - 300}] [expr {$cg_left - 400}] $cg_bottom
     stack::rect m1 [expr {$stack_left + 2000}] [expr {$inner_bottom - 300}] \
         [expr {$stack_left + 30000}] [expr {$stack_bottom + 300}]
     stack::rect m1 [expr {$middle - 10000}] [expr {$stack_top - 500}] \

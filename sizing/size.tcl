@@ -3,7 +3,7 @@
 
 set here [file dirname [file normalize [info script]]]
 namespace eval step {}
-foreach library {dictfile tables design waveform swing power load devices bypass straps geometry netlist
+foreach library {dictfile tables design waveform swing power load devices decap bypass straps geometry netlist
         complex combiner string_solve offstate damping bias predict core_netlist benchfiles handcheck} {
     source [file join $here lib $library.tcl]
 }

@@ -4,7 +4,7 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 namespace eval step {}
-foreach library {dictfile tables design waveform swing power load devices bypass straps geometry netlist
+foreach library {dictfile tables design waveform swing power load devices decap bypass straps geometry netlist
         complex combiner string_solve offstate damping bias predict core_netlist benchfiles} {
     source sizing/lib/$library.tcl
 }
@@ -277,5 +277,24 @@ test unit-1.3 {Cx runs from each drain to X, the switch from X to VSS under ENB,
     set divider [lmap line [regexp -all -inline -line {^xrx[tb] .*$} $text] {lrange $line 1 2}]
     list $cx $switches $feeds $divider
 } -result {{{DN XN} {DP XP}} {{XP ENB VSS VSS} {XN ENB VSS VSS}} {{XB XP VSS} {XB XN VSS}} {{EN XB} {XB VSS}}}
+
+# DECOUPLING
+# The tool's typical capacitance of each NMOS array against an .ac of its own netlist line at tt,
+# with the gate at vdd and the strips and body at ground. 100 MHz keeps the channel out of it.
+test decap-1.1 {bypass, cascode-gate and damping capacitance from the tool match an .ac of their lines within 1 %} -body {
+    set lines {}
+    set prints {}
+    foreach prefix {bypass cg damp} {
+        lappend lines "v$prefix g$prefix 0 dc {vdd} ac 1" [decap::line x$prefix g$prefix 0 $params $prefix]
+        lappend prints "let $prefix = imag(-i(v$prefix)) / (2 * pi * 1e8) * 1e12" "echo \"$prefix = \$&$prefix\""
+    }
+    set result [simulate decap [join [concat $lines [list ".control" "ac lin 1 1e8 1e8"] $prints [list ".endc"]] \n]]
+    set report {}
+    foreach prefix {bypass cg damp} {
+        set error [expr {[dict get $result $prefix] / [dict get $params ${prefix}_c_pf] - 1.0}]
+        lappend report $prefix [expr {abs($error) < 0.01 ? "ok" : [format %.3f $error]}]
+    }
+    set report
+} -result {bypass ok cg ok damp ok}
 
 cleanupTests

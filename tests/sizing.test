@@ -4,7 +4,7 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 namespace eval step {}
-foreach library {dictfile tables design waveform swing power load devices bypass straps geometry netlist
+foreach library {dictfile tables design waveform swing power load devices decap bypass straps geometry netlist
         complex combiner string_solve offstate damping bias predict core_netlist benchfiles} {
     source sizing/lib/$library.tcl
 }
@@ -253,23 +253,36 @@ proc bypass_for {currents} {
     foreach {corner current} $currents {
         dict set corners $corner i2_ma $current
     }
-    set design {fcarrier_hz 2.4e9 ripple_max_mv 50 mim_unit_um 50 path case}
+    set design {fcarrier_hz 2.4e9 ripple_max_mv 50 decap_wf_um 10 decap_rows 4 bypass_gate_l_um 2
+        bypass_fingers 20 path case}
     step::bypass [dict create design $design kit $::kit corners $corners sizes {}]
 }
 
-# 50 mA at the centre tap, 4.8 GHz and 50 mV need 33.16 pF of bcs MIM, 36.84 pF typical,
-# and a 50 um unit holds 2500 x 1.5 + 200 x 0.04 = 3758 fF, so ten units.
+# 50 mA at the centre tap and 50 mV at 4.8 GHz ask for 1 S. A 10 x 2 um finger holds
+# 12.637 x 20 - 0.050 x 10 = 252.24 fF, 240.38 fF at the least corner (137.93 ohm), in series
+# with 3995 x 2 / 120 = 66.58 ohm of channel: 153.16 ohm, so 154 fingers, 8 rows of 20 in two
+# tiles, 40.36 pF and 0.416 ohm.
 test figures-1.3 {the bypass takes the worst corner, in either order, and matches the hand count} -body {
     set first [bypass_for {tt 20 ss_hot_low 25 ff_cold_high 10}]
     set second [bypass_for {tt 25 ss_hot_low 20 ff_cold_high 10}]
-    list [dict get $first sizes bypass_count] [dict get $second sizes bypass_count] \
-        [format %.1f [dict get $first sizes i2_ct_ma]]
-} -result {10 10 50.0}
+    set sizes [dict get $first sizes]
+    list [dict get $sizes bypass_tiles] [dict get $sizes bypass_rows] [dict get $second sizes bypass_tiles] \
+        [format %.1f [dict get $sizes i2_ct_ma]] [format %.2f [dict get $sizes bypass_c_pf]] \
+        [format %.3f [dict get $sizes bypass_esr_ohm]]
+} -result {2 4 2 50.0 40.36 0.416}
 
-# Ten units hold up to 25.50 mA a side.
-test figures-1.4 {a second harmonic just inside and just past ten units' reach} -body {
-    list [dict get [bypass_for {tt 25.45 ss_hot_low 20 ff_cold_high 10}] sizes bypass_count] \
-        [dict get [bypass_for {tt 25.55 ss_hot_low 20 ff_cold_high 10}] sizes bypass_count]
-} -result {10 11}
+# 160 fingers reach 26.12 mA a side; one finger more takes a ninth row and three tiles of three.
+test figures-1.4 {a second harmonic just inside and just past two full tiles' reach} -body {
+    set inside [dict get [bypass_for {tt 26.10 ss_hot_low 20 ff_cold_high 10}] sizes]
+    set past [dict get [bypass_for {tt 26.13 ss_hot_low 20 ff_cold_high 10}] sizes]
+    list [dict get $inside bypass_tiles] [dict get $inside bypass_rows] \
+        [dict get $past bypass_tiles] [dict get $past bypass_rows]
+} -result {2 4 3 3}
+
+test figures-1.6 {an odd finger count in a decoupling row stops the tool} -body {
+    set design {fcarrier_hz 2.4e9 ripple_max_mv 50 decap_wf_um 10 decap_rows 4 bypass_gate_l_um 2
+        bypass_fingers 21 path case}
+    step::bypass [dict create design $design kit $::kit corners {tt {i2_ma 20}} sizes {}]
+} -returnCodes error -result {bypass: a decoupling row needs an even count of fingers, not 21}
 
 cleanupTests

@@ -60,9 +60,9 @@ proc step::bias {state} {
     dict set state sizes xdiv_bottom_l_um $bottom
     dict set state sizes xfeed_l_um $feed_x
 
-    set cg [offstate::mim_units $kit [expr {[dict get $design cg_decouple_pf] * 1e-12}] [dict get $design mim_unit_um]]
-    dict set state sizes cg_count [dict get $cg count]
-    dict set state sizes cg_side_um [dict get $cg side_um]
-    dict set state sizes cg_pf [dict get $cg c_pf]
+    set omega [expr {2.0 * acos(-1) * [dict get $design fcarrier_hz]}]
+    set cg [decap::tiles $kit $design cascode_gate [expr {[dict get $design cg_decouple_pf] * 1e-12}] $omega \
+        [dict get $design bypass_gate_l_um] [dict get $design bypass_fingers]]
+    set state [decap::record $state cg $cg]
     return $state
 }

@@ -70,7 +70,7 @@ proc corenet::pa_unit {sizes design header} {
     lappend lines [mos xinv1p ENB EN VDD VDD $lp $wp $length 1]
     lappend lines [mos xinv2n CG ENB VSS VSS $lv $wn $length 1]
     lappend lines [mos xinv2p CG ENB VDD VDD $lp $wp $length 1]
-    lappend lines {*}[mims xccg CG VSS [dict get $sizes cg_count] [dict get $sizes cg_side_um]]
+    lappend lines [decap::line xccg CG VSS $sizes cg]
 
     lappend lines "* TANK"
     foreach {side drain} {p DP n DN} {
@@ -110,7 +110,7 @@ proc corenet::pa_core {sizes design header} {
     lappend lines [rppd xrfn IBIAS INN [dict get $sizes feed_w_um] [dict get $sizes feed_l_um]]
 
     lappend lines "* DAMPING"
-    lappend lines {*}[mims xcd VDD DMP [dict get $sizes damp_count] [dict get $sizes damp_side_um]]
+    lappend lines [decap::line xcd VDD DMP $sizes damp]
     for {set bar 1} {$bar <= [dict get $sizes damp_bars]} {incr bar} {
         lappend lines [rppd xrd_$bar DMP VSS [dict get $sizes damp_w_um] [dict get $sizes damp_l_um]]
     }
@@ -120,11 +120,10 @@ proc corenet::pa_core {sizes design header} {
 
 # Every MIM of the core, as node pairs seen from a bench that places the core as xdut
 proc corenet::mim_pairs {design} {
-    set pairs [list [list vdd 0] [list vdd xdut.dmp]]
+    set pairs {}
     for {set unit 1} {$unit <= [dict get $design units]} {incr unit} {
         set u xdut.xu$unit
-        lappend pairs [list $u.cg 0] \
-            [list dp$unit 0] [list dn$unit 0] \
+        lappend pairs [list dp$unit 0] [list dn$unit 0] \
             [list dp$unit $u.xp] [list dn$unit $u.xn] \
             [list $u.xp 0] [list $u.xn 0]
     }

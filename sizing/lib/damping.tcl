@@ -1,7 +1,7 @@
 # Step 7, second part: one series RC across the core supply that damps the resonance of the
 # supply feed with the bypass of all units. C is damping_ratio times the bypass, and R is
-# sqrt(Lfeed / C). R is built from equal rppd bars in parallel, each long enough for the bar to
-# outweigh its heads.
+# sqrt(Lfeed / C), of which the NMOS capacitor's channel holds a part. The rest is built from equal
+# rppd bars in parallel, each long enough for the bar to outweigh its heads.
 proc step::damping {state} {
     set design [dict get $state design]
     set kit [dict get $state kit]
@@ -12,13 +12,16 @@ proc step::damping {state} {
     set resistance [expr {sqrt($lfeed / $capacitance)}]
     set resonance [expr {1.0 / (2.0 * acos(-1) * sqrt($lfeed * $bypass))}]
 
-    set mim [offstate::mim_units $kit $capacitance [dict get $design mim_unit_um]]
-    lassign [rppd_bars $kit $resistance [dict get $design rppd_wide_um]] bars length value
+    set tiles [decap::tiles $kit $design damping $capacitance 0 [dict get $design damp_gate_l_um] \
+        [dict get $design damp_fingers]]
+    set rest [expr {$resistance - [dict get $tiles esr_ohm]}]
+    if {$rest <= 0} {
+        error "damping: the capacitor's channel alone holds [format %.3f [dict get $tiles esr_ohm]] ohm, past the $resistance ohm the branch needs"
+    }
+    lassign [rppd_bars $kit $rest [dict get $design rppd_wide_um]] bars length value
 
     dict set state sizes feed_resonance_mhz [expr {$resonance / 1e6}]
-    dict set state sizes damp_c_pf [dict get $mim c_pf]
-    dict set state sizes damp_count [dict get $mim count]
-    dict set state sizes damp_side_um [dict get $mim side_um]
+    set state [decap::record $state damp $tiles]
     dict set state sizes damp_r_ohm $value
     dict set state sizes damp_bars $bars
     dict set state sizes damp_w_um [dict get $design rppd_wide_um]

@@ -17,6 +17,12 @@ namespace eval design {
         m2_w_ratio positive
         ripple_max_mv positive
         mim_unit_um positive
+        decap_wf_um positive
+        decap_rows count
+        bypass_gate_l_um positive
+        bypass_fingers count
+        damp_gate_l_um positive
+        damp_fingers count
         strap_margin atleastone
         cwire_ff nonnegative
         cwire_width_um positive

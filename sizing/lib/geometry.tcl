@@ -144,3 +144,104 @@ proc geometry::switch_fingers {needed} {
     incr per_row [expr {$per_row % 2}]
     return [expr {$rows * $per_row}]
 }
+
+# NMOS decoupling tile of rows of fingers, all strips on the lower terminal and the gates on the
+# upper one. Channel j lies below row j and holds row j - 1's upper poly bus, row j's p+ tap and
+# row j's lower poly bus. The last channel closes the tile with a tap of its own. Sizes are in nm
+# from the tile's lower-left corner, channel positions from the top of the row below.
+proc geometry::moscap {fingers rows width length} {
+    if {![string is integer -strict $fingers] || $fingers < 2 || $fingers % 2} {
+        error "moscap: fingers must be an even count of at least 2, not $fingers"
+    }
+    if {![string is integer -strict $rows] || $rows < 1} {
+        error "moscap: rows must be a positive count, not $rows"
+    }
+    foreach {value what} [list $width width $length length] {
+        if {![string is integer -strict $value] || $value % 5} {
+            error "moscap: $what of $value nm is off the 5 nm grid"
+        }
+    }
+    if {$width < 300} {
+        error "moscap: a finger of $width nm holds no contact"
+    }
+    if {$length < 130} {
+        error "moscap: a gate of $length nm is under the kit's 130 nm (Gat.a)"
+    }
+
+    # CHANNEL
+    # Poly reaches 180 nm past the diffusion (Gat.c) into a 300 nm bus, and the tap keeps
+    # 180 nm from either bus.
+    set upper_bus {180 480}
+    set tap {660 960}
+    set lower_bus {1140 1440}
+    set channel 1620
+    set riser {200 1420}
+    set island {500 1120}
+    set hole {200 1420}
+
+    # The Metal5 between two channels' holes must stay under the 30 um of Slt.c. Below that
+    # width the taps on both sides of a row keep all of it within LU.b.
+    if {$width + 2 * [lindex $hole 0] > 30000} {
+        error "moscap: a finger of $width nm leaves more than 30 um of Metal5 between channels (Slt.c)"
+    }
+
+    # HORIZONTAL PLAN
+    # Gate k starts at first + k * pitch. The 380 nm and 340 nm strips are the ones that
+    # corenet::junctions writes ad, as, pd and ps from.
+    set first 340
+    set pitch [expr {$length + 380}]
+    set right [expr {2 * $first + $fingers * $length + ($fingers - 1) * 380}]
+    set centres [list 150]
+    for {set k 1} {$k <= $fingers} {incr k} {
+        lappend centres [expr {$first + $k * $pitch - 190}]
+    }
+    # A strip's Metal2 to Metal4 keeps 240 nm from the next one (M2.e). Under 390 nm wide
+    # 210 nm will do (M2.b), so short gates still get the 300 nm that a via needs.
+    set stripe [expr {max(300, min($pitch - 240, 1200)) / 10 * 10}]
+    # Rows too short for a strip's own Metal1 or Metal2 to reach the minimum area (M1.d, M2.d)
+    # take Metal1 to Metal5 as one plate across the row.
+    set plate [expr {260 * ($width - 40) < 90000 || $stripe * ($width - 80) < 144000}]
+
+    # VERTICAL PLAN
+    set bottom [expr {-[lindex $island 0]}]
+    set diffusion {}
+    set channels {}
+    for {set j 0} {$j <= $rows} {incr j} {
+        lappend channels [expr {$bottom + $j * ($width + $channel)}]
+        if {$j < $rows} {
+            lappend diffusion [expr {[lindex $channels end] + $channel}]
+        }
+    }
+    set top [expr {[lindex $channels end] + [lindex $island 1]}]
+
+    # GATE ISLANDS
+    # Islands of at most four TopVia1 stay far under the 10 um run of M5.f, so their holes
+    # need 240 nm of clearance (M5.e) and not 600 nm.
+    set cuts [expr {max(1, min(4, ($right + 220) / 840))}]
+    set island_length [expr {$cuts * 840 - 220}]
+    set count [expr {($right - $island_length) / ($island_length + 1600) + 1}]
+    set islands {}
+    if {$count == 1} {
+        lappend islands [expr {($right - $island_length) / 10 * 5}]
+    } else {
+        for {set k 0} {$k < $count} {incr k} {
+            lappend islands [expr {($right - $island_length) * $k / ($count - 1) / 5 * 5}]
+        }
+    }
+
+    # TOPMETAL1 SLITS
+    # One slit along each row keeps the shared TopMetal1 sheet under Slt.c. It stays 1 um
+    # from every TopVia1 and leaves 1640 nm of sheet at the tile's sides (TM1.a). Rows under
+    # 2440 nm and tiles under 3720 nm wide get none, so large arrays of them are past Slt.c.
+    set slit {}
+    set slit_height [expr {min(2800, $width - 800) / 10 * 10}]
+    if {$slit_height >= 1640 && $right - 2080 >= 1640} {
+        set slit_low [expr {($width - $slit_height) / 10 * 5}]
+        set slit [list 1040 $slit_low [expr {$right - 1040}] [expr {$slit_low + $slit_height}]]
+    }
+
+    return [dict create size [list $right $top] first $first pitch $pitch centres $centres \
+        stripe $stripe plate $plate diffusion $diffusion channels $channels channel $channel \
+        upper_bus $upper_bus lower_bus $lower_bus tap $tap riser $riser island $island hole $hole \
+        islands $islands island_length $island_length slit $slit]
+}

@@ -32,11 +32,7 @@ proc netlist::pa_stack {sizes header} {
         }
     }
     lappend lines "* BYPASS"
-    set w [um [dict get $sizes bypass_w_um]]
-    set length [um [dict get $sizes bypass_l_um]]
-    for {set index 1} {$index <= [dict get $sizes bypass_count]} {incr index} {
-        lappend lines "xcb_$index VDD VSS cap_cmim w=$w l=$length"
-    }
+    lappend lines [decap::line xcb VDD VSS $sizes bypass]
     lappend lines ".ends pa_stack"
     return "[join $lines \n]\n"
 }

@@ -15,8 +15,8 @@ proc step::predict {state} {
     set w2 [expr {4.0 * acos(-1) * [dict get $design fcarrier_hz]}]
 
     # centre-tap admittance a unit sees at 2 fcarrier: its bypass and a share of the damping
-    set bypass [list 0.0 [expr {$w2 * [dict get $sizes bypass_c_pf] * 1e-12}]]
-    set damping [cx::inv [list [dict get $sizes damp_r_ohm] [expr {-1.0 / ($w2 * [dict get $sizes damp_c_pf] * 1e-12)}]]]
+    set bypass [cx::inv [list [dict get $sizes bypass_esr_ohm] [expr {-1.0 / ($w2 * [dict get $sizes bypass_c_pf] * 1e-12)}]]]
+    set damping [cx::inv [list [expr {[dict get $sizes damp_r_ohm] + [dict get $sizes damp_esr_ohm]}] [expr {-1.0 / ($w2 * [dict get $sizes damp_c_pf] * 1e-12)}]]]
     set centre [cx::abs [cx::add $bypass [cx::scale $damping [expr {1.0 / $units}]]]]
 
     set result [dict create]

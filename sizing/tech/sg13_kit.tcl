@@ -23,6 +23,16 @@ mim {
     min_side_um 1.14
     series_ohm 0.055
 }
+# Thin-oxide NMOS capacitor rows with the gate at vdd, from sizing/tech/moscap.sp at tt (area and edge
+# capacitance), ss_hot_low against tt (least factor) and ss_hot_low (channel sheet resistance,
+# the largest of the three CI corners)
+moscap {
+    device sg13_lv_nmos
+    area_ff_per_um2 12.637
+    edge_ff_per_um -0.050
+    factor_least 0.953
+    channel_ohm_sq 3995
+}
 # rppd from the kit's resistors_mod.lib and cornerRES.lib (sheet, head and width offset) and the
 # layout rules (Rev. 0.4, section 6.3: Rppd.a width and Rppd.e length)
 rppd {

@@ -15,10 +15,10 @@ layout, extraction and every row of the specification (`signoff/pa_core.limits.t
 
 The core (`pa_core`) is drawn whole: four `pa_unit` cells, the bias replica with its feeds, the
 damping branch and an outer ring (`doc/core_layout.md`). Each unit holds the drawn stack
-`pa_stack` (stacked m1 and m2 of both sides, the bypass MIM array and its guard ring), the
-cascode gate driver, Ct on each drain and the off-state branch (Cx from each drain to X, a
-thin-oxide switch from X to VSS, X biased from EN). All three cells pass signoff's lvs, and drc
-but for the kit's recommended MIM area a chip. The benches in `benches/` run on the core extracted
+`pa_stack` (stacked m1 and m2 of both sides, the bypass NMOS capacitor tiles and its guard
+ring), the cascode gate driver with its NMOS decoupling, Ct on each drain and the off-state
+branch (Cx from each drain to X, a thin-oxide switch from X to VSS, X biased from EN). All three
+cells pass signoff's drc and lvs. The benches in `benches/` run on the core extracted
 with capacitance, at the three CI corners. The sizing equations are in `doc/sizing.md`, the
 schematic study in `doc/combiner_study.md`. Everything the specification asks for that is not
 built or not met yet is a row of `signoff/pending`, and design faults and their cover are in
@@ -30,7 +30,7 @@ built or not met yet is a row of `signoff/pending`, and design faults and their 
 | IBIAS | in | reference current into the replica, 100 uA |
 | EN1 .. EN4 | in | unit enables, VDD on and VSS off |
 | DP1, DN1 .. DP4, DN4 | inout | unit drains, to the primaries of the combiner |
-| VDD | supply | centre-tap supply, gate drivers, bypass and damping top plates |
+| VDD | supply | centre-tap supply, gate drivers, gates of the bypass and damping capacitors |
 | VSS | supply | common source, substrate |
 
 ## Tools

@@ -110,16 +110,21 @@ slack that rounding may use up, and names sw_w_max_um as well when the switch is
 ## Bypass and damping (step 7)
 
 Both drain currents of a unit meet at the centre tap, so its 2 fcarrier current is 2 W a2 at the
-worst corner. The bypass must hold the ripple to ripple_max with the least MIM value (bcs, 0.9 of
-1.5 fF/um2):
+worst corner. The bypass is a thin-oxide NMOS capacitor, gate on VDD, drawn as tiles of at most
+decap_rows rows of bypass_fingers fingers (decap_wf_um by bypass_gate_l_um). A finger holds
+C = 12.637 W L - 0.050 W fF at tt, 0.953 of that at its least corner, and its channel, contacted on
+both sides, adds R = Rsq L / (12 W) with Rsq = 3995 ohm/sq at ss_hot_low (`sizing/tech/moscap.sp`).
+The fingers in parallel must hold the ripple to ripple_max at the least capacitance:
 
-    C = 2 W a2 / (2 pi 2 fcarrier ripple_max) / 0.9
+    n >= abs(R + 1 / (j 2 pi 2 fcarrier C_least)) 2 W a2 / ripple_max
 
-and is drawn as whole cap_cmim units of mim_unit_um square. One series RC across the core supply
-damps the resonance of the supply feed (lfeed) with the bypass of all units: its capacitance is
-damping_ratio times that bypass, and R = sqrt(Lfeed / C), built from equal rppd bars in parallel,
-each long enough for the bar to outweigh its heads (R = 260 l / (w + 0.006) + 70 / w ohm, w and l
-in um).
+rounded up to whole rows of even finger counts and to tiles of equal rows. One series RC across
+the core supply damps the resonance of the supply feed (lfeed) with the bypass of all units: its
+capacitance is damping_ratio times that bypass, as NMOS tiles of damp_gate_l_um gates, and
+R = sqrt(Lfeed / C). The capacitor's own channel resistance is taken off R, and the rest is built
+from equal rppd bars in parallel, each long enough for the bar to outweigh its heads
+(R = 260 l / (w + 0.006) + 70 / w ohm, w and l in um). The cascode-gate decoupling (cg_decouple_pf)
+uses the bypass tile and is sized at fcarrier the same way.
 
 ## Bias (step 8)
 
