@@ -11,12 +11,20 @@ CONFIG = signoff/pa_core.toml
 SIZING_SOURCES = design/pa_core.tcl sizing/size.tcl $(wildcard sizing/lib/*.tcl sizing/tech/*.tcl models/*)
 LAYOUT_SOURCES = $(wildcard layout/*.tcl layout/*.py layout/leaf/*.tcl)
 PARAMS = build/sizing/pa_core.params.tcl
+DRAWN_SIZES = design/pa_core.drawn.params.tcl
+DRAWN = build/drawn/sizing/pa_core.params.tcl
 
-.PHONY: all build sizing layout views signoff rc-study test check-cdrain check-mim check-hand tech cwire clean
+# The layout still draws the sizes of commit dee9339 (NMOS bypass, Cx on MIM), and signoff judges
+# that core, while the tool's present design (cap_cmim bypass) is judged on its schematic.
+export STACK_PARAMS = $(DRAWN)
+export UNIT_PARAMS = $(DRAWN)
+export CORE_PARAMS = $(DRAWN)
+
+.PHONY: all build sizing drawn layout views signoff rc-study study test check-cdrain check-mim check-hand tech cwire clean
 
 all: build signoff
 
-build: sizing layout
+build: sizing drawn layout
 
 # The layout takes minutes, so each stage is a file target and a second make
 # remakes only what its sources changed.
@@ -25,9 +33,14 @@ sizing: $(PARAMS)
 $(PARAMS): $(SIZING_SOURCES)
 	$(TCLSH) sizing/size.tcl
 
+drawn: $(DRAWN)
+
+$(DRAWN): $(DRAWN_SIZES) $(SIZING_SOURCES)
+	$(TCLSH) sizing/size.tcl -sizes $(DRAWN_SIZES) -out build/drawn
+
 layout: build/layout/pa_core.gds
 
-build/layout/pa_stack.gds: $(PARAMS) $(LAYOUT_SOURCES)
+build/layout/pa_stack.gds: $(DRAWN) $(LAYOUT_SOURCES)
 	$(MAGIC) layout/pa_stack.tcl < /dev/null
 
 build/layout/pa_unit.gds: build/layout/pa_stack.gds
@@ -54,28 +67,41 @@ rc-study: build
 	sed 's/^parasitics = "c"$$/parasitics = "rc"/' $(CONFIG) > build/study/pa_core_rc.toml
 	signoff sim build/study/pa_core_rc.toml psat --out build/study/rc
 
+# The tool's design on its schematic with the drawn wiring as capacitors, at the three CI corners,
+# and psat at tt with four times the bypass plates, for what the ripple costs
+STUDY_BENCHES = quiescent psat stress gain
+STUDY_SIM = signoff sim $(CONFIG) --schematic -D netlist=build/wired/netlist -D sizing=build/sizing
+study: $(PARAMS)
+	rm -rf build/study
+	mkdir -p build/study
+	$(TCLSH) sizing/size.tcl -out build/study/bypass4 -bypass-scale 4
+	for bench in $(STUDY_BENCHES); do \
+		$(STUDY_SIM) $$bench --out build/study/$$bench > build/study/$$bench.txt 2>&1 & \
+	done; \
+	signoff sim $(CONFIG) psat --schematic --corner tt -D netlist=build/study/bypass4/wired/netlist \
+		-D sizing=build/study/bypass4/sizing --out build/study/psat_bypass4 > build/study/psat_bypass4.txt 2>&1; \
+	wait
+	tail -n 4 build/study/*.txt
+
 test: build
 	$(TCLSH) tests/all.tcl
 	$(MAKE) --no-print-directory check-cdrain
 	$(MAKE) --no-print-directory check-mim
+	$(MAKE) --no-print-directory check-hand
 
 check-cdrain:
 	signoff extract $(CONFIG) pa_stack
-	$(TCLSH) sizing/check_cdrain.tcl
+	$(TCLSH) sizing/check_cdrain.tcl -schematic build/drawn/netlist/pa_stack.spice -params $(DRAWN)
 
 # signoff's drc counts pa_unit's MIM on its own and again in pa_core, so the core's own total
 # stands in for MIM.gR.
 check-mim: build/layout/pa_core.gds
 	$(KLAYOUT) -r layout/mim_area.py -rd gds=build/layout/pa_core.gds -rd pdk_root=$(PDK_ROOT)
 
-# The schematic has no wiring at X, so the hand check sizes the design without it and holds
-# that point's predictions to its own decks.
-check-hand:
-	mkdir -p build/hand
-	sed 's/^xwire_ff .*/xwire_ff 0/' design/pa_core.tcl > build/hand/design.tcl
-	$(TCLSH) sizing/size.tcl -design build/hand/design.tcl -out build/hand
-	$(TCLSH) sizing/check_hand.tcl -params build/hand/sizing/pa_core.params.tcl \
-		-decks build/hand/sizing/check -out build/hand/check
+# The hand-check decks run the schematic with the drawn wiring as capacitors (build/wired), the
+# design point the tool sizes for.
+check-hand: $(PARAMS)
+	$(TCLSH) sizing/check_hand.tcl
 
 tech:
 	$(TCLSH) sizing/tech/characterise.tcl

@@ -1,8 +1,8 @@
 PA core small-signal transducer gain at the carrier, 4 and 2 units on
 * Each side's source has rdrive in series, so the differential source is 2 V behind 2 rdrive and
 * its available power is 1 / (4 rdrive) W. The gain change is printed as a magnitude.
-.include $ROOT/build/sizing/combiner.spice
-.include $ROOT/build/sizing/design.param
+* The combiner model, design.param and the probes come in through [spice] include of
+* signoff/pa_core.toml, from the sizing folder that the configuration names.
 .param units_on = 4
 
 * SUPPLY

@@ -1,7 +1,7 @@
 PA core quiescent current, no drive, 4 units on
 * The whole DC current from vdd: centre taps, gate drivers and bias.
-.include $ROOT/build/sizing/combiner.spice
-.include $ROOT/build/sizing/design.param
+* The combiner model, design.param and the probes come in through [spice] include of
+* signoff/pa_core.toml, from the sizing folder that the configuration names.
 
 * SUPPLY
 vsup sup 0 {vdd}

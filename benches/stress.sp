@@ -6,9 +6,8 @@ PA core at the saturating drive, 3 and 1 units on
 * Output power is the carrier's Fourier term of v(out) over those two periods.
 * The switch current of an on unit is not measured, since an extracted netlist cannot name the
 * device. Its lowest X node stands for it: the switch conducts once X falls about a threshold below VSS.
-.include $ROOT/build/sizing/combiner.spice
-.include $ROOT/build/sizing/design.param
-.include $ROOT/build/sizing/probes.spice
+* The combiner model, design.param and the probes come in through [spice] include of
+* signoff/pa_core.toml, from the sizing folder that the configuration names.
 .param units_on = 4
 
 * SUPPLY

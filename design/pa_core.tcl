@@ -7,16 +7,20 @@ fcarrier_hz 2.4e9
 jbias_ua_per_um 5
 vdrive_v 0.6
 rdrive_ohm 5
-# Raised from 22.5 dBm, whose extracted core (parasitics c) gave 19.86 dBm at ss_hot_low
-psat_target_dbm 23.0
+# At tt, with the gates driven through rdrive and the DC block. The tool stops on higher targets
+# at this ripple, on the MIM or the power-factor bound.
+psat_target_dbm 21.7
 kcoup 0.7
 qwind 10
 knee_fraction 0.2
 l_um 0.13
 finger_w_um 10
 m2_w_ratio 1
-ripple_max_mv 50
-mim_unit_um 50
+# The unit bypass is cap_cmim plates of mim_unit_um, as many as hold the ripple at the worst
+# corner, and the MIM of the core must stay inside the kit's recommended area.
+ripple_max_mv 110
+mim_unit_um 33.8
+bypass_bulk_pf 0
 # NMOS decoupling tiles of decap_rows rows. The bypass and the cascode gates take 2 um gates,
 # whose channel resistance puts the bypass Q near 3 at 2 fcarrier; the damping capacitor only
 # works near the feed resonance, so its longer gates keep the device count down.
@@ -63,6 +67,8 @@ branch_q_min 3
 ratio_min 0.8
 ct_min_pf 0.1
 switch_device sg13_lv_nmos
+cx_device cap_cmim
+cx_row_fingers 20
 x_bias_v 0.5
 sw_finger_w_um 10
 # 5000 um held no network once the drawn branch's wiring at X was known
@@ -73,7 +79,8 @@ bleed_kohm 50
 cg_decouple_pf 10
 lfeed_nh 0.25
 rfeed_ohm 0.05
-damping_ratio 3
+damping_ratio_max 8
+overshoot_max_mv 90
 ibias_ua 100
 gate_feed_kohm 5
 x_divider_kohm 40

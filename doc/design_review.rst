@@ -7,7 +7,9 @@ about it and the test or run that covers it. Where that test does not exist yet,
 and ``signoff/pending`` carries a ``plan:`` or spec row for it. Rows DR1 to DR11 came from the
 first reading, rows R1 to R3 from a second reading of the plan, which was checked by simulation
 where a block of ours already existed, rows G1 to G5 from the review of the gain-change map
-and of the switch measurement, and rows L1 to L3 from the first layout of the whole core.
+and of the switch measurement, rows L1 to L3 from the first layout of the whole core, and rows
+H1, H2, m2 and m6 from the review of the repaired core plan (its other rows come with the layout,
+wiring and stress work).
 Schematic figures in the last column come from the runs of ``signoff sim`` and
 ``make check-hand`` on commit f0aa96d that ``doc/combiner_study.md`` and ``doc/sizing.md``
 record. Extracted figures come from the runs that ``doc/core_layout.md`` names.
@@ -244,4 +246,53 @@ record. Extracted figures come from the runs that ``doc/core_layout.md`` names.
        core and shrinks Csh by the wiring at X.
      - The design file records both from the extraction and the .ac check that their sum
        predicts (1360 against 1377.5 fF).
+   * - H1
+     - With every capacitor of the off-state branch on MIM, the gain-change map's robust designs
+       need Cx from 12.2 pF a side, and the drawn branch alone takes 154676 um2 of the kit's
+       recommended 174800 um2, which leaves almost nothing for a cap_cmim bypass.
+     - serious
+     - The tool sums the core's MIM as drawn (plates of at most 33.8 um, bypass included) and holds
+       it inside the kit's area as a bound of its fixed point, and sizes the branch with Cx on MIM
+       and on a thin-oxide NMOS capacitor. On NMOS the channel's loss (5.5 kohm/sq at 0.7 V gate
+       to X) costs the on state its power factor (0.69) and 5 points of drain efficiency, so the
+       design keeps Cx on MIM and leaves the bypass 15 plates a unit, sized for 110 mV of ripple
+       (``doc/sizing.md``). The chosen design takes 173196 um2.
+     - ``tests/sizing.test`` mim-1.1 (1 um2 inside and past the area), mim-1.2 (the committed design
+       just inside, and a kit area that leaves no room past the bypasses stops the tool), mim-1.3
+       and mim-1.4 (plate sides), compare-1.1 (both devices recorded). ``tests/tech.test`` cx-2.1
+       (the NMOS table against an .ac of a 227-finger device, 0.33 %) and cx-3.1, cx-3.2 (channel
+       resistance against hand figures). ``make study`` on the schematic at the three CI corners.
+       The drawn figures come with the layout of the bypass (``plan:bypass:cap_cmim``).
+   * - H2
+     - The off cascode's gate sits at VSS, so with 3 units on its drain-to-gate voltage reaches the
+       centre tap plus the off swing, and an EN step from 4 to 1 on takes VDD up through the feed.
+     - serious
+     - Sizing half: the tool predicts the off swing and the off cascode's drain-to-gate peak in
+       every state at every corner, and sizes the damping branch from the supply's overshoot on
+       the largest one-unit step under drive (164 mA): 8 times the bypass holds it to 85 mV
+       against the 90 mV of overshoot_max_mv. A larger Cx on NMOS was measured (H1) and does not
+       hold the on state.
+     - ``tests/sizing.test`` damping-1.1 (the feed's ring against Z0 times the step), damping-1.2,
+       damping-1.3 (the ladder just inside and past the bound) and damping-1.4. The predicted off
+       swing with 3 on is 0.278 V at ff_cold_high, and ``make study`` gives 1.787 V drain to source
+       with 1 on and 1.588 V drain to gate with 3 on there, so case R3 stays open. The EN-edge
+       bench is not built (``plan:case:en_edges_under_drive``).
+   * - m2
+     - The ripple figures were low: 40 pF at 4.8 GHz is 0.83 ohm, 55 mV at 66 mA.
+     - minor
+     - The bypass is sized from the worst corner's second-harmonic current at the plates' least
+       capacitance, with their own series resistance, and the prediction shares that current
+       between the drains' capacitance and the centre tap.
+     - ``tests/sizing.test`` figures-1.3 and 1.4 (22 plates of 33.8 um hold 100 mA to 97.41 mV, a
+       hair more takes 23). ``make check-hand`` holds the prediction to the schematic's 4-on run
+       within 30 %, and misses it: 47.9 against 27.2 mV (``plan:hand:ripple_ct_mv``).
+   * - m6
+     - The plan put the cascode-gate decoupling on cap_cmim in one place and NMOS in another, and
+       the MIM budget did not count it.
+     - minor
+     - NMOS, as drawn: the tool sizes it as NMOS tiles of 2 um gates, and the MIM sum counts only
+       plates.
+     - ``tests/combiner.test`` decap-1.1 (.ac of the cascode-gate line against the tool's
+       capacitance), and ``tests/sizing.test`` mim-1.5 (the cap_cmim lines of the written netlists
+       sum to the tool's MIM figure, and none sits on the cascode gate).
 

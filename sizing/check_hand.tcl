@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh sizing/check_hand.tcl ?-params FILE? ?-limits FILE? ?-decks DIR? ?-out DIR?
+# usage: tclsh sizing/check_hand.tcl ?-params FILE? ?-limits FILE? ?-decks DIR? ?-out DIR? ?-pending FILE?
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib dictfile.tcl]
@@ -284,6 +284,52 @@ proc hand::passed {rows} {
     return 1
 }
 
+# LISTED MISSES
+# A figure past its bound may stand as a row plan:hand:FIGURE of the pending list, with its
+# reason. Any other line of the list is another check's and is left alone.
+proc hand::listed {path} {
+    set listed [dict create]
+    set number 0
+    foreach line [split [read_text $path "pending list"] \n] {
+        incr number
+        if {![regexp {^plan:hand:(\S*)(.*)$} $line -> figure reason]} continue
+        if {![regexp {^[a-z0-9_]+$} $figure] || [string trim $reason] eq ""} {
+            error "$path:$number: unreadable hand-check row '$line'"
+        }
+        dict set listed $figure [string trim $reason]
+    }
+    return $listed
+}
+
+# Verdict with the listed misses: a failing figure that is listed is a listed miss, a listed one
+# that holds its bound (or that the check has no row for) makes the list stale, and both stale
+# rows and unlisted failures fail the check.
+proc hand::verdict {rows listed} {
+    set figures [lmap row $rows {dict get $row figure}]
+    set unlisted {}
+    set misses {}
+    set stale {}
+    foreach row $rows {
+        set figure [dict get $row figure]
+        if {[dict get $row pass]} {
+            if {[dict exists $listed $figure]} {
+                lappend stale $figure
+            }
+        } elseif {[dict exists $listed $figure]} {
+            lappend misses $figure
+        } else {
+            lappend unlisted $figure
+        }
+    }
+    dict for {figure reason} $listed {
+        if {$figure ni $figures} {
+            lappend stale $figure
+        }
+    }
+    return [dict create pass [expr {[llength $unlisted] + [llength $stale] == 0}] \
+        unlisted $unlisted misses $misses stale $stale]
+}
+
 proc hand::report {rows} {
     set lines [list [format "%-20s %10s %10s %13s %13s  %s" figure predicted simulated error bound verdict]]
     foreach row $rows {
@@ -382,7 +428,7 @@ proc hand::main {arguments} {
     variable corner
     variable decks
     foreach {name value} $arguments {
-        if {$name ni {-params -limits -decks -out}} {
+        if {$name ni {-params -limits -decks -out -pending}} {
             error "unknown option $name"
         }
     }
@@ -390,8 +436,10 @@ proc hand::main {arguments} {
     set limits_path [options::value $arguments -limits signoff/pa_core.limits.toml]
     set deck_folder [options::value $arguments -decks build/sizing/check]
     set out [options::value $arguments -out build/check]
+    set pending_path [options::value $arguments -pending signoff/pending]
 
     # INPUTS
+    set listed [listed $pending_path]
     set predicted [predictions $params_path [dictfile::read $params_path]]
     set setting [corner_setting $limits_path [limits $limits_path] $corner]
     if {![info exists env(PDK_ROOT)]} {
@@ -424,9 +472,23 @@ proc hand::main {arguments} {
     puts [format "v(out) over the last two saturated periods changes by %.3f dB" [dict get $simulated settle_db]]
     puts [format "DP1 swings from %.3f to %.3f V, with a fundamental of %.3f V a side" \
         [dict get $simulated vdrain_min_v] [dict get $simulated vdrain_max_v] [dict get $simulated vdrain_fund_v]]
-    if {![passed $rows]} {
+    set verdict [verdict $rows $listed]
+    foreach figure [dict get $verdict misses] {
+        puts "listed miss: $figure ([dict get $listed $figure])"
+    }
+    foreach figure [dict get $verdict stale] {
+        puts "FAIL $figure is listed in $pending_path but holds its bound or has no row"
+    }
+    foreach figure [dict get $verdict unlisted] {
+        puts "FAIL $figure is past its bound and not listed in $pending_path"
+    }
+    if {![dict get $verdict pass]} {
         puts "check-hand: FAIL"
         return 1
+    }
+    if {[llength [dict get $verdict misses]] > 0} {
+        puts "check-hand: PASS with [llength [dict get $verdict misses]] listed misses"
+        return 0
     }
     puts "check-hand: PASS"
     return 0

@@ -51,18 +51,14 @@ proc tt_params {} {
     return [join $lines \n]
 }
 
-# The tool's outputs for the committed design, made once. The schematic has no wiring at X, so the
-# design is sized here with xwire_ff at 0 and the tool models exactly the schematic's branch.
+# The tool's outputs for the committed design, made once. The benches below take the wired
+# netlists, which carry the drawn wiring that the tool sizes with as capacitors.
 set sized [folder sized]
-set channel [open design/pa_core.tcl]
-set design_text [regsub -line {^xwire_ff .*$} [read $channel] {xwire_ff 0}]
-close $channel
-write_text [file join $sized design.tcl] $design_text
-if {[catch {exec [info nameofexecutable] sizing/size.tcl -design [file join $sized design.tcl] -out $sized} message]} {
+if {[catch {exec [info nameofexecutable] sizing/size.tcl -out $sized} message]} {
     error "size: $message"
 }
 set params [dictfile::read [file join $sized sizing pa_core.params.tcl]]
-set design [design::read [file join $sized design.tcl]]
+set design [design::read design/pa_core.tcl]
 
 # Runs one deck at tt in its own folder; returns the name = value lines as a dict
 proc simulate {name body} {
@@ -165,7 +161,8 @@ proc gain_change {cs_pf} {
         lappend enables "ven$unit en$unit 0 {vdd * (units_on >= $unit)}"
     }
     simulate $name [join [list \
-        [includes netlist/pa_stack.spice netlist/pa_unit.spice netlist/pa_core.spice sizing/design.param] \
+        [includes wired/netlist/pa_stack.spice wired/netlist/pa_unit.spice wired/netlist/pa_core.spice \
+            sizing/design.param] \
         ".include [file normalize [file join $folder combiner.spice]]" ".param units_on = 4" \
         "vsup sup 0 {vdd}" "lfeed sup feed {lfeed}" "rfeed feed vdd {rfeed}" "ibias vdd ibias {ibias}" \
         "xdut inp inn ibias en1 en2 en3 en4 dp1 dn1 dp2 dn2 dp3 dn3 dp4 dn4 vdd 0 pa_core" \
@@ -207,14 +204,15 @@ test combiner-2.3 {at the midway series capacitance the tool's prediction is wit
 
 # ON-STATE DRAIN ADMITTANCE
 # One unit on, driven differentially with 1 V between DP and DN, as the primary drives it. The
-# tool's admittance leaves the wiring out here, because the schematic has none.
+# wired unit carries the drain and X wiring that the tool's admittance holds.
 test combiner-3.1 {the tool's on-state drain admittance matches an .ac of the unit, real and imaginary parts within 5 %} -body {
     set width [dict get $params m2_w_um]
     set drain [dict create \
-        cfix_on [expr {[dict get $design cdrain_on_ff_per_um] * $width * 1e-15}] cfix_off 0.0 \
-        gfix_on [expr {[dict get $design gdrain_on_us_per_um] * $width * 1e-6}] gfix_off 0.0 \
+        cfix_on [expr {([dict get $design cdrain_on_ff_per_um] * $width + [dict get $params cwire_ff]) * 1e-15}] \
+        cfix_off 0.0 gfix_on [expr {[dict get $design gdrain_on_us_per_um] * $width * 1e-6}] gfix_off 0.0 \
         ct [expr {[dict get $params ct_pf] * 1e-12}] cx [expr {[dict get $params cx_pf] * 1e-12}] \
-        csh [expr {[dict get $params csh_pf] * 1e-12}] coff [expr {[dict get $params coff_sw_pf] * 1e-12}] \
+        csh [expr {[dict get $params csh_pf] * 1e-12}] \
+        coff [expr {([dict get $params coff_sw_pf] + [dict get $params xwire_pf]) * 1e-12}] \
         goff 0.0 ron [dict get $params ron_sw_ohm] \
         rcx [expr {[dict get [dictfile::read sizing/tech/sg13_kit.tcl] mim series_ohm] / [dict get $params cx_count]}] \
         rcsh [expr {[dict get [dictfile::read sizing/tech/sg13_kit.tcl] mim series_ohm] / [dict get $params csh_count]}] \
@@ -227,7 +225,7 @@ test combiner-3.1 {the tool's on-state drain admittance matches an .ac of the un
 
     set vbias [dict get $params corners tt vbias_v]
     set result [simulate drain_on [join [list \
-        [includes netlist/pa_stack.spice netlist/pa_unit.spice] \
+        [includes wired/netlist/pa_stack.spice wired/netlist/pa_unit.spice] \
         "xu inp inn dp dn en vdd 0 pa_unit" "vdd vdd 0 {vdd}" "ven en 0 {vdd}" \
         "vinp inp 0 $vbias" "vinn inn 0 $vbias" "vdp dp 0 dc {vdd} ac 0.5" "vdn dn 0 dc {vdd} ac 0.5 180" \
         "vfc fc 0 {fcarrier}" \
@@ -279,22 +277,26 @@ test unit-1.3 {Cx runs from each drain to X, the switch from X to VSS under ENB,
 } -result {{{DN XN} {DP XP}} {{XP ENB VSS VSS} {XN ENB VSS VSS}} {{XB XP VSS} {XB XN VSS}} {{EN XB} {XB VSS}}}
 
 # DECOUPLING
-# The tool's typical capacitance of each NMOS array against an .ac of its own netlist line at tt,
-# with the gate at vdd and the strips and body at ground. 100 MHz keeps the channel out of it.
-test decap-1.1 {bypass, cascode-gate and damping capacitance from the tool match an .ac of their lines within 1 %} -body {
+# The tool's typical capacitance of the cascode-gate and damping NMOS arrays against an .ac of their
+# own netlist lines at tt, with the gate at vdd and the strips and body at ground, and the unit's
+# bypass plates against an .ac of its lines. 100 MHz keeps the channel out of it.
+test decap-1.1 {cascode-gate, damping and bypass capacitance from the tool match an .ac of their lines within 1 %} -body {
     set lines {}
     set prints {}
-    foreach prefix {bypass cg damp} {
+    foreach prefix {cg damp} {
         lappend lines "v$prefix g$prefix 0 dc {vdd} ac 1" [decap::line x$prefix g$prefix 0 $params $prefix]
         lappend prints "let $prefix = imag(-i(v$prefix)) / (2 * pi * 1e8) * 1e12" "echo \"$prefix = \$&$prefix\""
     }
+    lappend lines "vbypass gbypass 0 dc {vdd} ac 1" \
+        {*}[corenet::mims xcb gbypass 0 [dict get $params bypass_mim_count] [dict get $params bypass_mim_side_um]]
+    lappend prints "let bypass = imag(-i(vbypass)) / (2 * pi * 1e8) * 1e12" "echo \"bypass = \$&bypass\""
     set result [simulate decap [join [concat $lines [list ".control" "ac lin 1 1e8 1e8"] $prints [list ".endc"]] \n]]
     set report {}
-    foreach prefix {bypass cg damp} {
-        set error [expr {[dict get $result $prefix] / [dict get $params ${prefix}_c_pf] - 1.0}]
+    foreach {prefix key} {cg cg_c_pf damp damp_c_pf bypass bypass_mim_pf} {
+        set error [expr {[dict get $result $prefix] / [dict get $params $key] - 1.0}]
         lappend report $prefix [expr {abs($error) < 0.01 ? "ok" : [format %.3f $error]}]
     }
     set report
-} -result {bypass ok cg ok damp ok}
+} -result {cg ok damp ok bypass ok}
 
 cleanupTests

@@ -228,15 +228,15 @@ proc decks {} {
         ac [handcheck::ac OUT $header] zth [handcheck::zth OUT $header {vbias_v 0.46}]]
 }
 
-test hand-5.1 {every deck loads corner.inc ahead of the netlists of its own output folder and runs one thread} -body {
+test hand-5.1 {every deck loads corner.inc ahead of the wired netlists of its own output folder and runs one thread} -body {
     set shapes [lmap text [dict values [decks]] {
         set lines [lsearch -all -inline -not -regexp [lrange [split $text \n] 1 end] {^\*|^$}]
         list [lrange $lines 0 5] [expr {"set num_threads = 1" in $lines}] [lindex $lines end]
     }]
     list [llength $shapes] [lsort -unique $shapes]
 } -result [list 4 [list [list [list ".include corner.inc" \
-    ".include OUT/netlist/pa_stack.spice" ".include OUT/netlist/pa_unit.spice" \
-    ".include OUT/netlist/pa_core.spice" ".include OUT/sizing/combiner.spice" \
+    ".include OUT/wired/netlist/pa_stack.spice" ".include OUT/wired/netlist/pa_unit.spice" \
+    ".include OUT/wired/netlist/pa_core.spice" ".include OUT/sizing/combiner.spice" \
     ".include OUT/sizing/design.param"] 1 .end]]]
 
 test hand-5.2 {no deck sets or spells out a corner parameter} -body {
@@ -249,5 +249,55 @@ test hand-5.2 {no deck sets or spells out a corner parameter} -body {
 test hand-5.3 {the off unit sees 1 A into its secondary with EN at 0} -body {
     regexp -all -inline -line {^(?:xunit|ven|xwinding|itest) .*$} [dict get [decks] zth]
 } -result {{xunit inp inn dp dn en vdd 0 pa_unit} {ven en 0 dc 0} {xwinding dp dn vdd 0 sec comb_winding} {itest 0 sec dc 0 ac 1}}
+
+# LISTED MISSES
+proc pending_file {name lines} {
+    set path [file join build tests hand $name]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+proc verdict_with {simulated lines} {
+    set rows [hand::compare [agreed] $simulated]
+    set verdict [hand::verdict $rows [hand::listed [pending_file case.pending $lines]]]
+    dict with verdict {
+        return [list $pass $unlisted $misses $stale]
+    }
+}
+
+test hand-6.1 {a figure past its bound and listed is a listed miss, and the check passes} -body {
+    verdict_with [dict replace [measured] ripple_ct_mv 26.1] {
+        "pa_core:drc:*/MIM.gR   tool: another check's row"
+        "plan:hand:ripple_ct_mv the prediction runs high"}
+} -result {1 {} ripple_ct_mv {}}
+
+test hand-6.2 {a figure past its bound and not listed fails} -body {
+    verdict_with [dict replace [measured] ripple_ct_mv 26.1] {"plan:hand:de_4on_pct reason"}
+} -result {0 ripple_ct_mv {} de_4on_pct}
+
+test hand-6.3 {a listed figure that holds its bound fails as stale} -body {
+    verdict_with [measured] {"plan:hand:ripple_ct_mv the prediction runs high"}
+} -result {0 {} {} ripple_ct_mv}
+
+test hand-6.4 {a listed figure the check has no row for fails as stale} -body {
+    verdict_with [measured] {"plan:hand:no_such_figure reason"}
+} -result {0 {} {} no_such_figure}
+
+test hand-6.5 {two misses, one listed, in either order of the rows} -body {
+    set simulated [dict replace [measured] ripple_ct_mv 26.1 iq_ma 70.0]
+    list [verdict_with $simulated {"plan:hand:iq_ma reason"}] \
+        [verdict_with $simulated {"plan:hand:ripple_ct_mv reason"}]
+} -result {{0 ripple_ct_mv iq_ma {}} {0 iq_ma ripple_ct_mv {}}}
+
+test hand-6.6 {a hand-check row without a reason fails with a message} -body {
+    hand::listed [pending_file bare.pending {"plan:hand:ripple_ct_mv"}]
+} -returnCodes error -match glob -result {*bare.pending:1: unreadable hand-check row*}
+
+test hand-6.7 {a missing pending list fails with a message} -body {
+    hand::listed build/tests/hand/no_such.pending
+} -returnCodes error -result {build/tests/hand/no_such.pending: pending list is missing}
 
 cleanupTests

@@ -3,15 +3,17 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+file mkdir [file join $root build tests sizing]
+configure -tmpdir [file join $root build tests sizing]
 namespace eval step {}
 foreach library {dictfile tables design waveform swing power load devices decap bypass straps geometry netlist
-        complex combiner string_solve offstate damping bias predict core_netlist benchfiles} {
+        complex combiner cx string_solve offstate damping bias predict count core_netlist benchfiles} {
     source sizing/lib/$library.tcl
 }
 set base [dictfile::read design/pa_core.tcl]
 
-# Runs the tool on a design dict; returns {exit message files-written}
-proc size_with {design {name case}} {
+# Runs the tool on a design dict; returns {exit message files-written design-path out}
+proc size_with {design {name case} {tech sizing/tech}} {
     set folder [makeDirectory $name]
     file delete -force $folder
     file mkdir $folder
@@ -22,7 +24,7 @@ proc size_with {design {name case}} {
     }
     close $channel
     set out [file join $folder out]
-    set status [catch {exec [info nameofexecutable] sizing/size.tcl -design $path -out $out} message]
+    set status [catch {exec [info nameofexecutable] sizing/size.tcl -design $path -out $out -tech $tech} message]
     set written [glob -nocomplain -directory $out -type f */*]
     return [list $status $message $written $path $out]
 }
@@ -32,9 +34,13 @@ proc fails_naming {result key} {
     expr {$status == 1 && [string match "*$path*" $message] && [string match "*$key*" $message] && [llength $written] == 0}
 }
 
+# The committed design, sized once for the tests that read its outputs
+set sized_base [size_with $base base]
+set base_params [dictfile::read [file join [lindex $sized_base 4] sizing pa_core.params.tcl]]
+
 # DESIGN FILE
 test design-1.0 {the committed design sizes and writes every file} -body {
-    lassign [size_with $base] status message written
+    lassign $sized_base status message written
     list $status [lsort [lmap file $written {file tail $file}]]
 } -result {0 {combiner.spice design.param pa_core.params.tcl pa_core.spice pa_stack.spice pa_unit.spice probes.spice}}
 
@@ -125,9 +131,13 @@ test bounds-2.2 {a stack capacitance beyond what the tuning allows stops the too
 } -result {1 1 1 0}
 
 test bounds-2.3 {an off-drain swing that needs a wider switch than allowed stops the tool, naming both keys} -body {
-    lassign [size_with [dict replace $base sw_w_max_um 300]] status message written path
+    lassign [size_with [dict replace $base sw_w_max_um 1500]] status message written path
     list $status [string match "*$path*" $message] [string match "*'sw_w_max_um'*" $message] [llength $written]
 } -result {1 1 1 0}
+
+test bounds-2.4 {a target past what the drive reaches stops the tool, naming the target} -body {
+    fails_naming [size_with [dict replace $base psat_target_dbm 25]] psat_target_dbm
+} -result 1
 
 # NETLIST WRITER
 proc unit_lines {result pattern} {
@@ -138,10 +148,12 @@ proc unit_lines {result pattern} {
     return [regexp -all -inline -line $pattern $text]
 }
 
+# The writer alone, on the committed design's sizes with the finger widths changed, because a
+# design of 4 um fingers and a 1 um cascode holds no network of the search
 test netlist-1.1 {m1 and m2 take their widths from their own keys} -body {
-    set result [size_with [dict replace $base finger_w_um 4 m2_w_ratio 0.25]]
-    set m1 [lsort -unique [lmap line [unit_lines $result {^xm1.*$}] {regexp -inline {w=\S+} $line}]]
-    set m2 [lsort -unique [lmap line [unit_lines $result {^xm2.*$}] {regexp -inline {w=\S+} $line}]]
+    set text [netlist::pa_stack [dict merge $base_params {m1_wf_um 4 m2_wf_um 1}] "* case"]
+    set m1 [lsort -unique [lmap line [regexp -all -inline -line {^xm1.*$} $text] {regexp -inline {w=\S+} $line}]]
+    set m2 [lsort -unique [lmap line [regexp -all -inline -line {^xm2.*$} $text] {regexp -inline {w=\S+} $line}]]
     list $m1 $m2
 } -result {w=4u w=1u}
 
@@ -248,41 +260,211 @@ test figures-1.2 {combiner efficiency at k = 0.7 and Q = 10 against the hand fig
     list [format %.4f [dict get $state sizes eta_comb]] [format %.2f [expr {[dict get $state sizes pu_w] * 1000}]]
 } -result {0.7522 33.24}
 
-proc bypass_for {currents} {
+proc bypass_for {currents {ripple 100}} {
     set corners {}
     foreach {corner current} $currents {
         dict set corners $corner i2_ma $current
     }
-    set design {fcarrier_hz 2.4e9 ripple_max_mv 50 decap_wf_um 10 decap_rows 4 bypass_gate_l_um 2
-        bypass_fingers 20 path case}
+    set design [dict create fcarrier_hz 2.4e9 ripple_max_mv $ripple mim_unit_um 33.8 units 4 bypass_bulk_pf 0 \
+        decap_wf_um 10 decap_rows 4 bypass_gate_l_um 2 bypass_fingers 20 path case]
     step::bypass [dict create design $design kit $::kit corners $corners sizes {}]
 }
 
-# 50 mA at the centre tap and 50 mV at 4.8 GHz ask for 1 S. A 10 x 2 um finger holds
-# 12.637 x 20 - 0.050 x 10 = 252.24 fF, 240.38 fF at the least corner (137.93 ohm), in series
-# with 3995 x 2 / 120 = 66.58 ohm of channel: 153.16 ohm, so 154 fingers, 8 rows of 20 in two
-# tiles, 40.36 pF and 0.416 ohm.
+# A 33.8 um plate holds 1.5 x 33.8^2 + 4 x 0.04 x 33.8 = 1719.07 fF, 1547.16 fF at the least
+# corner (x 0.9), which is 21.432 ohm at 4.8 GHz. 50 mA a side (100 mA at the centre tap) and
+# 100 mV ask for 1 ohm, so 22 plates: 0.97414 ohm with 55 mohm / 22 of series resistance, 97.41 mV,
+# 37.82 pF and 4 x 22 x 33.8^2 = 100534.7 um2 for the core.
 test figures-1.3 {the bypass takes the worst corner, in either order, and matches the hand count} -body {
-    set first [bypass_for {tt 20 ss_hot_low 25 ff_cold_high 10}]
-    set second [bypass_for {tt 25 ss_hot_low 20 ff_cold_high 10}]
-    set sizes [dict get $first sizes]
-    list [dict get $sizes bypass_tiles] [dict get $sizes bypass_rows] [dict get $second sizes bypass_tiles] \
-        [format %.1f [dict get $sizes i2_ct_ma]] [format %.2f [dict get $sizes bypass_c_pf]] \
-        [format %.3f [dict get $sizes bypass_esr_ohm]]
-} -result {2 4 2 50.0 40.36 0.416}
+    set first [dict get [bypass_for {tt 40 ss_hot_low 50 ff_cold_high 30}] sizes]
+    set second [dict get [bypass_for {tt 50 ss_hot_low 40 ff_cold_high 30}] sizes]
+    list [dict get $first bypass_mim_count] [dict get $second bypass_mim_count] [dict get $first bypass_mim_side_um] \
+        [format %.1f [dict get $first i2_ct_ma]] [format %.2f [dict get $first bypass_mim_pf]] \
+        [format %.2f [dict get $first ripple_ct_mv]] [format %.1f [dict get $first bypass_mim_um2]] \
+        [dict exists $first bypass_tiles]
+} -result {22 22 33.800 100.0 37.82 97.41 100534.7 0}
 
-# 160 fingers reach 26.12 mA a side; one finger more takes a ninth row and three tiles of three.
-test figures-1.4 {a second harmonic just inside and just past two full tiles' reach} -body {
-    set inside [dict get [bypass_for {tt 26.10 ss_hot_low 20 ff_cold_high 10}] sizes]
-    set past [dict get [bypass_for {tt 26.13 ss_hot_low 20 ff_cold_high 10}] sizes]
-    list [dict get $inside bypass_tiles] [dict get $inside bypass_rows] \
-        [dict get $past bypass_tiles] [dict get $past bypass_rows]
-} -result {2 4 3 3}
+# 22 plates reach 100 / 0.97414 = 102.65 mA; a hair more takes a 23rd.
+test figures-1.4 {a second harmonic just inside and just past 22 plates' reach} -body {
+    set inside [dict get [bypass_for {tt 51.32 ss_hot_low 20 ff_cold_high 10}] sizes]
+    set past [dict get [bypass_for {tt 51.34 ss_hot_low 20 ff_cold_high 10}] sizes]
+    list [dict get $inside bypass_mim_count] [dict get $past bypass_mim_count]
+} -result {22 23}
 
 test figures-1.6 {an odd finger count in a decoupling row stops the tool} -body {
-    set design {fcarrier_hz 2.4e9 ripple_max_mv 50 decap_wf_um 10 decap_rows 4 bypass_gate_l_um 2
-        bypass_fingers 21 path case}
-    step::bypass [dict create design $design kit $::kit corners {tt {i2_ma 20}} sizes {}]
-} -returnCodes error -result {bypass: a decoupling row needs an even count of fingers, not 21}
+    set design {decap_wf_um 10 decap_rows 4}
+    decap::tiles $::kit $design cascode_gate 10e-12 1e10 2 21
+} -returnCodes error -result {cascode_gate: a decoupling row needs an even count of fingers, not 21}
+
+test figures-1.7 {bulk NMOS tiles beside the plates are drawn only when asked for} -body {
+    set corners {tt {i2_ma 50}}
+    set design [dict create fcarrier_hz 2.4e9 ripple_max_mv 100 mim_unit_um 33.8 units 4 bypass_bulk_pf 40 \
+        decap_wf_um 10 decap_rows 4 bypass_gate_l_um 2 bypass_fingers 20 path case]
+    set sizes [dict get [step::bypass [dict create design $design kit $::kit corners $corners sizes {}]] sizes]
+    list [dict get $sizes bypass_mim_count] [expr {[dict get $sizes bypass_c_pf] >= 40 * 0.953}]
+} -result {22 1}
+
+# SUPPLY OVERSHOOT
+# Feed and bypass alone ring at Z0 = sqrt(0.25 nH / 100 pF) = 1.5811 ohm, so a 100 mA step peaks
+# at 158.1 mV with no feed resistance; with 0.05 ohm of feed it settles at 5 mV.
+test damping-1.1 {an undamped feed rings to the step times its characteristic impedance, within 1 %} -body {
+    set peak [damping::overshoot 0.25e-9 0.0 100e-12 1e-18 1e6 0.1]
+    list [format %.1f [expr {1000.0 * $peak}]] [expr {abs($peak / 0.158114 - 1.0) < 0.01}]
+} -match glob -result {15* 1}
+
+test damping-1.2 {the damping branch at R = sqrt(L / C) cuts the peak, and more C cuts it further} -body {
+    set one [damping::overshoot 0.25e-9 0.05 100e-12 300e-12 [expr {sqrt(0.25e-9 / 300e-12)}] 0.1]
+    set two [damping::overshoot 0.25e-9 0.05 100e-12 800e-12 [expr {sqrt(0.25e-9 / 800e-12)}] 0.1]
+    list [expr {$one < 0.1581}] [expr {$two < $one}] [expr {$two > 0.005}]
+} -result {1 1 1}
+
+proc damping_for {limit} {
+    set predict {}
+    foreach corner {tt ss_hot_low ff_cold_high} {
+        dict set predict $corner {idc_4on_ma 400 idc_3on_ma 260 idc_2on_ma 180 idc_1on_ma 120}
+    }
+    set design [dict create units 4 lfeed_nh 0.25 rfeed_ohm 0.05 overshoot_max_mv $limit damping_ratio_max 8 \
+        decap_wf_um 10 decap_rows 4 damp_gate_l_um 8 damp_fingers 6 rppd_wide_um 20 path case.tcl]
+    step::damping [dict create design $design kit $::kit sizes [dict create bypass_mim_pf 30 predict $predict]]
+}
+
+test damping-1.3 {the least ratio on the ladder whose overshoot holds the bound, just inside and just past} -body {
+    set sizes [dict get [damping_for 1000] sizes]
+    set chosen [dict get $sizes damping_ratio]
+    set figure [expr {1000.0 * [damping::overshoot 0.25e-9 0.05 120e-12 [expr {$chosen * 120e-12}] \
+        [expr {sqrt(0.25e-9 / ($chosen * 120e-12))}] 0.14]}]
+    set inside [dict get [damping_for [expr {$figure + 0.01}]] sizes damping_ratio]
+    set past [dict get [damping_for [expr {$figure - 0.01}]] sizes damping_ratio]
+    list $chosen [dict get $sizes en_step_ma] $inside [expr {$past > $chosen}]
+} -result {1 140.0 1 1}
+
+test damping-1.4 {no ratio up to damping_ratio_max holds a bound too tight, and the tool says so} -body {
+    list [catch {damping_for 5} message] [string match "case.tcl:*'damping_ratio_max'*'overshoot_max_mv'*" $message]
+} -result {1 1}
+
+# MIM OF THE CORE
+set mim_entry {bypass_um2 170000 branch_um2 4800 budget_um2 174800}
+test mim-1.1 {the core's MIM just inside the kit's area passes, and 1 um2 past it stops naming the shortfall} -body {
+    set zero [dict map {miss value} $offstate::slack {expr {0.0}}]
+    set inside [catch {offstate::bounds $bound_design [dict replace $zero mim 0.0] 0 $mim_entry}]
+    set past [catch {offstate::bounds $bound_design [dict replace $zero mim [expr {1.0 / 174800}]] 0 \
+        [dict replace $mim_entry branch_um2 4801]} message]
+    list $inside $past [string match "*170000 um2 of bypass and 4801 um2 of off-state branches, 1 um2 past the 174800 um2*" $message]
+} -result {0 1 1}
+
+proc tech_copy {name area} {
+    set folder [makeDirectory tech_$name]
+    foreach file [glob sizing/tech/*.tcl] {
+        file copy -force $file $folder
+    }
+    set path [file join $folder sg13_kit.tcl]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [regsub -line {^(\s*gr_max_um2) .*$} $text "\\1 $area"]
+    close $channel
+    return $folder
+}
+
+# The committed design sits just inside the kit's area; with the area cut to its bypasses and 1 um2
+# no off-state branch fits.
+test mim-1.2 {the committed design sized just inside the kit's area, and one with no room past its bypasses stops} -body {
+    set total [dict get $base_params mim_core_um2]
+    set bypass [dict get $base_params bypass_mim_um2]
+    set past [size_with $base mim_past [tech_copy past [expr {$bypass + 1.0}]]]
+    list [lindex $sized_base 0] [expr {$total <= 174800 && $total > 0.99 * 174800}] [fails_naming $past ripple_max_mv] \
+        [string match "*kit's recommended area (MIM.gR)*um2 past the*" [lindex $past 1]]
+} -result {0 1 1 1}
+
+test mim-1.3 {every plate of the core is at most the kit's 33.8 um} -body {
+    set sides [list [dict get $base_params bypass_mim_side_um] [dict get $base_params ct_side_um] \
+        [dict get $base_params csh_side_um]]
+    if {[dict exists $base_params cx_side_um]} {
+        lappend sides [dict get $base_params cx_side_um]
+    }
+    expr {[tcl::mathfunc::max {*}$sides] <= 33.8}
+} -result 1
+
+test mim-1.4 {a plate side just past 33.8 um stops the tool} -body {
+    fails_naming [size_with [dict replace $base mim_unit_um 33.805]] mim_unit_um
+} -result 1
+
+test mim-1.5 {the MIM of the written netlists sums to the tool's figure, and none sits on the cascode gate} -body {
+    set area 0.0
+    set on_gate 0
+    foreach cell {pa_unit pa_core} {
+        set channel [open [file join [lindex $sized_base 4] netlist $cell.spice]]
+        set text [read $channel]
+        close $channel
+        set copies [expr {$cell eq "pa_unit" ? 4 : 1}]
+        foreach {- a b w l} [regexp -all -inline -line {^x\S+ (\S+) (\S+) cap_cmim w=([0-9.]+)u l=([0-9.]+)u$} $text] {
+            set area [expr {$area + $copies * $w * $l}]
+            if {"CG" in [list $a $b]} {
+                incr on_gate
+            }
+        }
+    }
+    list [expr {abs($area - [dict get $base_params mim_core_um2]) < 1.0}] $on_gate
+} -result {1 0}
+
+# DEVICE COUNT
+# The drawn sizes of commit dee9339 extract to 9117 devices with parasitics c (one a finger, one
+# a MIM plate or rppd bar): 4 x (4 x 126 stack + 2 x 552 switch + 20 MIM + 60 CG + 320 bypass + 4
+# driver + 4 divider) + 2 replica + 2 feeds + 1008 damping + 41 bars.
+test count-1.1 {the drawn sizes count 9117 devices, the extracted figure} -body {
+    count::core [dictfile::read design/pa_core.drawn.params.tcl] 4
+} -result 9117
+
+# DRAWN SIZES AND STUDY NETLISTS
+test drawn-1.1 {the drawn sizes are written back as they were read, but for the header} -body {
+    set out [makeDirectory drawn]
+    exec [info nameofexecutable] sizing/size.tcl -sizes design/pa_core.drawn.params.tcl -out $out
+    set lines {}
+    foreach path [list design/pa_core.drawn.params.tcl [file join $out sizing pa_core.params.tcl]] {
+        set channel [open $path]
+        lappend lines [lsearch -all -inline -not -regexp [split [read $channel] \n] {^(#|design )}]
+        close $channel
+    }
+    expr {[lindex $lines 0] eq [lindex $lines 1]}
+} -result 1
+
+test drawn-1.2 {the drawn sizes give the NMOS bypass in pa_stack and no MIM bypass} -body {
+    set out [makeDirectory drawn]
+    set text [read [set channel [open [file join $out netlist pa_stack.spice]]]]
+    close $channel
+    set unit [read [set channel [open [file join $out netlist pa_unit.spice]]]]
+    close $channel
+    list [regexp -line {^xcb VSS VDD VSS VSS sg13_lv_nmos } $text] [regexp -line {^xcb_\d+ } $unit]
+} -result {1 0}
+
+test wired-1.1 {the study netlist adds the drawn wiring at each drain and X, the signed-off one has none} -body {
+    set out [lindex $sized_base 4]
+    set lines {}
+    foreach folder {netlist wired/netlist} {
+        set channel [open [file join $out $folder pa_unit.spice]]
+        lappend lines [regexp -all -inline -line {^c\S+ \S+ VSS \S+$} [read $channel]]
+        close $channel
+    }
+    lassign $lines plain wired
+    list [llength $plain] [llength $wired] \
+        [expr {[lindex [lsearch -inline -index 0 $wired cwirep] 3] eq [format %.6gf [dict get $base_params cwire_ff]]}] \
+        [expr {[lindex [lsearch -inline -index 0 $wired cxwiren] 3] eq [format %.6gp [dict get $base_params xwire_pf]]}]
+} -result {0 4 1 1}
+
+test cx-1.1 {an NMOS Cx is one device a side, gate on the drain, diffusions on X} -body {
+    set sizes [dict merge $base_params {cx_nf 240 cx_rows 12 cx_wf_um 10 cx_l_um 1 cx_w_um 2400}]
+    dict unset sizes cx_count
+    set text [corenet::pa_unit $sizes [dict merge $base {path case}] "* case"]
+    lmap line [regexp -all -inline -line {^xcx[pn]\S* .*$} $text] {lrange $line 0 7}
+} -result {{xcxp XP DP XP VSS sg13_lv_nmos w=2400u l=1u} {xcxn XN DN XN VSS sg13_lv_nmos w=2400u l=1u}}
+
+test compare-1.1 {both Cx devices are recorded, the chosen one with the design's MIM} -body {
+    set designs [dict get $base_params designs]
+    set chosen [dict get $base cx_device]
+    set other [expr {$chosen eq "cap_cmim" ? "sg13_lv_nmos" : "cap_cmim"}]
+    list [lsort [dict keys $designs]] [dict get $designs $chosen chosen] [dict get $designs $other chosen] \
+        [expr {[dict get $designs $chosen mim_core_um2] == [dict get $base_params mim_core_um2]}] \
+        [dict exists $designs $other predict] [dict exists $designs $other devices_core]
+} -result {{cap_cmim sg13_lv_nmos} 1 0 1 1 1}
 
 cleanupTests

@@ -87,7 +87,7 @@ proc benchfiles::chain {name terms {pick max}} {
 }
 
 proc benchfiles::probes {sizes design header} {
-    set pairs [corenet::mim_pairs $design]
+    set pairs [corenet::mim_pairs $sizes $design]
     lappend pairs {*}[lindex [string_lines $sizes $design] 1]
     set terms {}
     foreach pair $pairs {
@@ -111,6 +111,9 @@ proc benchfiles::probes {sizes design header} {
                 lappend vgd "v($drain)-v($u.cg)" "$junction-v($gate)"
             }
             lappend switch "v($u.$x)" "v($u.$x)-v($u.enb)"
+            if {[dict exists $sizes cx_nf]} {
+                lappend vgd "v($drain)-v($u.$x)"
+            }
             lappend low "v($u.$x)"
         }
         lappend lines {*}[chain vds_u$unit $vds] {*}[chain vgd_u$unit $vgd] {*}[chain vsw_u$unit $switch] \

@@ -20,11 +20,17 @@ proc combiner::windings {net} {
 # DRAIN ADMITTANCE
 # Differential admittance of one unit's drains. The drain dict holds single-ended values: the
 # fixed capacitance (device and wiring) and the device's conductance in each state, Ct, Cx with
-# the series resistance of its MIM units, the shunt at X with its own, the switch and the X feed
-# resistor.
+# its series resistance in each state (MIM units, or an NMOS capacitor's channel), what Cx adds
+# to the substrate at the drain (cgb) and at X (cxb), the shunt at X with its own series
+# resistance, the switch and the X feed resistor. A dict without the per-state Cx keys is a MIM
+# Cx of series resistance rcx.
 # The MIMs are multiplied by scale and the device and wiring by fixed_scale (the same unless
-# given), which is how the Con spread is run.
+# given), which is how the Con spread is run. An NMOS Cx moves with the MIMs.
 proc combiner::drain_admittance {w drain on scale {fixed_scale {}}} {
+    if {![dict exists $drain cx_on]} {
+        set drain [dict merge $drain [dict create cx_on [dict get $drain cx] cx_off [dict get $drain cx] \
+            rcx_on [dict get $drain rcx] rcx_off [dict get $drain rcx] cgb_on 0.0 cgb_off 0.0 cxb_on 0.0 cxb_off 0.0]]
+    }
     dict with drain {}
     if {$fixed_scale eq {}} {
         set fixed_scale $scale
@@ -32,17 +38,18 @@ proc combiner::drain_admittance {w drain on scale {fixed_scale {}}} {
     set jw [expr {$w * $scale}]
     set jwf [expr {$w * $fixed_scale}]
     if {$on} {
-        set fixed [list $gfix_on [expr {$jwf * $cfix_on + $jw * $ct}]]
+        set fixed [list $gfix_on [expr {$jwf * ($cfix_on + $cgb_on) + $jw * $ct}]]
         set shunt {0.0 0.0}
         if {$csh > 0.0} {
             set shunt [cx::inv [cx::add [list $rcsh 0.0] [cx::inv [list 0.0 [expr {$jw * $csh}]]]]]
         }
-        set x_node [cx::add $shunt [list [expr {$goff + 1.0 / $rx}] [expr {$jwf * $coff}]]]
+        set x_node [cx::add $shunt [list [expr {$goff + 1.0 / $rx}] [expr {$jwf * ($coff + $cxb_on)}]]]
+        set series [cx::add [list $rcx_on 0.0] [cx::inv [list 0.0 [expr {$jw * $cx_on}]]]]
     } else {
-        set fixed [list $gfix_off [expr {$jwf * $cfix_off + $jw * $ct}]]
-        set x_node [list [expr {1.0 / $ron + 1.0 / $rx}] [expr {$jw * $csh}]]
+        set fixed [list $gfix_off [expr {$jwf * ($cfix_off + $cgb_off) + $jw * $ct}]]
+        set x_node [list [expr {1.0 / $ron + 1.0 / $rx}] [expr {$jw * $csh + $jwf * $cxb_off}]]
+        set series [cx::add [list $rcx_off 0.0] [cx::inv [list 0.0 [expr {$jw * $cx_off}]]]]
     }
-    set series [cx::add [list $rcx 0.0] [cx::inv [list 0.0 [expr {$jw * $cx}]]]]
     set branch [cx::inv [cx::add $series [cx::inv $x_node]]]
     return [cx::scale [cx::add $fixed $branch] 0.5]
 }

@@ -56,12 +56,18 @@ proc corenet::rppd {name a b width length} {
     return "$name $a $b VSS rppd w=[um $width] l=[um $length]"
 }
 
-proc corenet::pa_unit {sizes design header} {
+# wired adds the drawn wiring as capacitors to VSS, cwire_ff at each drain and xwire_pf at each
+# X, for studies of the schematic at the design point; the signed-off netlist has none.
+proc corenet::pa_unit {sizes design header {wired 0}} {
     set lv sg13_lv_nmos
     set lp sg13_lv_pmos
     set length [dict get $sizes l_um]
     set lines [list $header ".subckt pa_unit INP INN DP DN EN VDD VSS"]
     lappend lines "xstack INP INN DP DN CG VDD VSS pa_stack"
+    if {[dict exists $sizes bypass_mim_count]} {
+        lappend lines "* BYPASS"
+        lappend lines {*}[mims xcb VDD VSS [dict get $sizes bypass_mim_count] [dict get $sizes bypass_mim_side_um]]
+    }
 
     lappend lines "* DRIVER"
     set wn [dict get $design inv_wn_um]
@@ -80,7 +86,12 @@ proc corenet::pa_unit {sizes design header} {
     lappend lines "* OFF BRANCH"
     set switch [dict get $design switch_device]
     foreach {side drain x} {p DP XP n DN XN} {
-        lappend lines {*}[mims xcx$side $drain $x [dict get $sizes cx_count] [dict get $sizes cx_side_um]]
+        if {[dict exists $sizes cx_nf]} {
+            lappend lines [mos xcx$side $x $drain $x VSS sg13_lv_nmos [dict get $sizes cx_w_um] [dict get $sizes cx_l_um] \
+                [dict get $sizes cx_nf] [dict get $sizes cx_rows]]
+        } else {
+            lappend lines {*}[mims xcx$side $drain $x [dict get $sizes cx_count] [dict get $sizes cx_side_um]]
+        }
         lappend lines {*}[mims xcsh$side $x VSS [dict get $sizes csh_count] [dict get $sizes csh_side_um]]
         lappend lines [mos xsw$side $x ENB VSS VSS $switch [dict get $sizes sw_w_um] [dict get $sizes sw_l_um] \
             [dict get $sizes sw_nf] [geometry::switch_rows [dict get $sizes sw_nf]]]
@@ -92,6 +103,13 @@ proc corenet::pa_unit {sizes design header} {
     lappend lines [rppd xrxb XB VSS $narrow [dict get $sizes xdiv_bottom_l_um]]
     lappend lines [rppd xrxp XB XP $narrow [dict get $sizes xfeed_l_um]]
     lappend lines [rppd xrxn XB XN $narrow [dict get $sizes xfeed_l_um]]
+    if {$wired} {
+        lappend lines "* DRAWN WIRING, FOR STUDIES"
+        foreach {side drain x} {p DP XP n DN XN} {
+            lappend lines [format "cwire%s %s VSS %.6gf" $side $drain [dict get $sizes cwire_ff]]
+            lappend lines [format "cxwire%s %s VSS %.6gp" $side $x [dict get $sizes xwire_pf]]
+        }
+    }
     lappend lines ".ends pa_unit"
     return "[join $lines \n]\n"
 }
@@ -118,14 +136,22 @@ proc corenet::pa_core {sizes design header} {
     return "[join $lines \n]\n"
 }
 
-# Every MIM of the core, as node pairs seen from a bench that places the core as xdut
-proc corenet::mim_pairs {design} {
+# Every MIM of the core, as node pairs seen from a bench that places the core as xdut: Ct, a MIM
+# Cx, the shunt at X and the bypass
+proc corenet::mim_pairs {sizes design} {
     set pairs {}
     for {set unit 1} {$unit <= [dict get $design units]} {incr unit} {
         set u xdut.xu$unit
-        lappend pairs [list dp$unit 0] [list dn$unit 0] \
-            [list dp$unit $u.xp] [list dn$unit $u.xn] \
-            [list $u.xp 0] [list $u.xn 0]
+        lappend pairs [list dp$unit 0] [list dn$unit 0]
+        if {![dict exists $sizes cx_nf]} {
+            lappend pairs [list dp$unit $u.xp] [list dn$unit $u.xn]
+        }
+        if {[dict get $sizes csh_count] > 0} {
+            lappend pairs [list $u.xp 0] [list $u.xn 0]
+        }
+    }
+    if {[dict exists $sizes bypass_mim_count]} {
+        lappend pairs [list vdd 0]
     }
     return $pairs
 }

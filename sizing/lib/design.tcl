@@ -46,13 +46,17 @@ namespace eval design {
         ratio_min fraction
         ct_min_pf nonnegative
         switch_device switch
+        cx_device capacitor
+        cx_row_fingers even
         x_bias_v positive
         sw_finger_w_um positive
         sw_w_max_um positive
         cg_decouple_pf positive
         lfeed_nh positive
         rfeed_ohm nonnegative
-        damping_ratio positive
+        damping_ratio_max positive
+        overshoot_max_mv positive
+        bypass_bulk_pf nonnegative
         ibias_ua positive
         gate_feed_kohm positive
         x_divider_kohm positive
@@ -93,6 +97,12 @@ proc design::check {path key kind value} {
         }
         return
     }
+    if {$kind eq "capacitor"} {
+        if {$value ni {cap_cmim sg13_lv_nmos}} {
+            error "$path: key '$key' = '$value' is neither cap_cmim nor sg13_lv_nmos"
+        }
+        return
+    }
     if {$kind eq "word"} {
         if {![regexp {^[A-Za-z0-9_.-]+$} $value]} {
             error "$path: key '$key' is not a name: '$value'"
@@ -108,6 +118,7 @@ proc design::check {path key kind value} {
         fraction {set good [expr {$value > 0 && $value < 1}]}
         atleastone {set good [expr {$value >= 1}]}
         count {set good [expr {[string is integer -strict $value] && $value > 0}]}
+        even {set good [expr {[string is integer -strict $value] && $value > 0 && $value % 2 == 0}]}
         flag {set good [expr {$value eq "0" || $value eq "1"}]}
         number {set good 1}
     }

@@ -1,5 +1,5 @@
 namespace eval handcheck {
-    variable includes {netlist/pa_stack.spice netlist/pa_unit.spice netlist/pa_core.spice
+    variable includes {wired/netlist/pa_stack.spice wired/netlist/pa_unit.spice wired/netlist/pa_core.spice
         sizing/combiner.spice sizing/design.param}
 }
 

@@ -31,8 +31,10 @@ proc netlist::pa_stack {sizes header} {
             lappend lines "xm2${side}_$finger $drain CG $junction VSS sg13_lv_nmos w=$w2 l=$l ng=1 $m2"
         }
     }
-    lappend lines "* BYPASS"
-    lappend lines [decap::line xcb VDD VSS $sizes bypass]
+    if {[dict exists $sizes bypass_tiles]} {
+        lappend lines "* BYPASS"
+        lappend lines [decap::line xcb VDD VSS $sizes bypass]
+    }
     lappend lines ".ends pa_stack"
     return "[join $lines \n]\n"
 }

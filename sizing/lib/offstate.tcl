@@ -1,6 +1,7 @@
-# Step 6: the drain network as drawn. Ct, Cx and the shunt at X become whole cap_cmim units, the
-# switch whole fingers, and the string is solved again with them and with Cwire scaled to the
-# device width. Con = Cdev + Cwire + Ct + Cx (Csh + Csw) / (Cx + Csh + Csw) in the on state.
+# Step 6: the drain network as drawn. Ct, a MIM Cx and the shunt at X become whole cap_cmim
+# plates, an NMOS Cx whole fingers, the switch whole fingers, and the string is solved again with
+# them and with Cwire scaled to the device width. In the on state
+# Con = Cdev + Cwire + Ct + Cx Cxnode / (Cx + Cxnode), Cxnode = Csh + Csw + Cxwire (+ an NMOS Cx's own).
 # Once the fixed point has settled, the design stops when the drawn point misses a bound that the
 # search could not hold.
 namespace eval offstate {
@@ -14,6 +15,7 @@ namespace eval offstate {
         string_voltage {0.02 string_v_max "the string voltage"}
         branch_q {0.0 branch_q_min "the branch Q of Cx and the switch"}
         ratio {0.02 ratio_min "the 2-on efficiency ratio of the string"}
+        mim {0.0 ripple_max_mv "the core's MIM inside the kit's recommended area (MIM.gR), beside the unit bypasses sized"}
     }
 }
 
@@ -26,6 +28,9 @@ proc offstate::largest {kit side_um} {
 
 # Whole MIM units for a capacitance: as few as the largest unit allows, all of one square size.
 proc offstate::mim_units {kit capacitance_f largest_um} {
+    if {$capacitance_f <= 0.0} {
+        return [dict create count 0 side_um 0.000 c_pf 0.0]
+    }
     set area [dict get $kit mim area_ff_per_um2]
     set fringe [dict get $kit mim fringe_ff_per_um]
     set want [expr {$capacitance_f * 1e15}]
@@ -41,12 +46,23 @@ proc offstate::mim_units {kit capacitance_f largest_um} {
 # Every bound the search scores, with what rounding may use up. Each bound the drawn point misses
 # is named; a switch at its largest width is named as well, because then the width limit is
 # what stopped the search.
-proc offstate::bounds {design misses {switch_w_um 0}} {
+# The MIM miss is the shortfall over the kit's area; mim, when given, holds the bypass and branch
+# areas and the budget (um2), so the message can name them.
+proc offstate::bounds {design misses {switch_w_um 0} {mim {}}} {
     variable slack
     set missed {}
     dict for {name miss} $misses {
         lassign [dict get $slack $name] allowed key words
-        if {$miss > $allowed + 1e-12} {
+        if {$miss <= $allowed + 1e-12} continue
+        if {$name eq "mim"} {
+            set text "$words for key '$key' = [dict get $design $key]"
+            if {$mim ne {}} {
+                dict with mim {}
+                append text [format ": %.0f um2 of bypass and %.0f um2 of off-state branches, %.0f um2 past\
+                    the %.0f um2" $bypass_um2 $branch_um2 [expr {$miss * $budget_um2}] $budget_um2]
+            }
+            lappend missed $text
+        } else {
             lappend missed "$words within key '$key' = [dict get $design $key] ([format %.3g $miss] past it)"
         }
     }
@@ -68,11 +84,18 @@ proc step::offstate {state} {
     set setup [dict get $search setup]
     set point [dict get $search point]
     set largest [dict get $design mim_unit_um]
+    set model [dict get $setup cx_model]
 
     # drawn units
     set drawn [dict create]
-    foreach {name key} {ct ct cx cx} {
-        dict set drawn $name [offstate::mim_units $kit [dict get $point $key] $largest]
+    dict set drawn ct [offstate::mim_units $kit [dict get $point ct] $largest]
+    if {$model eq {}} {
+        dict set drawn cx [offstate::mim_units $kit [dict get $point cx] $largest]
+        set cx_drawn [expr {[dict get $drawn cx c_pf] * 1e-12}]
+    } else {
+        set finger [dict get $design decap_wf_um]
+        lassign [cxcap::fingers $model [dict get $point cx] $finger [dict get $design cx_row_fingers]] cx_fingers cx_rows
+        set cx_drawn [expr {$cx_fingers * $finger * [dict get $model c_on]}]
     }
     set drain [search::drain $setup $point]
     dict set drawn csh [offstate::mim_units $kit [dict get $drain csh] $largest]
@@ -86,7 +109,7 @@ proc step::offstate {state} {
     # the point as drawn, solved again
     set realised $point
     dict set realised ct [expr {[dict get $drawn ct c_pf] * 1e-12}]
-    dict set realised cx [expr {[dict get $drawn cx c_pf] * 1e-12}]
+    dict set realised cx $cx_drawn
     dict set realised wsw [expr {$fingers * $finger}]
     set csh [expr {[dict get $drawn csh c_pf] * 1e-12}]
     lassign [search::score [dict replace $setup shunt_f $csh] $realised] - figures
@@ -96,37 +119,55 @@ proc step::offstate {state} {
             'cwire_ff') is the first thing to check against what the tuning allows"
     }
 
-
     set drain [dict get $figures drain]
     set w [expr {2.0 * acos(-1) * [dict get $design fcarrier_hz]}]
-    set branch [expr {[dict get $drain cx] * ([dict get $drain csh] + [dict get $drain coff])
-        / ([dict get $drain cx] + [dict get $drain csh] + [dict get $drain coff])}]
-    set con [expr {[dict get $drain cfix_on] + [dict get $drain ct] + $branch}]
+    set x_node [expr {[dict get $drain csh] + [dict get $drain coff] + [dict get $drain cxb_on]}]
+    set branch [expr {[dict get $drain cx_on] * $x_node / ([dict get $drain cx_on] + $x_node)}]
+    set con [expr {[dict get $drain cfix_on] + [dict get $drain cgb_on] + [dict get $drain ct] + $branch}]
     set resonant [expr {2.0 / ($w * $w * [dict get $point l1])}]
 
     dict set state search point $realised
     dict set state search figures $figures
     dict set state search setup [dict replace $setup shunt_f $csh]
-    dict set state sizes ct_count [dict get $drawn ct count]
-    dict set state sizes ct_side_um [dict get $drawn ct side_um]
-    dict set state sizes cx_count [dict get $drawn cx count]
-    dict set state sizes cx_side_um [dict get $drawn cx side_um]
-    dict set state sizes csh_count [dict get $drawn csh count]
-    dict set state sizes csh_side_um [dict get $drawn csh side_um]
-    dict set state sizes ct_pf [dict get $drawn ct c_pf]
-    dict set state sizes cx_pf [dict get $drawn cx c_pf]
-    dict set state sizes csh_pf [dict get $drawn csh c_pf]
-    dict set state sizes sw_nf $fingers
-    dict set state sizes sw_wf_um $finger
-    dict set state sizes sw_w_um [expr {$fingers * $finger}]
-    dict set state sizes sw_l_um [dict get $state switch l_um]
-    dict set state sizes ron_sw_ohm [dict get $drain ron]
+    set sizes [dict get $state sizes]
+    foreach key {cx_count cx_side_um cx_nf cx_rows cx_wf_um cx_l_um cx_w_um} {
+        dict unset sizes $key
+    }
+    dict set sizes cx_device [dict get $design cx_device]
+    dict set sizes ct_count [dict get $drawn ct count]
+    dict set sizes ct_side_um [dict get $drawn ct side_um]
+    if {$model eq {}} {
+        dict set sizes cx_count [dict get $drawn cx count]
+        dict set sizes cx_side_um [dict get $drawn cx side_um]
+    } else {
+        dict set sizes cx_nf $cx_fingers
+        dict set sizes cx_rows $cx_rows
+        dict set sizes cx_wf_um [dict get $design decap_wf_um]
+        dict set sizes cx_l_um [dict get $model l_um]
+        dict set sizes cx_w_um [expr {$cx_fingers * [dict get $design decap_wf_um]}]
+    }
+    dict set sizes csh_count [dict get $drawn csh count]
+    dict set sizes csh_side_um [dict get $drawn csh side_um]
+    dict set sizes ct_pf [dict get $drawn ct c_pf]
+    dict set sizes cx_pf [expr {[dict get $drain cx_on] * 1e12}]
+    dict set sizes cx_off_pf [expr {[dict get $drain cx_off] * 1e12}]
+    dict set sizes rcx_on_ohm [dict get $drain rcx_on]
+    dict set sizes rcx_off_ohm [dict get $drain rcx_off]
+    dict set sizes cxb_pf [expr {[dict get $drain cxb_on] * 1e12}]
+    dict set sizes csh_pf [dict get $drawn csh c_pf]
+    dict set sizes sw_nf $fingers
+    dict set sizes sw_wf_um $finger
+    dict set sizes sw_w_um [expr {$fingers * $finger}]
+    dict set sizes sw_l_um [dict get $state switch l_um]
+    dict set sizes ron_sw_ohm [dict get $drain ron]
     set wiring [expr {[dict get $setup x_wire] * [dict get $realised wsw]}]
-    dict set state sizes coff_sw_pf [expr {([dict get $drain coff] - $wiring) * 1e12}]
-    dict set state sizes xwire_pf [expr {$wiring * 1e12}]
-    dict set state sizes branch_q [dict get $figures branch_q]
-    dict set state sizes con_pf [expr {$con * 1e12}]
-    dict set state sizes con_resonant_pf [expr {$resonant * 1e12}]
-    dict set state sizes cs_pf [expr {1e12 / ($w * [dict get $figures xc])}]
+    dict set sizes coff_sw_pf [expr {([dict get $drain coff] - $wiring) * 1e12}]
+    dict set sizes xwire_pf [expr {$wiring * 1e12}]
+    dict set sizes branch_q [dict get $figures branch_q]
+    dict set sizes branch_mim_um2 [dict get $figures branch_mim_um2]
+    dict set sizes con_pf [expr {$con * 1e12}]
+    dict set sizes con_resonant_pf [expr {$resonant * 1e12}]
+    dict set sizes cs_pf [expr {1e12 / ($w * [dict get $figures xc])}]
+    dict set state sizes $sizes
     return $state
 }

@@ -1,46 +1,39 @@
-# Step 9: what the benches should show. In each state the drain amplitude of an on unit is where
-# the fundamental of its saturated current, which the stack's knee clips at the drain trough,
-# builds it across the drain load of the string solve, but no more than VDD less the knee. Output power scales from the
-# solve with that current, the DC current and the centre-tap ripple follow from the same
-# waveform, and the off drain's swing scales with the load current.
+# Step 9: what the benches should show, in every state from 4 to 1 on. The drain amplitude of an
+# on unit is where the fundamental of its saturated current, which the stack's knee clips at the
+# drain trough, builds it across the drain load of the string solve, but no more than VDD less the
+# knee. Output power scales from the solve with that current, the DC current and the second
+# harmonic follow from the same waveform, and the off drains' swing scales with the load current.
 proc step::predict {state} {
     set design [dict get $state design]
     set table [dict get $state lv]
     set sizes [dict get $state sizes]
-    set kit [dict get $state kit]
     set figures [dict get $state search figures]
     set width [dict get $sizes m1_w_um]
     set units [dict get $design units]
     set static [expr {[dict get $sizes ibias_ua] / 1000.0}]
-    set w2 [expr {4.0 * acos(-1) * [dict get $design fcarrier_hz]}]
-
-    # centre-tap admittance a unit sees at 2 fcarrier: its bypass and a share of the damping
-    set bypass [cx::inv [list [dict get $sizes bypass_esr_ohm] [expr {-1.0 / ($w2 * [dict get $sizes bypass_c_pf] * 1e-12)}]]]
-    set damping [cx::inv [list [expr {[dict get $sizes damp_r_ohm] + [dict get $sizes damp_esr_ohm]}] [expr {-1.0 / ($w2 * [dict get $sizes damp_c_pf] * 1e-12)}]]]
-    set centre [cx::abs [cx::add $bypass [cx::scale $damping [expr {1.0 / $units}]]]]
 
     set result [dict create]
     foreach corner $tables::corner_names {
         set vdd [tables::corner $table $corner vdd_v]
         set vbias [dict get $state corners $corner vbias_v]
-        set vdrive [dict get $design vdrive_v]
+        set vgate [dict get $state corners $corner vgate_v]
         set dividers [expr {$units * $vdd / ([dict get $design x_divider_kohm] * 1000.0)}]
 
         # The knee is the stack's on resistance times the peak current, so it scales from the
         # design point (Vknee at the fundamental i1_ma) with the corner's resistance and with the
         # current of the state, which is 2 vpk over the drain load.
-        set r1 [expr {0.05 / [tables::id $table $corner [expr {$vbias + $vdrive}] 0.05]}]
+        set r1 [expr {0.05 / [tables::id $table $corner [expr {$vbias + $vgate}] 0.05]}]
         set r2 [expr {0.05 / [tables::id $table $corner [expr {$vdd - [dict get $sizes vknee_v] / 2.0}] 0.05]}]
         set r_stack [expr {($r1 + $r2 / [dict get $design m2_w_ratio]) * 1000.0}]
         set knee_per_amp [expr {[dict get $sizes vknee_v] * $r_stack / [dict get $sizes r_stack_ohm_um]
             / ([dict get $sizes i1_ma] / 1000.0)}]
 
-        set line [dict create]
-        foreach count {4 2} {
+        set line [dict create vgate_v $vgate]
+        foreach count {4 3 2 1} {
             set solved [dict get $figures state $count]
             set z [dict get $solved z_drain]
             set knee [expr {$vdd * 2.0 * $knee_per_amp / ($z + 2.0 * $knee_per_amp)}]
-            set terms [waveform::saturated $table $corner $vbias $vdrive $vdd $knee \
+            set terms [waveform::saturated $table $corner $vbias $vgate $vdd $knee \
                 $width [expr {$z / 2.0}]]
             set current [expr {min([dict get $terms a1] / 1000.0, 2.0 * [dict get $terms vpk] / [dict get $solved z_drain])}]
             set shape [expr {$current / ([dict get $terms a1] / 1000.0)}]
@@ -52,11 +45,11 @@ proc step::predict {state} {
             dict set line idc_${count}on_ma [expr {$idc * 1000.0}]
             dict set line vpk_${count}on_v [dict get $terms vpk]
             if {$count == 4} {
-                dict set line ripple_ct_mv [expr {2.0 * [dict get $terms a2] * $shape / $centre}]
+                dict set line i2_4on_ma [expr {2.0 * [dict get $terms a2] * $shape}]
             } else {
                 set swing [expr {[dict get $solved off_swing_v] * $scale}]
-                dict set line off_swing_v $swing
-                dict set line vgd_peak_off_v [expr {$vdd + $swing}]
+                dict set line off_swing_${count}on_v $swing
+                dict set line vgd_peak_off_${count}on_v [expr {$vdd + $swing}]
             }
         }
         dict set line de_ratio_2on [expr {[dict get $line de_2on_pct] / [dict get $line de_4on_pct]}]
@@ -65,6 +58,7 @@ proc step::predict {state} {
         dict set line vds_peak_v [expr {$vdd + $vbias - [dict get $sizes vknee_v]}]
         dict set result $corner $line
     }
+    dict set state sizes predict $result
 
     # The midway series reactance, between the 4-on and 2-on loop reactances, is the rule that
     # leaves equal and opposite residues; its gain change is kept to show what the root avoids.
@@ -97,8 +91,6 @@ proc step::predict {state} {
 
     lassign [dict get $figures gain_change_db] nominal low high
     set zth [dict get $figures zth_off]
-    dict set state sizes predict $result
-    dict set state sizes ripple_tt_mv [dict get $result tt ripple_ct_mv]
     dict set state sizes gain_change_db [expr {abs($nominal)}]
     dict set state sizes gain_change_low_db [expr {abs($low)}]
     dict set state sizes gain_change_high_db [expr {abs($high)}]
@@ -109,5 +101,35 @@ proc step::predict {state} {
     dict set state sizes pf_4on [dict get $figures state 4 power_factor]
     dict set state sizes z_4on_ohm [dict get $figures state 4 z_drain]
     dict set state sizes z_2on_ohm [dict get $figures state 2 z_drain]
+    return $state
+}
+
+# Step 9, last part: the centre-tap ripple at 2 fcarrier. The 2 a2 of the 4-on state is common to
+# both drains of a unit, and it divides between the drains' own capacitance to VSS (device, wiring,
+# Ct and the branch, four times the drain admittance at 2 fcarrier) and the centre tap, where it
+# meets the unit's bypass plates and a share of the damping branch (and of the bulk NMOS tiles where
+# there are any). The primary halves, coupled at khalf, leave the common mode almost no inductance.
+proc step::ripple {state} {
+    set design [dict get $state design]
+    set sizes [dict get $state sizes]
+    set units [dict get $design units]
+    set w2 [expr {4.0 * acos(-1) * [dict get $design fcarrier_hz]}]
+    set centre [cx::inv [list [dict get $sizes bypass_mim_esr_ohm] \
+        [expr {-1.0 / ($w2 * [dict get $sizes bypass_mim_pf] * 1e-12)}]]]
+    if {[dict exists $sizes bypass_c_pf]} {
+        set centre [cx::add $centre [cx::inv [list [dict get $sizes bypass_esr_ohm] \
+            [expr {-1.0 / ($w2 * [dict get $sizes bypass_c_pf] * 1e-12)}]]]]
+    }
+    set damping [cx::inv [list [expr {[dict get $sizes damp_r_ohm] + [dict get $sizes damp_esr_ohm]}] \
+        [expr {-1.0 / ($w2 * [dict get $sizes damp_c_pf] * 1e-12)}]]]
+    set centre [cx::add $centre [cx::scale $damping [expr {1.0 / $units}]]]
+    set drains [cx::scale [combiner::drain_admittance $w2 [dict get $state search figures drain] 1 1.0] 4.0]
+    set share [cx::abs [cx::div [cx::inv $drains] [cx::add [cx::inv $centre] [cx::inv $drains]]]]
+    dict set state sizes ripple_share $share
+    dict for {corner line} [dict get $sizes predict] {
+        dict set state sizes predict $corner ripple_ct_mv \
+            [expr {[dict get $line i2_4on_ma] * $share / [cx::abs $centre]}]
+    }
+    dict set state sizes ripple_tt_mv [dict get $state sizes predict tt ripple_ct_mv]
     return $state
 }

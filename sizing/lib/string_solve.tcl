@@ -36,20 +36,43 @@ proc search::logspace {low high count} {
 # Drain network of one candidate. X carries the switch's off capacitance and the wiring of the
 # drawn branch, both per um of switch; the shunt at X is what the X swing rule leaves over them,
 # until step 6 fixes it as drawn (shunt_f).
+# Cx is either whole MIM units with their series resistance, or an NMOS capacitor whose width
+# holds cx in the on state, with its channel resistance, its off-state capacitance and its
+# capacitance to the substrate at X (cxb) and at the drain (cgb).
 proc search::drain {setup point} {
     dict with setup {}
     dict with point {}
     set coff [expr {($switch_coff + $x_wire) * $wsw}]
+    if {$cx_model eq {}} {
+        set units [expr {max(1, int(ceil($cx / $mim_largest_f - 1e-9)))}]
+        set parts [dict create cx_on $cx cx_off $cx rcx_on [expr {$mim_series_ohm / $units}] \
+            rcx_off [expr {$mim_series_ohm / $units}] cgb_on 0.0 cgb_off 0.0 cxb_on 0.0 cxb_off 0.0]
+    } else {
+        set parts [cxcap::network $cx_model [expr {$cx / [dict get $cx_model c_on]}]]
+    }
     if {[info exists shunt_f]} {
         set csh $shunt_f
     } else {
-        set csh [expr {max(0.0, $cx * (1.0 / $x_swing_max - 1.0) - $coff)}]
+        set csh [expr {max(0.0, $cx * (1.0 / $x_swing_max - 1.0) - $coff - [dict get $parts cxb_on])}]
     }
-    set units [expr {max(1, int(ceil($cx / $mim_largest_f - 1e-9)))}]
-    return [dict create cfix_on $cfix_on cfix_off $cfix_off gfix_on $gfix_on gfix_off $gfix_off ct $ct cx $cx csh $csh \
-        coff $coff goff [expr {$switch_goff * $wsw}] ron [expr {$switch_ron / $wsw}] \
-        rcx [expr {$mim_series_ohm / $units}] \
-        rcsh [expr {$mim_series_ohm / max(1, int(ceil($csh / $mim_largest_f - 1e-9)))}] rx $x_feed_ohm]
+    return [dict merge [dict create cfix_on $cfix_on cfix_off $cfix_off gfix_on $gfix_on gfix_off $gfix_off \
+        ct $ct cx $cx csh $csh coff $coff goff [expr {$switch_goff * $wsw}] ron [expr {$switch_ron / $wsw}] \
+        rcsh [expr {$mim_series_ohm / max(1, int(ceil($csh / $mim_largest_f - 1e-9)))}] rx $x_feed_ohm] $parts]
+}
+
+# MIM of the off-state branches of the core as drawn (um2): Ct, the shunt and a MIM Cx on both
+# sides of every unit, each as whole square plates
+proc search::branch_mim {setup drain} {
+    set area 0.0
+    set parts [list [dict get $drain ct] [dict get $drain csh]]
+    if {[dict get $setup cx_model] eq {}} {
+        lappend parts [dict get $drain cx]
+    }
+    foreach capacitance $parts {
+        set plates [offstate::mim_units [dict get $setup kit] $capacitance [dict get $setup mim_unit_um]]
+        set area [expr {$area + [dict get $plates count] * pow([dict get $plates side_um], 2)}]
+    }
+    return [expr {2.0 * [dict get $setup units] * $area}]
 }
 
 # Root, figures and the penalised score of one candidate
@@ -79,10 +102,12 @@ proc search::score {setup point} {
     set figures [combiner::figures $net $drain [lindex $best 0] $vpk $spread]
     set four [dict get $figures state 4]
     set two [dict get $figures state 2]
-    set branch_q [expr {1.0 / ($w * [dict get $drain cx] * [dict get $drain ron])}]
+    set branch_q [expr {1.0 / ($w * [dict get $drain cx_off] * ([dict get $drain ron] + [dict get $drain rcx_off]))}]
     set ratio [expr {[dict get $two eta] * [dict get $two power_factor]
         / ([dict get $four eta] * [dict get $four power_factor])}]
-    set x_swing [expr {[dict get $drain cx] / ([dict get $drain cx] + [dict get $drain csh] + [dict get $drain coff])}]
+    set x_swing [expr {[dict get $drain cx] / ([dict get $drain cx] + [dict get $drain csh] + [dict get $drain coff]
+        + [dict get $drain cxb_on])}]
+    set mim [branch_mim $setup $drain]
 
     # The on drains of the 2-on state swing close to VDD, not Vpk, so the off drain is judged there
     set misses [dict create \
@@ -93,7 +118,8 @@ proc search::score {setup point} {
         x_swing [expr {max(0.0, $x_swing - $x_swing_max)}] \
         string_voltage [expr {max(0.0, [dict get $four string_v] - $string_v_max) / $string_v_max}] \
         branch_q [expr {max(0.0, $branch_q_min - $branch_q) / $branch_q_min}] \
-        ratio [expr {max(0.0, $ratio_min - $ratio)}]]
+        ratio [expr {max(0.0, $ratio_min - $ratio)}] \
+        mim [expr {max(0.0, $mim - $mim_left_um2) / $mim_budget_um2}]]
     set penalty 0.0
     dict for {name miss} $misses {
         set penalty [expr {$penalty + $miss}]
@@ -103,6 +129,7 @@ proc search::score {setup point} {
     dict set figures branch_q $branch_q
     dict set figures ratio_2on $ratio
     dict set figures x_swing $x_swing
+    dict set figures branch_mim_um2 $mim
     dict set figures misses $misses
     dict set figures efficiency $efficiency
     return [list [expr {100.0 * $penalty - $efficiency}] $figures]
@@ -200,6 +227,39 @@ proc search::run {setup {start {}}} {
     return [list $point [lindex [score $setup $point] 1]]
 }
 
+# The NMOS Cx at tt, on its on-state swing with the X divider at its bound and on the off drain's
+# largest swing; none for a MIM Cx
+proc step::cx_model {state} {
+    set design [dict get $state design]
+    if {[dict get $design cx_device] ne "sg13_lv_nmos"} {
+        return {}
+    }
+    set lv [dict get $state lv]
+    set vpk [dict get $state sizes vpk_v]
+    set table_bias [dict get $lv cx vx_on_v]
+    if {abs([dict get $state sizes x_bias_v] - $table_bias) > 0.01} {
+        error "[dict get $design path]: key 'x_bias_v' = [dict get $state sizes x_bias_v] V differs from the\
+            $table_bias V at which [dict get $lv path] characterises the NMOS Cx"
+    }
+    return [cxcap::model $lv tt [tables::corner $lv tt vdd_v] [dict get $state sizes x_bias_v] \
+        [expr {$vpk * (1.0 - [dict get $design x_swing_max])}] [dict get $design off_swing_max_v] \
+        [dict get $design fcarrier_hz]]
+}
+
+# MIM left for the off-state branches once the unit bypasses of the last pass are drawn. A study
+# may lift the bound (mim_bound 0) to see what a design needs.
+proc step::mim_left {state} {
+    set budget [dict get $state kit mim gr_max_um2]
+    if {[dict exists $state mim_bound] && ![dict get $state mim_bound]} {
+        return 1e12
+    }
+    set bypass 0.0
+    if {[dict exists $state sizes bypass_mim_um2]} {
+        set bypass [dict get $state sizes bypass_mim_um2]
+    }
+    return [expr {$budget - $bypass}]
+}
+
 proc step::string_solve {state} {
     set design [dict get $state design]
     set sizes [dict get $state sizes]
@@ -236,7 +296,13 @@ proc step::string_solve {state} {
         mim_largest_f [offstate::largest [dict get $state kit] [dict get $design mim_unit_um]] \
         mim_series_ohm [dict get $state kit mim series_ohm] \
         x_feed_ohm [expr {[dict get $design x_feed_kohm] * 1000.0}] \
-        wsw_max [dict get $design sw_w_max_um]]
+        wsw_max [dict get $design sw_w_max_um] \
+        cx_model [cx_model $state] \
+        kit [dict get $state kit] \
+        units [dict get $design units] \
+        mim_unit_um [dict get $design mim_unit_um] \
+        mim_budget_um2 [dict get $state kit mim gr_max_um2] \
+        mim_left_um2 [mim_left $state]]
 
     set start {}
     if {[dict exists $state search point]} {

@@ -58,6 +58,10 @@ proc waveform::device {table corner vgs vds} {
 # Stacked pair at drain voltage vd: m1 under vg, m2 with its gate at vdd; the junction settles
 # where both carry the same current. Body effect on m2 is left out.
 proc waveform::stack {table corner vg vd vdd} {
+    return [device $table $corner $vg [junction $table $corner $vg $vd $vdd]]
+}
+
+proc waveform::junction {table corner vg vd vdd} {
     set low 0.0
     set high $vd
     for {set step 0} {$step < 18} {incr step} {
@@ -70,7 +74,7 @@ proc waveform::stack {table corner vg vd vdd} {
             set high $vj
         }
     }
-    return [device $table $corner $vg [expr {0.5 * ($low + $high)}]]
+    return [expr {0.5 * ($low + $high)}]
 }
 
 # Saturated drain current of one side, with the drain at vdd - vpk cos(theta) while the gate is at

@@ -93,6 +93,37 @@ foreach vgdrain $&vdd 0
   echo $key $row >> $out
 end
 
+* GATE CAPACITANCE GRID
+* One row a VDS of the axis, as for the drain current. Cgd is taken from the
+* gate current with the drain driven, as -dQg/dVd, so that it comes out positive.
+alter vd acmag = 0
+alter vg acmag = 1
+foreach vds $vdslist
+  alter vd dc = $vds
+  set row = ( )
+  foreach vgs $vgslist
+    alter vg dc = $vgs
+    ac lin 1 $acfreq $acfreq
+    let cgg = -imag(i(vg))/(2*pi*$acfreq)*1e15/w_um
+    set row = ( $row $&cgg )
+  end
+  echo cgg_grid_ff_per_um $vds $row >> $out
+end
+
+alter vg acmag = 0
+alter vd acmag = 1
+foreach vds $vdslist
+  alter vd dc = $vds
+  set row = ( )
+  foreach vgs $vgslist
+    alter vg dc = $vgs
+    ac lin 1 $acfreq $acfreq
+    let cgd = imag(i(vg))/(2*pi*$acfreq)*1e15/w_um
+    set row = ( $row $&cgd )
+  end
+  echo cgd_grid_ff_per_um $vds $row >> $out
+end
+
 echo end >> $out
 .endc
 .end

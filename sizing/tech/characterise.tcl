@@ -26,6 +26,8 @@ if {$hv_out eq $out} {
 }
 set run [dict get $options -run]
 
+set grid_keys {id_ma_per_um cgg_grid_ff_per_um cgd_grid_ff_per_um}
+
 set corners {
     tt           {process tt vdd_v 1.2  temp_c 27}
     ss_hot_low   {process ss vdd_v 1.14 temp_c 85}
@@ -43,6 +45,20 @@ set switches {
     sg13_lv_nmos {library cornerMOSlv.lib parm sg13g2_moslv_parm.lib model sg13g2_lv_nmos_psp
                   l_um 0.13 wf_um 5 fingers 228 vds_off_v {0 0.2 0.4 0.6 0.8 1.0 1.2}}
 }
+
+# CX INVERSION CAPACITOR
+# X sits at the X bias in the on state and at 0 V in the off state. The sheet
+# resistance comes from a separate long device at the same gate-to-X voltage.
+set cx_deck [file join $here cx.sp]
+set cx_setting {
+    device sg13_lv_nmos library cornerMOSlv.lib
+    l_um 1 wf_um 10 fingers 10
+    rsq_w_um 10 rsq_l_um 8 rsq_vds_v 0.01
+    vx_on_v 0.5 vx_off_v 0
+    vgx_v {0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5}
+}
+set cx_states {on off}
+set cx_figures {c_ff_per_um g_us_per_um cgb_ff_per_um cxb_ff_per_um rsq_ohm}
 
 # The shell may name another kit in PDK, so it is set here, never inherited.
 if {![info exists env(PDK_ROOT)]} {
@@ -147,6 +163,34 @@ proc run_switch {folder device setting process temp vdd} {
     return [run_deck $switch_deck $folder switch.inc $lines switch.txt]
 }
 
+proc run_cx {folder setting process temp vdd} {
+    global cx_deck fcarrier_hz
+    dict with setting {}
+    set width [expr {$wf_um * $fingers}]
+
+    # The deck rebuilds the evenly spaced axis from its first two values, and read_cx_result checks it
+    set lines [list \
+        ".lib $library mos_$process" \
+        ".temp $temp" \
+        ".csparam vdd = $vdd" \
+        ".csparam fcarrier = $fcarrier_hz" \
+        ".csparam vgx_start = [lindex $vgx_v 0]" \
+        ".csparam vgx_step = [expr {[lindex $vgx_v 1] - [lindex $vgx_v 0]}]" \
+        ".csparam vgx_count = [llength $vgx_v]" \
+        ".csparam vx_on = $vx_on_v" \
+        ".csparam vx_off = $vx_off_v" \
+        ".csparam l_um = $l_um" \
+        ".csparam wf_um = $wf_um" \
+        ".csparam fingers = $fingers" \
+        ".csparam w_um = $width" \
+        ".csparam rsq_w_um = $rsq_w_um" \
+        ".csparam rsq_l_um = $rsq_l_um" \
+        ".csparam rsq_vds = $rsq_vds_v" \
+        "xc x g x b $device w=${width}u l=${l_um}u ng=$fingers" \
+        "xr rd rg rs 0 $device w=${rsq_w_um}u l=${rsq_l_um}u ng=1"]
+    return [run_deck $cx_deck $folder cx.inc $lines cx.txt]
+}
+
 # PARSE ONE CORNER'S RESULTS
 proc numbers {file key values count} {
     if {[llength $values] != $count} {
@@ -162,7 +206,22 @@ proc numbers {file key values count} {
     return $formatted
 }
 
+# Rows of a VDS x VGS grid, each led by the VDS it was run at
+proc grid_rows {file key rows vds_v vgs_count} {
+    set vds_count [llength $vds_v]
+    if {[llength $rows] != $vds_count} {
+        fail "$file: [llength $rows] $key rows for $vds_count VDS values"
+    }
+    set leads [lmap row $rows {lindex $row 0}]
+    if {[numbers $file $key $leads $vds_count] ne $vds_v} {
+        fail "$file: $key rows are not in vds_v order"
+    }
+    return [lmap row $rows {numbers $file $key [lrange $row 1 end] $vgs_count}]
+}
+
+# Every line of corner.txt is a known key, given once or once a VDS row
 proc read_corner {file} {
+    global grid_keys
     if {![file readable $file]} {
         fail "ngspice wrote no $file"
     }
@@ -171,18 +230,24 @@ proc read_corner {file} {
         fail "$file is incomplete"
     }
 
-    set raw [dict create id_vds {} id_ma_per_um {}]
+    set single {device l_um wf_um fingers vdd_v vgs_v vds_v ac_hz ron_ohm_um
+                cgg_ff_per_um cdd_on_ff_per_um cdd_off_ff_per_um}
+    set raw {}
+    set rows {}
+    foreach key $grid_keys {
+        dict set rows $key {}
+    }
     foreach line [lrange $lines 0 end-1] {
         set key [lindex $line 0]
-        if {$key eq "id_ma_per_um"} {
-            dict lappend raw id_vds [lindex $line 1]
-            dict lappend raw id_ma_per_um [lrange $line 2 end]
-        } else {
+        if {$key in $grid_keys} {
+            dict lappend rows $key [lrange $line 1 end]
+        } elseif {$key in $single && ![dict exists $raw $key]} {
             dict set raw $key [lrange $line 1 end]
+        } else {
+            fail "$file: unexpected line \"$line\""
         }
     }
-    foreach key {device l_um wf_um fingers vdd_v vgs_v vds_v ac_hz ron_ohm_um
-                 cgg_ff_per_um cdd_on_ff_per_um cdd_off_ff_per_um} {
+    foreach key $single {
         if {![dict exists $raw $key]} {
             fail "$file has no $key"
         }
@@ -197,16 +262,8 @@ proc read_corner {file} {
     foreach key {vgs_v vds_v} {
         dict set result $key [numbers $file $key [dict get $raw $key] [llength [dict get $raw $key]]]
     }
-    set rows [dict get $raw id_ma_per_um]
-    if {[llength $rows] != $vds_count} {
-        fail "$file: [llength $rows] id_ma_per_um rows for $vds_count VDS values"
-    }
-    if {[numbers $file id_ma_per_um [dict get $raw id_vds] $vds_count] ne [dict get $result vds_v]} {
-        fail "$file: id_ma_per_um rows are not in vds_v order"
-    }
-    dict set result id_ma_per_um {}
-    foreach row $rows {
-        dict lappend result id_ma_per_um [numbers $file id_ma_per_um $row $vgs_count]
+    foreach key $grid_keys {
+        dict set result $key [grid_rows $file $key [dict get $rows $key] [dict get $result vds_v] $vgs_count]
     }
     dict set result cgg_ff_per_um [numbers $file cgg_ff_per_um [dict get $raw cgg_ff_per_um] $vgs_count]
     foreach key {cdd_on_ff_per_um cdd_off_ff_per_um} {
@@ -215,9 +272,9 @@ proc read_corner {file} {
     return $result
 }
 
-# Every line of switch.txt is a known key given once, so a stray line fails the run
-proc read_switch {file setting vdd} {
-    global fcarrier_hz
+# Every line of a result file is a known key given once, single values one number and axis values
+# one number a point, and the deck echoes what it ran, which must be what was asked for
+proc read_strict {file single axis count asked axis_key wanted} {
     if {![file readable $file]} {
         fail "ngspice wrote no $file"
     }
@@ -225,9 +282,6 @@ proc read_switch {file setting vdd} {
     if {[lindex $lines end] ne "end"} {
         fail "$file is incomplete"
     }
-
-    set single {l_um wf_um fingers vdd_v fcarrier_hz ron_ohm_um ron_rf_ohm_um cdd_on_ff_per_um}
-    set axis {vds_off_v coff_ff_per_um goff_us_per_um}
     set raw {}
     foreach line [lrange $lines 0 end-1] {
         set key [lindex $line 0]
@@ -242,7 +296,6 @@ proc read_switch {file setting vdd} {
         }
     }
 
-    set count [llength [dict get $setting vds_off_v]]
     set result {}
     foreach key $single {
         dict set result $key [numbers $file $key [dict get $raw $key] 1]
@@ -250,23 +303,45 @@ proc read_switch {file setting vdd} {
     foreach key $axis {
         dict set result $key [numbers $file $key [dict get $raw $key] $count]
     }
-
-    # The deck echoes what it ran, which must be what was asked for
-    set asked [dict create vdd_v $vdd fcarrier_hz $fcarrier_hz]
-    foreach key {l_um wf_um fingers} {
-        dict set asked $key [dict get $setting $key]
-    }
     dict for {key value} $asked {
         if {[dict get $result $key] != $value} {
             fail "$file: $key [dict get $result $key] differs from $value"
         }
     }
-    foreach ran [dict get $result vds_off_v] value [dict get $setting vds_off_v] {
+    foreach ran [dict get $result $axis_key] value $wanted {
         if {abs($ran - $value) > 1e-9} {
-            fail "$file: vds_off_v [dict get $result vds_off_v] differs from [dict get $setting vds_off_v]"
+            fail "$file: $axis_key [dict get $result $axis_key] differs from $wanted"
         }
     }
     return $result
+}
+
+proc read_switch {file setting vdd} {
+    global fcarrier_hz
+    set asked [dict create vdd_v $vdd fcarrier_hz $fcarrier_hz]
+    foreach key {l_um wf_um fingers} {
+        dict set asked $key [dict get $setting $key]
+    }
+    return [read_strict $file {l_um wf_um fingers vdd_v fcarrier_hz ron_ohm_um ron_rf_ohm_um cdd_on_ff_per_um} \
+        {vds_off_v coff_ff_per_um goff_us_per_um} [llength [dict get $setting vds_off_v]] $asked \
+        vds_off_v [dict get $setting vds_off_v]]
+}
+
+# cx.txt keys its state lists as on.c_ff_per_um and so on
+proc read_cx_result {file setting vdd} {
+    global fcarrier_hz cx_states cx_figures
+    set axis vgx_v
+    foreach state $cx_states {
+        foreach figure $cx_figures {
+            lappend axis $state.$figure
+        }
+    }
+    set asked [dict create vdd_v $vdd fcarrier_hz $fcarrier_hz]
+    foreach key {l_um wf_um fingers rsq_w_um rsq_l_um rsq_vds_v vx_on_v vx_off_v} {
+        dict set asked $key [dict get $setting $key]
+    }
+    return [read_strict $file {l_um wf_um fingers rsq_w_um rsq_l_um rsq_vds_v vdd_v fcarrier_hz vx_on_v vx_off_v} \
+        $axis [llength [dict get $setting vgx_v]] $asked vgx_v [dict get $setting vgx_v]]
 }
 
 # RUN ALL CORNERS
@@ -297,6 +372,8 @@ foreach {corner setting} $corners {
         cgg_ff_per_um [dict get $result cgg_ff_per_um] \
         cdd_on_ff_per_um [dict get $result cdd_on_ff_per_um] \
         cdd_off_ff_per_um [dict get $result cdd_off_ff_per_um] \
+        cgg_grid_ff_per_um [dict get $result cgg_grid_ff_per_um] \
+        cgd_grid_ff_per_um [dict get $result cgd_grid_ff_per_um] \
         ron_ohm_um [dict get $result ron_ohm_um]]
 }
 
@@ -327,6 +404,26 @@ dict for {device setting} $switches {
         vds_off_v [dict get $result vds_off_v] \
         corners $switch_corners]
 }
+
+# RUN THE CX CAPACITOR
+set cx_corners {}
+foreach {corner corner_setting} $corners {
+    dict with corner_setting {}
+    set folder [file join $run cx $corner]
+    set file [run_cx $folder $cx_setting $process $temp_c $vdd_v]
+    set result [read_cx_result $file $cx_setting $vdd_v]
+    set states {}
+    foreach state $cx_states {
+        foreach figure $cx_figures {
+            dict set states $state $figure [dict get $result $state.$figure]
+        }
+    }
+    dict set cx_corners $corner [dict create \
+        process $process vdd_v $vdd_v temp_c $temp_c states $states]
+}
+set cx_axis [dict get $result vgx_v]
+set cx_vx_on [dict get $result vx_on_v]
+set cx_vx_off [dict get $result vx_off_v]
 
 # Lines of a switch dict, indented by a prefix
 proc switch_lines {device data indent} {
@@ -360,6 +457,16 @@ proc geometry_text {device data} {
     return "$device w=${width}u l=${l_um}u ng=$fingers"
 }
 
+# One braced row a VDS, inside a corner
+proc grid_lines {key rows} {
+    set lines [list "        $key \{"]
+    foreach row $rows {
+        lappend lines "            {$row}"
+    }
+    lappend lines "        \}"
+    return $lines
+}
+
 # WRITE THE TABLES
 dict with geometry {}
 set width [format %.5g [expr {$wf_um * $fingers}]]
@@ -378,14 +485,12 @@ set lines [list \
 dict for {corner data} $table_corners {
     dict with data {}
     lappend lines "    $corner \{process $process vdd_v $vdd_v temp_c $temp_c"
-    lappend lines "        id_ma_per_um \{"
-    foreach row $id_ma_per_um {
-        lappend lines "            {$row}"
-    }
-    lappend lines "        \}"
+    lappend lines {*}[grid_lines id_ma_per_um $id_ma_per_um]
     lappend lines "        cgg_ff_per_um {$cgg_ff_per_um}"
     lappend lines "        cdd_on_ff_per_um {$cdd_on_ff_per_um}"
     lappend lines "        cdd_off_ff_per_um {$cdd_off_ff_per_um}"
+    lappend lines {*}[grid_lines cgg_grid_ff_per_um $cgg_grid_ff_per_um]
+    lappend lines {*}[grid_lines cgd_grid_ff_per_um $cgd_grid_ff_per_um]
     lappend lines "        ron_ohm_um $ron_ohm_um\}"
 }
 lappend lines "\}"
@@ -396,6 +501,41 @@ lappend lines \
     "switch \{" \
     {*}[switch_lines sg13_lv_nmos $lv_switch "    "] \
     "\}"
+
+set cx_device [dict get $cx_setting device]
+set cx_l_um [dict get $cx_setting l_um]
+set cx_wf_um [dict get $cx_setting wf_um]
+set cx_fingers [dict get $cx_setting fingers]
+set cx_width [format %.5g [expr {$cx_wf_um * $cx_fingers}]]
+set cx_rsq_device "w=[dict get $cx_setting rsq_w_um]u l=[dict get $cx_setting rsq_l_um]u"
+set cx_rsq_mv [format %g [expr {[dict get $cx_setting rsq_vds_v] * 1e3}]]
+lappend lines \
+    "# The cx entry comes from sizing/tech/cx.sp as $cx_device w=${cx_width}u l=${cx_l_um}u ng=$cx_fingers, drain and source on X and body at 0 V, with Rsq from a $cx_rsq_device device at $cx_rsq_mv mV. Remake with \"tclsh sizing/tech/characterise.tcl\"." \
+    "cx \{" \
+    "    kit ihp-sg13g2" \
+    "    device $cx_device" \
+    "    l_um $cx_l_um" \
+    "    wf_char_um $cx_wf_um" \
+    "    fcarrier_hz $fcarrier_hz" \
+    "    vgx_v {$cx_axis}" \
+    "    vx_on_v $cx_vx_on" \
+    "    vx_off_v $cx_vx_off" \
+    "    corners \{"
+dict for {corner data} $cx_corners {
+    dict with data {}
+    lappend lines "        $corner \{process $process vdd_v $vdd_v temp_c $temp_c"
+    dict for {state figures} $states {
+        set lead "            $state \{"
+        set figure_lines [lmap {figure values} $figures {string cat "$figure {$values}"}]
+        lappend lines "$lead[lindex $figure_lines 0]"
+        foreach figure_line [lrange $figure_lines 1 end] {
+            lappend lines "[string repeat " " [string length $lead]]$figure_line"
+        }
+        lset lines end "[lindex $lines end]\}"
+    }
+    lset lines end "[lindex $lines end]\}"
+}
+lappend lines "    \}" "\}"
 
 set hv_switch [dict get $switch_tables sg13_hv_nmos]
 set hv_width [format %.5g [expr {[dict get $hv_switch wf_um] * [dict get $hv_switch fingers]}]]

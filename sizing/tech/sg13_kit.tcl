@@ -1,7 +1,9 @@
 # Kit figures copied from the SG13G2 process specification (Rev. 1.2, section 2.15, maximum current
 # densities for 11 years at 105 C), the layout rules (Rev. 0.4, section 6.11, MIM) and the kit's
 # ngspice cornerCAP.lib and capacitors_mod.lib (MIM area capacitance, its bcs and wcs factors and
-# the series resistance of one cap_cmim).
+# the series resistance of one cap_cmim). The MIM area a chip is the recommended Mim_gR of the kit's
+# rule values (sg13g2_tech_default.json), and the largest plate side is Slt_i_w (35 um, the widest
+# metal without slits) less twice Mim_c (0.6 um), since a MIM plate can take no slit (Slt.e1).
 kit ihp-sg13g2
 em {
     contact_ma 0.3
@@ -20,6 +22,8 @@ mim {
     factor_wcs 1.1
     min_area_um2 1.3
     max_area_um2 5625
+    gr_max_um2 174800
+    plate_max_um 33.8
     min_side_um 1.14
     series_ohm 0.055
 }

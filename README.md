@@ -19,7 +19,13 @@ damping branch and an outer ring (`doc/core_layout.md`). Each unit holds the dra
 ring), the cascode gate driver with its NMOS decoupling, Ct on each drain and the off-state
 branch (Cx from each drain to X, a thin-oxide switch from X to VSS, X biased from EN). All three
 cells pass signoff's drc and lvs. The benches in `benches/` run on the core extracted
-with capacitance, at the three CI corners. The sizing equations are in `doc/sizing.md`, the
+with capacitance, at the three CI corners.
+
+The layout draws the sizes of commit dee9339 (`design/pa_core.drawn.params.tcl`), and CI signs off
+that core. The tool's present design moves the centre-tap bypass to cap_cmim plates inside the
+kit's MIM area, keeps Cx on MIM and models the gate drive behind rdrive. Its netlists are the ones
+in `netlist/`, and it is judged on its schematic with the drawn wiring (`make study`,
+`make check-hand`) until it is drawn. The sizing equations are in `doc/sizing.md`, the
 schematic study in `doc/combiner_study.md`. Everything the specification asks for that is not
 built or not met yet is a row of `signoff/pending`, and design faults and their cover are in
 `doc/design_review.rst`.
@@ -55,15 +61,17 @@ On a fresh machine, from the project root:
 
 ```
 make        # size, write netlists, draw the layout, run signoff and print its verdict
-make test   # the tcltest suites and the drain-capacitance check of the drawn stack
+make test   # the tcltest suites, the drain-capacitance and MIM checks of the drawn core, the hand check
 ```
 
 `make views` copies the built netlists and LEF into `netlist/` and `views/`, which signoff holds
-equal to the built ones. `make rc-study` runs the psat bench on the core extracted with wire
+equal to the built ones. `make study` runs the benches on the schematic of the tool's design with
+the drawn wiring as capacitors, at the three CI corners (`doc/sizing.md`). `make rc-study` runs the psat bench on the core extracted with wire
 resistance, which CI leaves out for time (`doc/core_layout.md`).
 
 `make tech` remakes the committed technology tables `sizing/tech/sg13_lv_nmos.tcl` (with the
-thin-oxide switch entry) and `sizing/tech/sg13_hv_nmos.tcl`. `make check-cdrain` compares the
-schematic stack's drain capacitance plus Cwire with the extracted stack, `make check-hand` runs the
-tool's hand-check decks against its predictions, and `make cwire` prints the sum of the wiring
+thin-oxide switch, the NMOS Cx and the gate-capacitance grids) and `sizing/tech/sg13_hv_nmos.tcl`.
+`make check-cdrain` compares the schematic stack's drain capacitance plus Cwire with the extracted
+stack, `make check-hand` runs the tool's hand-check decks against its predictions (a figure past
+its bound must be listed in `signoff/pending`), and `make cwire` prints the sum of the wiring
 capacitors on the drains of the extracted `pa_stack`.

@@ -1,6 +1,6 @@
 # pa_unit and pa_core layout
 
-The unit and the core are tiled by `layout/pa_unit.tcl` and `layout/pa_core.tcl` from `build/sizing/pa_core.params.tcl`, so a change of size reaches the layout through `make build` with no hand edit. Both read the terminal boxes that the level below writes (`build/layout/pa_stack.terminals.tcl`, `build/layout/pa_unit.terminals.tcl`). With the NMOS decoupling the unit is 414.4 x 382.0 um and the core 1796.6 x 539.2 um (LEF sizes of `make build`).
+The unit and the core are tiled by `layout/pa_unit.tcl` and `layout/pa_core.tcl` from a parameter file, so a change of size reaches the layout through `make build` with no hand edit. Until the cap_cmim bypass is drawn, `make build` tiles the sizes of commit dee9339 (`design/pa_core.drawn.params.tcl`, written again into `build/drawn/` by `size.tcl -sizes`), and signoff judges that core with its netlists. Both read the terminal boxes that the level below writes (`build/layout/pa_stack.terminals.tcl`, `build/layout/pa_unit.terminals.tcl`). With the NMOS decoupling the unit is 414.4 x 382.0 um and the core 1796.6 x 539.2 um (LEF sizes of `make build`).
 
 ## Unit
 

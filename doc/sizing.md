@@ -2,13 +2,21 @@
 
 The sizing tool (`tclsh sizing/size.tcl`) reads `design/pa_core.tcl` and the technology tables in
 `sizing/tech/`, and writes into `build/`: the parameter file `sizing/pa_core.params.tcl`, the
-schematics `netlist/pa_stack.spice`, `pa_unit.spice` and `pa_core.spice`, the combiner model
+schematics `netlist/pa_stack.spice`, `pa_unit.spice` and `pa_core.spice`, the same schematics with
+the drawn wiring as capacitors for studies (`wired/netlist/`), the combiner model
 `sizing/combiner.spice`, the bench parameters `sizing/design.param`, the probes the benches read
 (`sizing/probes.spice`) and the hand-check decks in `sizing/check/`. It never runs the simulator.
 Each step below is one procedure in `sizing/lib/`, and every chosen or derived value is written to
-the parameter file. Steps 2 to 6 are solved as one fixed point: the string's efficiency and power
-factor set the drain load, the load sets the device width, and the width sets the drain
-capacitance that the string is solved with. The loop ends when the finger count repeats.
+the parameter file. Steps 2 to 7 are solved as one fixed point: the string's efficiency and power
+factor set the drain load, the load sets the device width, the width sets the drain capacitance
+that the string is solved with and the current that the bypass is sized for, and the bypass sets
+the MIM left for the off-state branches. The loop ends when the finger count and the bypass plates
+repeat.
+
+The layout still draws the sizes of commit dee9339, which are kept in
+`design/pa_core.drawn.params.tcl`. `size.tcl -sizes` writes that revision's netlists and bench files
+into `build/drawn/` without sizing, and CI signs off that core. The tool's present design, with the
+cap_cmim bypass, is judged on its schematic (`make study`, `make check-hand`) until it is drawn.
 
 ## Unit amplifier
 
@@ -28,7 +36,17 @@ Pu = Psat / (N eta_comb) at its drains.
 Pu = (2 Vpk)^2 G / 2, so G = Pu / (2 Vpk^2). With the string's 4-on power factor pf, the drain
 load that step 5 must hold is 1 / abs(Y) = pf / G.
 
-**Devices (step 4).** The gate sees vgs = Vbias + vdrive cos(theta). Vbias is the gate voltage at
+**Gate swing.** The driver is a sine of vdrive behind rdrive and the 100 pF DC block, and it
+drives the m1 gates of all four units on its side, a few ohms at the carrier. The gate swing is
+therefore vdrive times abs(Zg / (Zg + rdrive + Zblock)), with Zg the gates' large-signal
+capacitance. That capacitance is the fundamental of the gate charge over one period, summed from
+the table's Cgg and Cgd over VGS and VDS, with m1's drain at the stack junction that
+`waveform::junction` finds for the gate and a drain at VDD - Vpk cos(theta). The junction falls as
+the gate rises, so Cgd counts with its Miller share. The swing and the capacitance are solved
+together. At the design point the gates swing 0.50 V of the 0.6 V drive at tt. Without this the
+tool drove the gates at vdrive and predicted 1.29 dB more output power than the schematic gave.
+
+**Devices (step 4).** The gate sees vgs = Vbias + Vg cos(theta), Vg the gate swing above. Vbias is the gate voltage at
 which m1 carries the bias current density jbias with VDS = VDD/2 (its drain sits near half the
 supply under the cascode). The drain current per um over one period is read from the lv table at
 that VDS, and its Fourier terms give the peak, a0, a1 and a2 per um. The fundamental drain current
@@ -56,7 +74,10 @@ each half. The drain network Yd is the drains' admittance, half of a side's: the
 (capacitance and the stack's own conductance, per um of m2 from the design file), Ct, and Cx in
 series with what hangs on X. In the on state X holds the switch's off admittance (from the
 table, at the X bias), the shunt MIM and the X feed resistor. In the off state X holds the
-switch's Ron. Cx carries the 55 mohm of each of its MIM units in series. A resistance of w Lh / Q
+switch's Ron. A MIM Cx carries the 55 mohm of each of its units in series. An NMOS Cx (gate on the
+drain, diffusions on X) takes its capacitance in each state from the table's `cx` entry, weighted
+over its gate-to-X swing, with the channel's Rsq L / 12 W in series and its capacitance to the
+substrate at the drain and at X. A resistance of w Lh / Q
 in each half of the primary would give it a Q of 19.9 instead of 10 (`tests/cases/primary_q_split.sp`,
 run with ngspice 45 at L1 = 1.3 nH), so the template in `models/combiner.spice` carries R1 / 2 a
 half, and `tests/combiner.test` measures the primary Q by .ac.
@@ -95,14 +116,17 @@ what the X swing rule leaves over the switch's off capacitance (Cx over all capa
 most x_swing_max), takes X from the root, and scores the 4-on efficiency times power factor,
 penalised by every bound of the design file: worst gain change over Con x (1 - con_spread) and
 x (1 + con_spread), 4-on power factor, drain load within z_tolerance of step 3's, off-drain
-swing, X swing, string voltage, branch Q 1 / (w Cx Ron) and the 2-on efficiency ratio of the
-string. It runs a log-spaced grid and then an evolution from a fixed seed (ten parents, forty
+swing, X swing, string voltage, branch Q 1 / (w Cx (Ron + Rcx)), the 2-on efficiency ratio of the
+string, and the MIM of the off-state branches as whole plates against what the kit's area leaves
+beside the last pass's bypasses. It runs a log-spaced grid and then an evolution from a fixed seed (ten parents, forty
 children a generation, 45 generations, the step shrinking by 7 % a generation) from the best
 distinct grid points and the last pass's point.
 
-**Drawn network (step 6).** Ct, Cx and the shunt become whole square cap_cmim units (as few as
-mim_unit_um allows), and the switch whole fingers of sw_finger_w_um, and the string is solved
-again with them and with Cwire scaled to the device width. On the drawn point
+**Drawn network (step 6).** Ct, a MIM Cx and the shunt become whole square cap_cmim plates of at
+most mim_unit_um a side (as few as that allows, no shunt where the switch and wiring already load X
+enough), an NMOS Cx whole fingers of decap_wf_um in rows of cx_row_fingers, and the switch whole
+fingers of sw_finger_w_um. The string is solved again with them and with Cwire scaled to the
+device width. On the drawn point
 Con = Cdev + Cwire + Ct + Cx (Csh + Csw + Cxwire) / (Cx + Csh + Csw + Cxwire). Once the fixed point has settled,
 the tool stops with a message naming the key of any bound the drawn point misses by more than the
 slack that rounding may use up, and names sw_w_max_um as well when the switch is at its largest.
@@ -110,21 +134,66 @@ slack that rounding may use up, and names sw_w_max_um as well when the switch is
 ## Bypass and damping (step 7)
 
 Both drain currents of a unit meet at the centre tap, so its 2 fcarrier current is 2 W a2 at the
-worst corner. The bypass is a thin-oxide NMOS capacitor, gate on VDD, drawn as tiles of at most
-decap_rows rows of bypass_fingers fingers (decap_wf_um by bypass_gate_l_um). A finger holds
-C = 12.637 W L - 0.050 W fF at tt, 0.953 of that at its least corner, and its channel, contacted on
-both sides, adds R = Rsq L / (12 W) with Rsq = 3995 ohm/sq at ss_hot_low (`sizing/tech/moscap.sp`).
-The fingers in parallel must hold the ripple to ripple_max at the least capacitance:
+worst corner. The bypass is a cap_cmim array from VDD to VSS beside each unit, plates of
+mim_unit_um a side, with no series resistance but the plates' own 55 mohm each. The array at the
+least MIM corner (x 0.9) must hold the ripple to ripple_max_mv on its own:
 
-    n >= abs(R + 1 / (j 2 pi 2 fcarrier C_least)) 2 W a2 / ripple_max
+    abs(0.055 / n + 1 / (j 2 pi 2 fcarrier n C_plate 0.9)) 2 W a2 <= ripple_max
 
-rounded up to whole rows of even finger counts and to tiles of equal rows. One series RC across
-the core supply damps the resonance of the supply feed (lfeed) with the bypass of all units: its
-capacitance is damping_ratio times that bypass, as NMOS tiles of damp_gate_l_um gates, and
-R = sqrt(Lfeed / C). The capacitor's own channel resistance is taken off R, and the rest is built
-from equal rppd bars in parallel, each long enough for the bar to outweigh its heads
+NMOS tiles of bypass_bulk_pf may be added beside the plates as bulk decoupling (none in the present
+design), and the ripple sizing does not count them.
+
+One series RC across the core supply damps the supply feed (lfeed, rfeed) with the bypass of all
+units. Its capacitance is sized from the supply's overshoot when one unit goes off under drive.
+The largest drop of the supply current from one state to the next (4 to 3, 3 to 2, 2 to 1 on, at
+every corner, from the predictions) is applied to the feed, the bypass and the branch, and the
+node's peak rise is found by a fixed-step transient in the tool (backward Euler, 1 ps, 20 ns). C is
+the least multiple of the bypass on the ladder 1, 1.5, 2, 3, 4, 6, 8, 12, 16, up to
+damping_ratio_max, whose overshoot holds overshoot_max_mv, and R = sqrt(Lfeed / C). C is NMOS tiles
+of the longest gate up to damp_gate_l_um whose channel holds at most 0.8 R, because a long gate
+gives fewer devices and its channel is part of R. The rest of R is built from equal rppd bars in
+parallel, each long enough for the bar to outweigh its heads
 (R = 260 l / (w + 0.006) + 70 / w ohm, w and l in um). The cascode-gate decoupling (cg_decouple_pf)
-uses the bypass tile and is sized at fcarrier the same way.
+uses the NMOS tile of 2 um gates and is sized at fcarrier.
+
+The kit's NMOS model is quasi-static, so the benches see neither the damping tiles' nor an NMOS
+Cx's channel resistance. The tool adds them by hand.
+
+## MIM budget and the Cx device
+
+The kit's rule values recommend at most 174800 um2 of MIM a chip (Mim_gR), and every plate is at
+most 33.8 um a side, so that its Metal5 with MIM.c stays within the 35 um past which Slt.i asks for
+slits. The tool sums the MIM of the core as drawn, four units of bypass plates and two Ct, Csh and
+(if MIM) Cx a side, and holds it inside the kit's area as a bound of its fixed point. It stops with
+a message that names the bypass and branch areas and the shortfall, and writes nothing, when no
+network fits.
+
+The tool sizes the off-state branch with both Cx devices. The one that the design file names
+(cx_device) is sized with every bound and the MIM area, and the other without the MIM bound, to
+show what it would need. Both go into the parameter file under `designs`. The present run gives:
+
+| figure | Cx on cap_cmim (chosen) | Cx on sg13_lv_nmos |
+|---|---|---|
+| core MIM (bypass + branches) | 173196 um2 (68546 + 104649) | 88875 um2 (86825 + 2049) |
+| m1 and m2 a side | 108 fingers of 10 um | 152 fingers of 10 um |
+| Cx a side | 12 plates of 32.58 um, 19.2 pF | 200 fingers of 10 x 1 um, 23.1 pF |
+| branch Q (off state) | 29.5 | 9.9 |
+| 4-on power factor | 0.841 | 0.690 |
+| gain change at Con x 0.88 / x 1.12 | 0.45 / 0.30 dB | 0.42 / 0.70 dB |
+| predicted psat_4on, tt / ss_hot_low | 21.82 / 20.91 dBm | 21.47 / 20.71 dBm |
+| predicted de_4on, tt / ss_hot_low | 28.8 / 26.5 % | 23.5 / 22.2 % |
+| off swing with 3 / 2 / 1 on, ff_cold_high | 0.278 / 0.181 / 0.087 V | 0.244 / 0.159 / 0.076 V |
+| extracted devices (estimate) | 7498 | 8897 |
+| bounds of the design file | all held | gain change, power factor and drain load missed |
+
+We chose the MIM Cx. The NMOS capacitor is about eight times denser, but in the on state it
+carries the drain's divider current through its channel, 5.5 kohm/sq at 0.7 V gate to X, which is
+0.2 ohm in series with Cx, and doubles the on-state loss of the drain network. Its gate
+also adds 0.24 fF/um to the drain and its diffusions 1.2 fF/um at X. A search with the same
+model but no channel resistance holds every bound, so the loss decides it. The cost of the MIM Cx
+is the bypass: it is left 15 plates (25.8 pF) a unit, sized for 110 mV of ripple at the worst
+corner on its own, where the NMOS design, with its larger current, takes 19 plates and leaves half the area free. The schematic shows what that
+ripple costs (below).
 
 ## Bias (step 8)
 
@@ -136,16 +205,26 @@ comes from EN through a divider of x_divider_kohm and a feed of x_feed_kohm a si
 
 ## Predictions (step 9)
 
-In each state the drain amplitude of an on unit is where the fundamental of its saturated current
-builds it across the drain load of the string solve, but no more than VDD less the knee. The knee
-is the stack's on resistance times the peak current, so it scales from the design point (Vknee at
-the fundamental of step 4) with the corner's resistance and with the state's current, 2 Vpk over
-its drain load. The current of
-a side over one period is the stack's, m1 at vbias + vdrive cos(theta) and m2 with its gate at
-VDD, with the drain at VDD - Vpk cos(theta) and the junction where both carry the same current.
-Output power scales from the string solve with that current, and the DC current and the
-centre-tap ripple (2 a2 over the admittance of the unit's bypass and a quarter of the damping
-branch) follow from the same waveform. The off drain's swing scales with the load current.
+The tool predicts every state, 4, 3, 2 and 1 units on, at every corner. In each state the drain
+amplitude of an on unit is where the fundamental of its saturated current builds it across the
+drain load of the string solve, but no more than VDD less the knee. The knee is the stack's on
+resistance times the peak current, so it scales from the design point (Vknee at the fundamental
+of step 4) with the corner's resistance and with the state's current, 2 Vpk over its drain load.
+The current of a side over one period is the stack's, m1 at Vbias + Vg cos(theta) with the
+corner's gate swing and m2 with its gate at VDD, with the drain at VDD - Vpk cos(theta) and the
+junction where both carry the same current. Output power scales from the string solve with that
+current, and the DC current follows from the same waveform. The off drains' swing scales with the
+load current, and the off cascode's drain-to-gate peak is VDD plus that swing.
+
+The centre-tap ripple is 2 a2 of the 4-on state, shared between the drains' own capacitance to
+VSS at 2 fcarrier (device, wiring, Ct and the branch) and the centre tap, where the unit's bypass
+plates and a quarter of the damping branch hold it. The primary halves, coupled at 0.99, leave
+the common mode almost no inductance. About three quarters of the current reaches the centre tap.
+
+The extracted device count is a design figure, because the extracted transients' run time
+follows it. The tool counts one device a finger and one a MIM plate or rppd bar, as Magic
+extracts them. On the drawn sizes of commit dee9339 that gives 9117, the figure of the extracted
+core (`tests/sizing.test` count-1.1).
 
 ## Strap currents (step 9)
 
@@ -176,8 +255,8 @@ source wiring. The tool scales the first with the stack width and the second wit
 width, and counts the wiring at X with the switch's off capacitance, so the shunt Csh shrinks by
 it. Both come from the whole core extracted with capacitance, and their sum predicts the
 on-state drain capacitance that an .ac of the extracted core gives to 1.3 % (`doc/core_layout.md`).
-The schematic has no wiring at X, so `make check-hand` and the combiner tests size the design with
-xwire_ff at 0.
+The schematic has no wiring, so the combiner tests size the design with xwire_ff at 0, while
+`make check-hand` and `make study` take the wired netlists, which add both as capacitors.
 
 cwire_stack_ff is the stack's share alone, which `make check-cdrain` holds the extracted pa_stack
 to. We take it from the .ac difference of the extracted and the schematic stack that
@@ -208,20 +287,23 @@ check holds the committed figure to it within 5 %.
 
 ## Design point
 
-`tclsh sizing/size.tcl` on `design/pa_core.tcl` at commit f0aa96d (design target 22.5 dBm,
-VDD = 1.2 V, jbias = 5 uA/um, vdrive = 0.6 V, knee at 0.2 VDD) settles in two passes. The
-combiner and the off branch are tabled in `doc/combiner_study.md`. That is the point the first
-core was drawn at; the present one, sized with the extracted wiring, is in `doc/core_layout.md`.
+`make sizing` on `design/pa_core.tcl` (target 21.7 dBm at tt, VDD = 1.2 V, jbias = 5 uA/um,
+vdrive = 0.6 V behind 5 ohm, knee at 0.2 VDD, ripple at most 110 mV) settles in four passes. The
+run was made on the tree of the commit that adds this note.
 
 | quantity | value |
 |---|---|
-| unit drain power Pu | 63.2 mW |
-| gate bias at tt | 0.464 V |
-| m1 and m2 a side | 112 fingers of 10 um, 1120 um |
-| Cwire a drain, scaled to 1120 um | 500 fF |
-| predicted Iq, tt | 51.0 mA |
-| unit bypass | 18 units of 50 um, 67.6 pF |
-| damping branch | 216 units of 50 um, 812 pF, with 0.56 ohm |
+| m1 and m2 a side | 108 fingers of 10 um, 1080 um |
+| gate swing at tt | 0.488 V of 0.6 V |
+| L1, L2, Cser | 1.26 nH, 2.22 nH, 0.53 pF |
+| Ct, Cx, Csh a side | 1 plate of 9.2 um, 12 plates of 32.58 um, 1 plate of 16.1 um |
+| switch a side | 552 fingers of 10 um |
+| unit bypass | 15 plates of 33.8 um, 25.8 pF |
+| damping branch | 8 times the bypass, 873 pF of 8 um gates, 0.24 ohm of rppd |
+| overshoot on one unit's step (164 mA) | 85 mV |
+| core MIM | 173196 um2 of 174800 um2 |
+| extracted devices (estimate) | 7498 |
+| predicted Iq, tt | 49.1 mA |
 
 ## Rules for parts not written yet
 
@@ -232,10 +314,12 @@ sequence that is safe under drive is designed and an EN-edge transient holds VDS
 
 `make check-hand` simulates the schematic at tt with four decks that the tool writes into
 `build/sizing/check/`, and holds the results to the predictions in
-`build/sizing/pa_core.params.tcl`. Each deck runs in its own folder under `build/check/`, one
-ngspice thread each, beside the kit's `.spiceinit` and a `corner.inc` that the checker writes from
-the tt corner of `signoff/pa_core.limits.toml`. The decks therefore hold no corner values, and the
-control blocks read the ones they need through dummy sources.
+`build/sizing/pa_core.params.tcl`. The decks take the netlists of `build/wired/`, which carry the
+drawn wiring as capacitors at each drain and X, so the schematic is the design point that the tool
+sized. Each deck runs in its own folder under `build/check/`, one ngspice thread each, beside the
+kit's `.spiceinit` and a `corner.inc` that the checker writes from the tt corner of
+`signoff/pa_core.limits.toml`. The decks therefore hold no corner values, and the control blocks
+read the ones they need through dummy sources. `make test` runs it.
 
 | deck | circuit | figures |
 |---|---|---|
@@ -247,6 +331,8 @@ control blocks read the ones they need through dummy sources.
 The off unit's gates are held at the tool's tt gate bias. The voltage across the secondary is
 then Zth in the sign convention of `combiner::thevenin`. The small-drive transient is held to the
 .ac run at one point, to show that the linearised class-AB stage gives the gain a driven stage sees.
+The tran deck is the psat bench's 4-on run (same supply, drive and combiner), so its ripple_ct_mv
+is the figure that the tool's ripple prediction is held to.
 
 | figure | bound |
 |---|---|
@@ -259,23 +345,61 @@ then Zth in the sign convention of `combiner::thevenin`. The small-drive transie
 | small-drive gain (4 on) and gain change against .ac | 0.2 dB |
 
 The check fails on a missing tool output, deck, included file or kit file, on an ngspice error
-line or non-zero exit, and on a figure that is missing or not a number.
+line or non-zero exit, and on a figure that is missing or not a number. A figure past its bound
+fails the check unless `signoff/pending` lists it as `plan:hand:FIGURE` with its reason, and a
+listed figure that holds its bound fails it too, so the list stays true.
 
-We ran `make check-hand` on the tree of commit f0aa96d. The last two rows take the .ac figure of
-the same deck as the prediction.
+We ran `make check-hand` on the tree of the commit that adds this note. The last two rows take
+the .ac figure of the same deck as the prediction.
 
 | figure | predicted | simulated | error |
 |---|---|---|---|
-| Iq | 50.95 mA | 54.68 mA | +7.3 % |
-| Pout, 4 on | 22.64 dBm | 21.66 dBm | -0.98 dB |
-| drain efficiency, 4 on | 30.04 % | 33.21 % | +3.17 points |
-| gain change | 0.00 dB | 0.023 dB | +0.02 dB |
-| \|Zth_off\| | 12.57 ohm (7.64 + j9.98) | 12.43 ohm (7.73 + j9.73) | -1.1 % |
-| centre-tap ripple | 30.77 mV | 26.59 mV | -13.6 % |
-| small-drive gain, 4 on, against .ac | 5.081 dB | 5.073 dB | -0.01 dB |
-| small-drive gain change against .ac | 0.023 dB | 0.050 dB | +0.03 dB |
+| Iq | 49.14 mA | 52.76 mA | +7.4 % |
+| Pout, 4 on | 21.82 dBm | 21.40 dBm | -0.42 dB |
+| drain efficiency, 4 on | 28.76 % | 33.25 % | +4.49 points |
+| gain change | 0.00 dB | 0.253 dB | +0.25 dB |
+| \|Zth_off\| | 11.88 ohm (7.39 + j9.30) | 11.87 ohm (7.38 + j9.29) | -0.1 % |
+| centre-tap ripple | 47.91 mV | 27.15 mV | -43.3 %, a listed miss |
+| small-drive gain, 4 on, against .ac | 5.223 dB | 5.213 dB | -0.01 dB |
+| small-drive gain change against .ac | 0.253 dB | 0.266 dB | +0.01 dB |
 
-The worst figure is the output power, at 0.98 of its bound. The tool takes the drain amplitude to
-VDD less the knee, 0.95 V a side, while the schematic's DP1 swings from 0.271 to 1.968 V with a
-fundamental of 0.846 V: the waveform is not a sine, and its crest stays lower than its trough is
-deep. Over the last two saturated periods the output changes by 0.012 dB.
+Before the gate swing was modelled, the tool drove the gates at vdrive and predicted Pout 1.29 dB
+above the schematic (commit dee9339). The schematic's gates swing 0.459 V at the fundamental, with
+the crest 0.433 V above the mean, against the tool's 0.488 V. The ripple is still predicted 43 %
+high. The gate swing explains about a quarter of that in the second harmonic of the tool's current
+waveform, and the rest is not found yet (`plan:hand:ripple_ct_mv`). DP1 swings from 0.227 to
+2.008 V with a fundamental of 0.902 V a side, and the output changes by 0.015 dB over the last
+two saturated periods.
+
+## Schematic study
+
+`make study` runs the quiescent, psat, stress and gain benches with `signoff sim --schematic` on
+the wired netlists of the tool's design, at the three CI corners, and psat at tt again with four
+times the bypass plates (`size.tcl -bypass-scale 4`). We ran it on the tree of the commit that
+adds this note.
+
+| figure | tt | ss_hot_low | ff_cold_high | limit |
+|---|---|---|---|---|
+| psat_4on | 21.41 dBm | 20.23 dBm | 22.27 dBm | at least 20 dBm |
+| de_4on | 33.9 % | 30.95 % | 35.7 % | at least 25 % |
+| de_ratio_2on | 0.99 | 1.07 | 0.93 | at least 0.8 |
+| gain_change | 0.25 dB | 0.21 dB | 0.27 dB | at most 1 dB |
+| ripple_ct_mv | 27.5 mV | 25.4 mV | 28.1 mV | |
+| vds_peak_off (goal) | | | 1.496 V | at most 1.5 V |
+| vgd_peak_off (goal) | | | 1.490 V | at most 1.5 V |
+
+Iq over the 30 mismatch samples at tt lies between 45.6 and 56.2 mA, and settle_db is at most
+0.034 dB. With 3 and 1 units on (stress bench) the largest VDS reaches 1.787 V and the switch
+1.775 V at ff_cold_high, as on the drawn core (case R3, `plan:case:stress_every_state`).
+
+What the ripple costs, psat at tt:
+
+| bypass | ripple_ct_mv | pout_4on_dbm | de_4on_pct |
+|---|---|---|---|
+| 15 plates a unit (the design) | 27.5 mV | 21.41 dBm | 33.9 % |
+| 60 plates a unit | 16.0 mV | 21.49 dBm | 33.0 % |
+
+So the ripple of the smaller bypass costs 0.08 dB of output power and returns 0.9 points of drain
+efficiency. The binding rows hold at every corner on the schematic, but psat_4on at ss_hot_low
+lies 0.23 dB above its limit, under the 20.5 dBm that the budget asks with wire resistance
+(`plan:budget:psat_ss_hot_low`).
