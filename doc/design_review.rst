@@ -259,7 +259,8 @@ record. Extracted figures come from the runs that ``doc/core_layout.md`` names.
        (``doc/sizing.md``). The chosen design takes 173196 um2.
      - ``tests/sizing.test`` mim-1.1 (1 um2 inside and past the area), mim-1.2 (the committed design
        just inside, and a kit area that leaves no room past the bypasses stops the tool), mim-1.3
-       and mim-1.4 (plate sides), compare-1.1 (both devices recorded). ``tests/tech.test`` cx-2.1
+       and mim-1.4 (plate sides), compare-1.1 (both devices recorded), cxtool-1.1 and cxtool-1.2
+       (a garbled or missing cx entry of the table stops the tool and writes nothing). ``tests/tech.test`` cx-2.1
        (the NMOS table against an .ac of a 227-finger device, 0.33 %) and cx-3.1, cx-3.2 (channel
        resistance against hand figures). ``make study`` on the schematic at the three CI corners.
        The drawn figures come with the layout of the bypass (``plan:bypass:cap_cmim``).

@@ -407,6 +407,39 @@ test mim-1.5 {the MIM of the written netlists sums to the tool's figure, and non
     list [expr {abs($area - [dict get $base_params mim_core_um2]) < 1.0}] $on_gate
 } -result {1 0}
 
+# A technology folder whose lv table has its cx entry garbled or cut out
+proc tech_with_cx {name mode} {
+    set folder [makeDirectory tech_cx_$name]
+    foreach file [glob sizing/tech/*.tcl] {
+        file copy -force $file $folder
+    }
+    set path [file join $folder sg13_lv_nmos.tcl]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set start [string first "\ncx \{" $text]
+    if {$mode eq "garbled"} {
+        set at [string first "c_ff_per_um \{" $text $start]
+        set text [string replace $text [expr {$at + 13}] [expr {$at + 13}] "x"]
+    } else {
+        set text [string range $text 0 $start]
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $folder
+}
+
+test cxtool-1.1 {a garbled value in the cx entry stops the tool, naming the file and key, and writes nothing} -body {
+    lassign [size_with $base cx_garbled [tech_with_cx garbled garbled]] status message written
+    list $status [string match "*sg13_lv_nmos.tcl: key 'cx.corners.tt.on.c_ff_per_um'*" $message] [llength $written]
+} -result {1 1 0}
+
+test cxtool-1.2 {an lv table without its cx entry stops the tool, naming the key, and writes nothing} -body {
+    lassign [size_with $base cx_missing [tech_with_cx missing missing]] status message written
+    list $status [string match "*sg13_lv_nmos.tcl: key 'cx' is missing*" $message] [llength $written]
+} -result {1 1 0}
+
 # DEVICE COUNT
 # The drawn sizes of commit dee9339 extract to 9117 devices with parasitics c (one a finger, one
 # a MIM plate or rppd bar): 4 x (4 x 126 stack + 2 x 552 switch + 20 MIM + 60 CG + 320 bypass + 4
@@ -451,7 +484,7 @@ test wired-1.1 {the study netlist adds the drawn wiring at each drain and X, the
         [expr {[lindex [lsearch -inline -index 0 $wired cxwiren] 3] eq [format %.6gp [dict get $base_params xwire_pf]]}]
 } -result {0 4 1 1}
 
-test cx-1.1 {an NMOS Cx is one device a side, gate on the drain, diffusions on X} -body {
+test cxnet-1.1 {an NMOS Cx is one device a side, gate on the drain, diffusions on X} -body {
     set sizes [dict merge $base_params {cx_nf 240 cx_rows 12 cx_wf_um 10 cx_l_um 1 cx_w_um 2400}]
     dict unset sizes cx_count
     set text [corenet::pa_unit $sizes [dict merge $base {path case}] "* case"]
