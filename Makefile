@@ -68,18 +68,26 @@ rc-study: build
 	signoff sim build/study/pa_core_rc.toml psat --out build/study/rc
 
 # The tool's design on its schematic with the drawn wiring as capacitors, at the three CI corners,
-# and psat at tt with four times the bypass plates, for what the ripple costs
+# and psat at tt with four times the bypass plates, for what the ripple costs. The benches include
+# the drawn sizes' bench files, so each study takes copies that include its own.
 STUDY_BENCHES = quiescent psat stress gain
-STUDY_SIM = signoff sim $(CONFIG) --schematic -D netlist=build/wired/netlist -D sizing=build/sizing
 study: $(PARAMS)
 	rm -rf build/study
 	mkdir -p build/study
 	$(TCLSH) sizing/size.tcl -out build/study/bypass4 -bypass-scale 4
+	for variant in design:build bypass4:build/study/bypass4; do \
+		name=$${variant%%:*}; folder=$${variant#*:}; mkdir -p build/study/$$name/benches; \
+		for deck in benches/*.sp; do \
+			sed "s#\$$ROOT/build/drawn/sizing/#\$$ROOT/$$folder/sizing/#" $$deck > build/study/$$name/$$deck; \
+		done; \
+		sed "s#deck = \"benches/#deck = \"build/study/$$name/benches/#" $(CONFIG) > build/study/$$name/pa_core.toml; \
+	done
 	for bench in $(STUDY_BENCHES); do \
-		$(STUDY_SIM) $$bench --out build/study/$$bench > build/study/$$bench.txt 2>&1 & \
+		signoff sim build/study/design/pa_core.toml $$bench --schematic -D netlist=build/wired/netlist \
+			--out build/study/$$bench > build/study/$$bench.txt 2>&1 & \
 	done; \
-	signoff sim $(CONFIG) psat --schematic --corner tt -D netlist=build/study/bypass4/wired/netlist \
-		-D sizing=build/study/bypass4/sizing --out build/study/psat_bypass4 > build/study/psat_bypass4.txt 2>&1; \
+	signoff sim build/study/bypass4/pa_core.toml psat --schematic --corner tt \
+		-D netlist=build/study/bypass4/wired/netlist --out build/study/psat_bypass4 > build/study/psat_bypass4.txt 2>&1; \
 	wait
 	tail -n 4 build/study/*.txt
 

@@ -1,7 +1,9 @@
 PA core quiescent current, no drive, 4 units on
 * The whole DC current from vdd: centre taps, gate drivers and bias.
-* The combiner model, design.param and the probes come in through [spice] include of
-* signoff/pa_core.toml, from the sizing folder that the configuration names.
+* The drawn sizes until the cap_cmim bypass is drawn; make study points these lines at the
+* tool's present design.
+.include $ROOT/build/drawn/sizing/combiner.spice
+.include $ROOT/build/drawn/sizing/design.param
 
 * SUPPLY
 vsup sup 0 {vdd}
