@@ -11,8 +11,9 @@ and of the switch measurement, rows L1 to L3 from the first layout of the whole 
 H1, H2, m2 and m6 from the review of the repaired core plan (its other rows come with the layout,
 wiring and stress work).
 Schematic figures in the last column come from the runs of ``signoff sim`` and
-``make check-hand`` on commit f0aa96d that ``doc/combiner_study.md`` and ``doc/sizing.md``
-record. Extracted figures come from the runs that ``doc/core_layout.md`` names.
+``make check-hand`` on commit f0aa96d that ``doc/combiner_study.md`` records, and those of rows
+H1 to m6 from ``make sizing``, ``make study`` and ``make check-hand`` at commit 27e4c74, which
+``doc/sizing.md`` records. Extracted figures come from the runs that ``doc/core_layout.md`` names.
 
 .. list-table::
    :header-rows: 1

@@ -43,8 +43,9 @@ capacitance. That capacitance is the fundamental of the gate charge over one per
 the table's Cgg and Cgd over VGS and VDS, with m1's drain at the stack junction that
 `waveform::junction` finds for the gate and a drain at VDD - Vpk cos(theta). The junction falls as
 the gate rises, so Cgd counts with its Miller share. The swing and the capacitance are solved
-together. At the design point the gates swing 0.50 V of the 0.6 V drive at tt. Without this the
-tool drove the gates at vdrive and predicted 1.29 dB more output power than the schematic gave.
+together. At the design point the gates swing 0.49 V of the 0.6 V drive at tt. Without this the
+tool drove the gates at vdrive and predicted 1.29 dB more output power than the schematic gave
+(`make check-hand` at commit dee9339).
 
 **Devices (step 4).** The gate sees vgs = Vbias + Vg cos(theta), Vg the gate swing above. Vbias is the gate voltage at
 which m1 carries the bias current density jbias with VDS = VDD/2 (its drain sits near half the
@@ -170,7 +171,8 @@ network fits.
 
 The tool sizes the off-state branch with both Cx devices. The one that the design file names
 (cx_device) is sized with every bound and the MIM area, and the other without the MIM bound, to
-show what it would need. Both go into the parameter file under `designs`. The present run gives:
+show what it would need. Both go into the parameter file under `designs`. `make sizing` at commit
+27e4c74 gives:
 
 | figure | Cx on cap_cmim (chosen) | Cx on sg13_lv_nmos |
 |---|---|---|
@@ -288,8 +290,8 @@ check holds the committed figure to it within 5 %.
 ## Design point
 
 `make sizing` on `design/pa_core.tcl` (target 21.7 dBm at tt, VDD = 1.2 V, jbias = 5 uA/um,
-vdrive = 0.6 V behind 5 ohm, knee at 0.2 VDD, ripple at most 110 mV) settles in four passes. The
-run was made on the tree of the commit that adds this note.
+vdrive = 0.6 V behind 5 ohm, knee at 0.2 VDD, ripple at most 110 mV) settles in four passes, at commit
+27e4c74.
 
 | quantity | value |
 |---|---|
@@ -349,8 +351,8 @@ line or non-zero exit, and on a figure that is missing or not a number. A figure
 fails the check unless `signoff/pending` lists it as `plan:hand:FIGURE` with its reason, and a
 listed figure that holds its bound fails it too, so the list stays true.
 
-We ran `make check-hand` on the tree of the commit that adds this note. The last two rows take
-the .ac figure of the same deck as the prediction.
+We ran `make check-hand` at commit 27e4c74. The last two rows take the .ac figure of the same
+deck as the prediction.
 
 | figure | predicted | simulated | error |
 |---|---|---|---|
@@ -375,8 +377,7 @@ two saturated periods.
 
 `make study` runs the quiescent, psat, stress and gain benches with `signoff sim --schematic` on
 the wired netlists of the tool's design, at the three CI corners, and psat at tt again with four
-times the bypass plates (`size.tcl -bypass-scale 4`). We ran it on the tree of the commit that
-adds this note.
+times the bypass plates (`size.tcl -bypass-scale 4`). We ran it on the tree of commit 27e4c74.
 
 | figure | tt | ss_hot_low | ff_cold_high | limit |
 |---|---|---|---|---|
