@@ -11,20 +11,12 @@ CONFIG = signoff/pa_core.toml
 SIZING_SOURCES = design/pa_core.tcl sizing/size.tcl $(wildcard sizing/lib/*.tcl sizing/tech/*.tcl models/*)
 LAYOUT_SOURCES = $(wildcard layout/*.tcl layout/*.py layout/leaf/*.tcl)
 PARAMS = build/sizing/pa_core.params.tcl
-DRAWN_SIZES = design/pa_core.drawn.params.tcl
-DRAWN = build/drawn/sizing/pa_core.params.tcl
 
-# The layout still draws the sizes of commit dee9339 (NMOS bypass, Cx on MIM), and signoff judges
-# that core, while the tool's present design (cap_cmim bypass) is judged on its schematic.
-export STACK_PARAMS = $(DRAWN)
-export UNIT_PARAMS = $(DRAWN)
-export CORE_PARAMS = $(DRAWN)
-
-.PHONY: all build sizing drawn layout views signoff rc-study study test check-cdrain check-mim check-hand tech cwire clean
+.PHONY: all build sizing layout views signoff rc-study study test check-cdrain check-mim check-plates check-hand tech cwire clean
 
 all: build signoff
 
-build: sizing drawn layout
+build: sizing layout
 
 # The layout takes minutes, so each stage is a file target and a second make
 # remakes only what its sources changed.
@@ -33,14 +25,9 @@ sizing: $(PARAMS)
 $(PARAMS): $(SIZING_SOURCES)
 	$(TCLSH) sizing/size.tcl
 
-drawn: $(DRAWN)
-
-$(DRAWN): $(DRAWN_SIZES) $(SIZING_SOURCES)
-	$(TCLSH) sizing/size.tcl -sizes $(DRAWN_SIZES) -out build/drawn
-
 layout: build/layout/pa_core.gds
 
-build/layout/pa_stack.gds: $(DRAWN) $(LAYOUT_SOURCES)
+build/layout/pa_stack.gds: $(PARAMS) $(LAYOUT_SOURCES)
 	$(MAGIC) layout/pa_stack.tcl < /dev/null
 
 build/layout/pa_unit.gds: build/layout/pa_stack.gds
@@ -61,29 +48,26 @@ views: build
 signoff:
 	signoff run $(CONFIG)
 
-# The psat bench on the core extracted with wire resistance, which CI does not run
+# The psat bench at tt and ss_hot_low on the core extracted with wire resistance, which CI does not run
 rc-study: build
 	mkdir -p build/study
 	sed 's/^parasitics = "c"$$/parasitics = "rc"/' $(CONFIG) > build/study/pa_core_rc.toml
-	signoff sim build/study/pa_core_rc.toml psat --out build/study/rc
+	signoff sim build/study/pa_core_rc.toml psat --corner tt,ss_hot_low --out build/study/rc
 
-# The tool's design on its schematic with the drawn wiring as capacitors, at the three CI corners,
-# and psat at tt with four times the bypass plates, for what the ripple costs. The benches include
-# the drawn sizes' bench files, so each study takes copies that include its own.
+# The design on its schematic with the drawn wiring as capacitors, at the three CI corners, and
+# psat at tt with four times the bypass plates, for what the ripple costs. The bypass study takes
+# copies of the benches that include its own bench files.
 STUDY_BENCHES = quiescent psat stress gain
 study: $(PARAMS)
 	rm -rf build/study
-	mkdir -p build/study
+	mkdir -p build/study/bypass4/benches
 	$(TCLSH) sizing/size.tcl -out build/study/bypass4 -bypass-scale 4
-	for variant in design:build bypass4:build/study/bypass4; do \
-		name=$${variant%%:*}; folder=$${variant#*:}; mkdir -p build/study/$$name/benches; \
-		for deck in benches/*.sp; do \
-			sed "s#\$$ROOT/build/drawn/sizing/#\$$ROOT/$$folder/sizing/#" $$deck > build/study/$$name/$$deck; \
-		done; \
-		sed "s#deck = \"benches/#deck = \"build/study/$$name/benches/#" $(CONFIG) > build/study/$$name/pa_core.toml; \
+	for deck in benches/*.sp; do \
+		sed "s#\$$ROOT/build/sizing/#\$$ROOT/build/study/bypass4/sizing/#" $$deck > build/study/bypass4/$$deck; \
 	done
+	sed "s#deck = \"benches/#deck = \"build/study/bypass4/benches/#" $(CONFIG) > build/study/bypass4/pa_core.toml
 	for bench in $(STUDY_BENCHES); do \
-		signoff sim build/study/design/pa_core.toml $$bench --schematic -D netlist=build/wired/netlist \
+		signoff sim $(CONFIG) $$bench --schematic -D netlist=build/wired/netlist \
 			--out build/study/$$bench > build/study/$$bench.txt 2>&1 & \
 	done; \
 	signoff sim build/study/bypass4/pa_core.toml psat --schematic --corner tt \
@@ -95,16 +79,22 @@ test: build
 	$(TCLSH) tests/all.tcl
 	$(MAKE) --no-print-directory check-cdrain
 	$(MAKE) --no-print-directory check-mim
+	$(MAKE) --no-print-directory check-plates
 	$(MAKE) --no-print-directory check-hand
 
 check-cdrain:
 	signoff extract $(CONFIG) pa_stack
-	$(TCLSH) sizing/check_cdrain.tcl -schematic build/drawn/netlist/pa_stack.spice -params $(DRAWN)
+	$(TCLSH) sizing/check_cdrain.tcl
 
 # signoff's drc counts pa_unit's MIM on its own and again in pa_core, so the core's own total
 # stands in for MIM.gR.
 check-mim: build/layout/pa_core.gds
 	$(KLAYOUT) -r layout/mim_area.py -rd gds=build/layout/pa_core.gds -rd pdk_root=$(PDK_ROOT)
+
+# The kit's Slt.i passes a plate over 35 um x 35 um that has no slits at all, and a MIM may carry
+# none, so Metal5 and TopMetal1 plates stay within 35 um and MIM plates within 33.8 um.
+check-plates: build/layout/pa_core.gds
+	$(KLAYOUT) -r layout/plate_width.py -rd gds=build/layout/pa_core.gds
 
 # The hand-check decks run the schematic with the drawn wiring as capacitors (build/wired), the
 # design point the tool sizes for.

@@ -1,10 +1,8 @@
 PA core small-signal transducer gain at the carrier, 4 and 2 units on
 * Each side's source has rdrive in series, so the differential source is 2 V behind 2 rdrive and
 * its available power is 1 / (4 rdrive) W. The gain change is printed as a magnitude.
-* The drawn sizes until the cap_cmim bypass is drawn; make study points these lines at the
-* tool's present design.
-.include $ROOT/build/drawn/sizing/combiner.spice
-.include $ROOT/build/drawn/sizing/design.param
+.include $ROOT/build/sizing/combiner.spice
+.include $ROOT/build/sizing/design.param
 .param units_on = 4
 
 * SUPPLY

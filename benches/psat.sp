@@ -5,11 +5,9 @@ PA core at the saturating drive, 4 and 2 units on
 * Output power is the carrier's Fourier term of v(out) over those two periods.
 * The switch current of an on unit is not measured, since an extracted netlist cannot name the
 * device. Its lowest X node stands for it: the switch conducts once X falls about a threshold below VSS.
-* The drawn sizes until the cap_cmim bypass is drawn; make study points these lines at the
-* tool's present design.
-.include $ROOT/build/drawn/sizing/combiner.spice
-.include $ROOT/build/drawn/sizing/design.param
-.include $ROOT/build/drawn/sizing/probes.spice
+.include $ROOT/build/sizing/combiner.spice
+.include $ROOT/build/sizing/design.param
+.include $ROOT/build/sizing/probes.spice
 .param units_on = 4
 
 * SUPPLY

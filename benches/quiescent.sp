@@ -1,9 +1,7 @@
 PA core quiescent current, no drive, 4 units on
 * The whole DC current from vdd: centre taps, gate drivers and bias.
-* The drawn sizes until the cap_cmim bypass is drawn; make study points these lines at the
-* tool's present design.
-.include $ROOT/build/drawn/sizing/combiner.spice
-.include $ROOT/build/drawn/sizing/design.param
+.include $ROOT/build/sizing/combiner.spice
+.include $ROOT/build/sizing/design.param
 
 * SUPPLY
 vsup sup 0 {vdd}

@@ -3,10 +3,8 @@ PA core two-tone intermodulation, 4 units on
 * side, so the peak envelope is half the saturating drive (6 dB down). Their common period is
 * 25 ns. The run has a fixed step of a 64th of the carrier period, settles for 10 ns and keeps
 * one common period, over which the Fourier terms of v(out) are taken.
-* The drawn sizes until the cap_cmim bypass is drawn; make study points these lines at the
-* tool's present design.
-.include $ROOT/build/drawn/sizing/combiner.spice
-.include $ROOT/build/drawn/sizing/design.param
+.include $ROOT/build/sizing/combiner.spice
+.include $ROOT/build/sizing/design.param
 
 * SUPPLY
 vsup sup 0 {vdd}

@@ -228,7 +228,7 @@ proc core::main {} {
     # array. The VSS port sits on the upper bus midway along the core, so the
     # source current of the outer units crosses two units of bus, not four.
     lassign [dict get $unit bypass] bp0 bp1 bp2 bp3
-    set vdd_low [expr {$bp3 - 32000}]
+    lassign [core::area [dict get $unit VDD]] - vdd_low
     set vss_buses [list [list [expr {$array_top + 1000}] [expr {$array_top + 24000}]] \
         [list [expr {$array_top + 29000}] [expr {min($array_top + 52000, $vdd_low - 5000)}]]]
     if {[lindex $vss_buses 1 1] - [lindex $vss_buses 1 0] < 10000} {
@@ -254,12 +254,16 @@ proc core::main {} {
     stack::post [lindex $spine 0] [lindex $vss_strap 1] [lindex $spine 2] [lindex $vss_strap 3] 5 7
     set vss_port [list [expr {$gap_middle - 7000}] [lindex $vss_bus 0] [expr {$gap_middle + 7000}] [lindex $vss_bus 1]]
 
+    # Each bridge rises into a plate of the lowest bypass row, 25 um wide so
+    # its TopMetal1 off the MIM stays under Slt.c.
     set bridges {}
-    set bridge_step [expr {(($bp2 - $bp0 - 2000 - 25000) / 2 / 10) * 10}]
+    set feet [dict get $unit bypass_feet]
+    set last [expr {[llength $feet] - 1}]
     foreach origin $origins index {1 2 3 4} {
-        foreach k {0 1 2} {
-            set x0 [expr {$origin + $bp0 + 1000 + $k * $bridge_step}]
-            set bridge [list $x0 [expr {$array_top + 600}] [expr {$x0 + 25000}] [expr {$bp1 + 1000}]]
+        foreach k [lsort -unique -integer [list 0 [expr {$last / 2}] $last]] {
+            lassign [lindex $feet $k] fx0 fy0 fx1
+            set x0 [expr {$origin + ($fx0 + $fx1 - 25000) / 20 * 10}]
+            set bridge [list $x0 [expr {$array_top + 600}] [expr {$x0 + 25000}] [expr {$fy0 + 5000}]]
             if {[lindex $bridge 2] + 1640 > [lindex $spine 0] - 10000 &&
                     [lindex $bridge 0] - 1640 < [lindex $spine 2] + 10000} {
                 continue

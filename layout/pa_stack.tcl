@@ -10,8 +10,7 @@ namespace eval stack {
 proc stack::read_params {path} {
     variable keys
     set params [::dictfile::read $path]
-    foreach key {l_um nf m1_wf_um m2_wf_um m1_w_um m2_w_um bypass_tiles bypass_rows bypass_fingers
-            bypass_wf_um bypass_gate_l_um} {
+    foreach key {l_um nf m1_wf_um m2_wf_um m1_w_um m2_w_um} {
         if {![dict exists $params $key]} {
             error "$path has no $key"
         }
@@ -77,7 +76,7 @@ proc stack::main {} {
     set mag_dir [file join $root $layout_dir]
     set lef_file [file join $root $lef_dir $cell.lef]
     set names [dict create core ${cell}_core source ${cell}_source drain ${cell}_drain \
-        cap ${cell}_cap ring ${cell}_ring]
+        ring ${cell}_ring]
     foreach name [concat $cell [dict values $names]] {
         file delete [file join $mag_dir $name.mag]
     }
@@ -85,7 +84,7 @@ proc stack::main {} {
     file delete [file join $mag_dir $cell.gds] $lef_file
 
     set params [read_params [file join $root $params_file]]
-    foreach leaf {stack_core contact_strip moscap guard_ring} {
+    foreach leaf {stack_core contact_strip guard_ring} {
         uplevel #0 [list source [file join $here leaf $leaf.tcl]]
     }
 
@@ -95,20 +94,10 @@ proc stack::main {} {
             island_half half pitch junction step} {
         set $key [dict get $drawn $key]
     }
-    set count [dict get $params bypass_tiles]
-    foreach key {bypass_tiles bypass_rows bypass_fingers} {
-        set value [dict get $params $key]
-        if {![string is integer -strict $value] || $value < 1} {
-            error "$key must be a positive count, not $value"
-        }
-    }
-    set bypass [list [dict get $params bypass_fingers] [dict get $params bypass_rows] \
-        [nm [dict get $params bypass_wf_um] bypass_wf_um] [nm [dict get $params bypass_gate_l_um] bypass_gate_l_um]]
-    lassign [dict get [geometry::moscap {*}$bypass] size] cap_w cap_l
 
     # VERTICAL PLAN
     # The row sits on y = 0, the drain straps above it, the VSS strap and
-    # the bypass array below it.
+    # the Metal5 band for the unit's bypass plates below it.
     set gate_bus 2000
     set tap_via [snap [expr {max($wmax + 170, $w2 + 410)}]]
 
@@ -142,11 +131,8 @@ proc stack::main {} {
         }
     }
 
-    # The last channel's hole in the tiles' Metal5 sheet reaches 300 nm past
-    # the tile, so the band keeps clear of it.
-    set vdd_top [expr {$source_bottom - 1640}]
-    set array_top [expr {$vdd_top - 900}]
-    set band_low [expr {$vdd_top - 300}]
+    set band_top [expr {$source_bottom - 1640}]
+    set band_low [expr {$band_top - 300}]
 
     # The lower edge of the row is its farthest N+ from the ring, which sits
     # 1 um past the highest strap; LU.b allows 20 um, less 0.5 um of margin.
@@ -169,30 +155,14 @@ proc stack::main {} {
     set row_left [expr {-$half_c - $l}]
     set row_right [expr {$last_source + $half_c + $l}]
 
-    # Bypass columns that give the smallest cell
-    set above [expr {$inner_top - $array_top}]
-    set best 0
-    for {set trial 1} {$trial <= $count} {incr trial} {
-        set trial_rows [expr {($count + $trial - 1) / $trial}]
-        set width [expr {max($row_right - $row_left, $trial * ($cap_w + 1200))}]
-        set area [expr {double($width) * ($above + $trial_rows * ($cap_l + 1200))}]
-        if {$best == 0 || $area < $best} {
-            set best $area
-            set cap_columns $trial
-        }
-    }
-    set cap_rows [expr {($count + $cap_columns - 1) / $cap_columns}]
-    set array_w [expr {$cap_columns * ($cap_w + 1200) - 1200}]
-    set array_h [expr {$cap_rows * ($cap_l + 1200) - 1200}]
-    set array_left [expr {(($row_left + $row_right - $array_w) / 20) * 10}]
-    set array_bottom [expr {$array_top - $array_h}]
-    set band_left [expr {min($array_left - 600, -$metal5 / 2)}]
-    set band_right [expr {max($array_left + $array_w + 600, $last_source + $metal5 / 2)}]
+    set band_left [expr {-$metal5 / 2}]
+    set band_right [expr {$last_source + $metal5 / 2}]
+    set band [list $band_left [expr {$band_top - 600}] $band_right $band_top]
 
     set ring 600
     set inner_left [expr {min($row_left, $band_left, -630) - 1000}]
     set inner_right [expr {max($row_right, $band_right, $last_source + 630) + 1000}]
-    set inner_bottom [expr {min($array_bottom - 600, [lindex $vss_tm2 0]) - 1000}]
+    set inner_bottom [expr {min([lindex $band 1], [lindex $vss_tm2 0]) - 1000}]
     set outer_left [expr {$inner_left - $ring}]
     set outer_right [expr {$inner_right + $ring}]
 
@@ -206,11 +176,10 @@ proc stack::main {} {
     leaf::stack_core [dict get $names core] $geo
     set placed_source [leaf::contact_strip [dict get $names source] $geo source]
     set placed_drain [leaf::contact_strip [dict get $names drain] $geo drain]
-    leaf::moscap [dict get $names cap] {*}$bypass
     set ring_contacts [leaf::guard_ring [dict get $names ring] \
         [expr {$inner_right - $inner_left}] [expr {$inner_top - $inner_bottom}] $ring]
 
-    # DEVICES AND BYPASS
+    # DEVICES
     load $cell
     foreach origin $origins {
         for {set k 0} {$k < $periods} {incr k} {
@@ -221,20 +190,7 @@ proc stack::main {} {
         }
         place [dict get $names source] [expr {$origin + $side_span}] 0
     }
-    for {set k 0} {$k < $count} {incr k} {
-        set x [expr {$array_left + ($k % $cap_columns) * ($cap_w + 1200)}]
-        set y [expr {$array_top - $cap_l - ($k / $cap_columns) * ($cap_l + 1200)}]
-        place [dict get $names cap] $x $y
-    }
     place [dict get $names ring] $inner_left $inner_bottom
-
-    # Tap straps of the bypass columns down to the ring
-    for {set column 0} {$column < min($count, $cap_columns)} {incr column} {
-        set last [expr {($count - 1 - $column) / $cap_columns}]
-        set x [expr {$array_left + $column * ($cap_w + 1200)}]
-        set y [expr {$array_top - $cap_l - $last * ($cap_l + 1200)}]
-        rect m1 [expr {$x - 900}] [expr {$inner_bottom - 300}] [expr {$x - 400}] $y
-    }
 
     # STRAPS
     # Drain straps, one a side
@@ -257,13 +213,8 @@ proc stack::main {} {
     dict set straps VSS [list $x0 [lindex $vss_tm2 0] $x1 [lindex $vss_tm2 1]]
     dict set placed_tv2 VSS [lindex [fill via6 $x0 $source_via2 $x1 [expr {$source_via2 + 1900}]] 0]
 
-    # Metal5 band from the source strips to the bottom plates
-    rect m5 $band_left [expr {$vdd_top - 600}] $band_right $vdd_top
-
-    # VDD port on the first tile's upper TopMetal1 margin, which a full plate
-    # would close over the tile's slits
-    set plate [list [expr {$array_left - 600}] $array_top [expr {$array_left + $cap_w + 600}] $vdd_top]
-    rect m6 {*}$plate
+    # Metal5 band under the source strips, for the unit's bypass plates
+    rect m5 {*}$band
 
     # Ring tied to the outermost source strips in Metal1
     set jumper [expr {70 + min(1000, $w1 - 140)}]
@@ -284,18 +235,15 @@ proc stack::main {} {
     pin DP 3 metal7 {*}[dict get $straps DP]
     pin DN 4 metal7 {*}[dict get $straps DN]
     pin CG 5 metal2 $outer_left $tap_via $edge [expr {$tap_via + $gate_bus}]
-    pin VDD 6 metal6 {*}$plate
-    pin VSS 7 metal7 {*}[dict get $straps VSS]
+    pin VSS 6 metal7 {*}[dict get $straps VSS]
 
     # TERMINALS FOR THE UNIT'S TILING
     set terminals [dict create \
         INP [list m2 $outer_left $inp_bottom [expr {$side_span + 300}] $inp_top] \
         INN [list m2 [expr {[lindex $origins 1] - 300}] $inp_bottom $outer_right $inp_top] \
         CG [list m2 $outer_left $tap_via $outer_right [expr {$tap_via + $gate_bus}]] \
-        VDD [list m6 {*}$plate] \
         VSS [list m7 {*}[dict get $straps VSS]] \
-        bypass [list [expr {$array_left - 600}] [expr {$array_bottom - 600}] \
-            [expr {$array_left + $array_w + 600}] [expr {$array_top + 600}]] \
+        band [list m5 {*}$band] \
         ring [list $outer_left [expr {$inner_bottom - $ring}] $outer_right [expr {$inner_top + $ring}]]]
     # First and last junction of each side, for the probe labels of the core
     set labels [dict create]
@@ -350,7 +298,7 @@ proc stack::main {} {
     if {[llength $short] > 0} {
         error "the drawing falls short of the strap table:\n[join $short \n]"
     }
-    puts "bypass: $count tiles of [format %.3f [expr {$cap_w / 1000.0}]] x [format %.3f [expr {$cap_l / 1000.0}]] um, guard ring: $ring_contacts contacts"
+    puts "guard ring: $ring_contacts contacts"
 
     # OUTPUT
     select top cell

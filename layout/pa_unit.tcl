@@ -7,7 +7,8 @@ namespace eval unit {
 # PARAMETERS
 proc unit::read_params {path} {
     set params [::dictfile::read $path]
-    foreach key {cx_count cx_side_um csh_count csh_side_um ct_count ct_side_um cg_tiles cg_rows cg_fingers
+    foreach key {bypass_mim_count bypass_mim_side_um cx_count cx_side_um csh_count csh_side_um ct_count
+            ct_side_um cg_tiles cg_rows cg_fingers
             cg_wf_um cg_gate_l_um
             sw_nf sw_wf_um sw_l_um l_um inv_wn_um inv_wp_um feed_w_um xdiv_top_l_um
             xdiv_bottom_l_um xfeed_l_um} {
@@ -18,7 +19,7 @@ proc unit::read_params {path} {
             error "$path: $key is [dict get $params $key]; the unit draws one such MIM a side"
         }
     }
-    foreach key {cx_count cg_tiles cg_rows cg_fingers sw_nf} {
+    foreach key {bypass_mim_count cx_count cg_tiles cg_rows cg_fingers sw_nf} {
         set value [dict get $params $key]
         if {![string is integer -strict $value] || $value < 1} {
             error "$path: $key must be a positive count, not $value"
@@ -53,7 +54,7 @@ proc unit::main {} {
     }
     set mag_dir [file join $root $layout_dir]
     set lef_file [file join $root $lef_dir $cell.lef]
-    set leaves {cx csh ct cg ring switch switch_ring inverter driver_ring rxt rxb rxf}
+    set leaves {cb cx csh ct cg ring switch switch_ring inverter driver_ring rxt rxb rxf}
     foreach name [concat $cell [lmap leaf $leaves {string cat ${cell}_$leaf}]] {
         file delete [file join $mag_dir $name.mag]
     }
@@ -80,6 +81,29 @@ proc unit::main {} {
 
     lassign [dict get $stack ring] stack_left stack_bottom stack_right stack_top
     set axis [expr {$stack_left + $stack_right}]
+
+    # BYPASS PLAN
+    # Plates in the fewest rows that fit under the stack, filled evenly. Each
+    # plate keeps its own Metal5 and TopMetal1, joined to its neighbours by
+    # bridges as wide as the plate, so no sheet grows past 35 um across.
+    set cb [stack::nm [dict get $params bypass_mim_side_um] bypass_mim_side_um]
+    set cb_count [dict get $params bypass_mim_count]
+    set cb_plate [expr {$cb + 1200}]
+    set cb_gap 3000
+    set cb_pitch [expr {$cb_plate + $cb_gap}]
+    set fit [expr {max(1, ($stack_right - $stack_left + $cb_gap) / $cb_pitch)}]
+    set cb_rows [expr {($cb_count + $fit - 1) / $fit}]
+    set cb_columns [expr {($cb_count + $cb_rows - 1) / $cb_rows}]
+    set cb_width [expr {$cb_columns * $cb_pitch - $cb_gap}]
+    set cb_left [expr {(($stack_left + $stack_right - $cb_width) / 20) * 10}]
+    set cb_top [expr {$stack_bottom - 2000}]
+    set cb_bottom [expr {$cb_top - $cb_rows * $cb_pitch + $cb_gap}]
+    set cb_boxes {}
+    for {set k 0} {$k < $cb_count} {incr k} {
+        set x [expr {$cb_left + ($k % $cb_columns) * $cb_pitch}]
+        set y [expr {$cb_top - $cb_plate - ($k / $cb_columns) * $cb_pitch}]
+        lappend cb_boxes [list $x $y [expr {$x + $cb_plate}] [expr {$y + $cb_plate}]]
+    }
 
     # SWITCH BLOCK PLAN
     # Both switches stand back to back about the unit's axis, rows end to end,
@@ -123,7 +147,7 @@ proc unit::main {} {
     lassign [unit::area [dict get $stack INP]] - inp_low - inp_high
     set cg_top [expr {$inp_low - 3000}]
     set cg_bottom [expr {$cg_top - $cg_count * ($cg_h + 1200) + 1200}]
-    set tie [list [expr {max(-60000, $cg_bottom - 600)}] [expr {min(-20000, $cg_top)}]]
+    set tie [list [expr {max($stack_bottom + 1000, $cg_bottom - 600)}] [expr {min(-8000, $cg_top)}]]
     if {[lindex $tie 1] - [lindex $tie 0] < 4000} {
         error "the CG column from [expr {$cg_bottom / 1000.0}] to [expr {$cg_top / 1000.0}] um\
             leaves under 4 um for its VSS tie"
@@ -133,13 +157,14 @@ proc unit::main {} {
     set ring 600
     set inner_left [expr {$cg_left - 600 - 1000}]
     set inner_right [expr {$stack_right + 1000}]
-    set inner_bottom [expr {min($stack_bottom, $cg_bottom - 600) - 1000}]
+    set inner_bottom [expr {min($stack_bottom, $cg_bottom - 600, $cb_bottom) - 1000}]
     set top [expr {max($grid_top + 600, $sw_top + 2500)}]
     set inner_top [expr {$top + 5000}]
     set outer_left [expr {$inner_left - $ring}]
     set outer_right [expr {$inner_right + $ring}]
 
     # LEAF CELLS
+    leaf::mim_unit ${cell}_cb $cb $cb
     leaf::mim_unit ${cell}_cx $cx $cx
     leaf::mim_unit ${cell}_csh $csh $csh
     leaf::mim_unit ${cell}_ct $ct $ct
@@ -160,6 +185,33 @@ proc unit::main {} {
 
     load $cell
     stack::place pa_stack 0 0
+
+    # BYPASS
+    # Top plates carry VDD and bottom plates VSS; the first row's bottom
+    # plates climb to the stack's Metal5 band.
+    foreach box $cb_boxes {
+        lassign $box x0 y0
+        stack::place ${cell}_cb [expr {$x0 + 600}] [expr {$y0 + 600}]
+    }
+    for {set k 0} {$k < $cb_count} {incr k} {
+        lassign [lindex $cb_boxes $k] x0 y0 x1 y1
+        set joins {}
+        if {$k % $cb_columns < $cb_columns - 1 && $k + 1 < $cb_count} {
+            lappend joins [list $x1 $y0 [expr {$x1 + $cb_gap}] $y1]
+        }
+        if {$k + $cb_columns < $cb_count} {
+            lappend joins [list $x0 [expr {$y0 - $cb_gap}] $x1 $y0]
+        }
+        foreach join $joins {
+            stack::rect m5 {*}$join
+            stack::rect m6 {*}$join
+        }
+    }
+    lassign [unit::area [dict get $stack band]] - - - band_top
+    foreach box [lrange $cb_boxes 0 [expr {$cb_columns - 1}]] {
+        lassign $box x0 - x1 y1
+        stack::rect m5 $x0 $y1 $x1 $band_top
+    }
 
     # OFF-STATE GRIDS
     foreach side {P N} {
@@ -187,9 +239,11 @@ proc unit::main {} {
             }
         }
         set drain_low [lindex [dict get $stack D${side}_tm1] 2]
+        # Two columns, kept 1.64 um apart (TM1.b) so neither passes Slt.c
+        set column_w [expr {min(20000, ($slot + 1200 - 1640) / 20 * 10)}]
         set columns [list \
-            [list [expr {$outer - 600}] $drain_low [expr {$outer + 19400}] [expr {$row1 - 600}]] \
-            [list [expr {$outer + $slot - 19400}] $drain_low [expr {$outer + $slot + 600}] [expr {$row1 - 600}]]]
+            [list [expr {$outer - 600}] $drain_low [expr {$outer - 600 + $column_w}] [expr {$row1 - 600}]] \
+            [list [expr {$outer + $slot + 600 - $column_w}] $drain_low [expr {$outer + $slot + 600}] [expr {$row1 - 600}]]]
         set strip [list [expr {$inner - 600}] [expr {$row1 - 4000}] \
             [expr {$inner + $slot + 600}] [expr {$row1 - 600}]]
         set csh_top [list [expr {$inner - 600}] [expr {$row0 + $csh}] \
@@ -281,14 +335,18 @@ proc unit::main {} {
     stack::rect m3 $gate_p $enb_low $gate_n [expr {$sw_top + 2500}]
 
     # Drain sheets to the inner Cx plates
+    # One 12 um tab a plate: a link along the whole column would join plate
+    # and sheet into one Metal5 plate past 35 um.
     foreach side {P N} {
-        set low [expr {$row1 - 600}]
-        set high [expr {$row1 + (($cx_count - 1) / 2) * ($slot + $gap) + $cx + 600}]
-        set link [list [expr {$inner + $cx + 600}] $low [expr {$p_right - $sw_height}] $high]
-        if {$side eq "N"} {
-            set link [mirror $axis {*}$link]
+        for {set k 1} {$k < $cx_count} {incr k 2} {
+            set middle_y [expr {$row1 + ($k / 2) * ($slot + $gap) + $cx / 2}]
+            set link [list [expr {$inner + $cx + 600}] [expr {$middle_y - 6000}] \
+                [expr {$p_right - $sw_height}] [expr {$middle_y + 6000}]]
+            if {$side eq "N"} {
+                set link [mirror $axis {*}$link]
+            }
+            stack::rect m5 {*}$link
         }
-        stack::rect m5 {*}$link
     }
 
     # DRIVER
@@ -439,15 +497,15 @@ proc unit::main {} {
     }
 
     # VDD
-    # One TopMetal2 strap from the bypass plate, round the CG column, to the
-    # driver, sized as the unit's supply strap.
+    # One TopMetal2 strap from the lowest bypass row, round the CG column, to
+    # the driver, sized as the unit's supply strap.
     set vdd_w [stack::snap [expr {max(8000, int(ceil([dict get $params straps supply topmetal2_um] * 1000)))}]]
-    lassign [dict get $stack bypass] bx0 by0 bx1 by1
-    set vdd_y [expr {$by1 - 20000}]
+    set bx0 $cb_left
+    set by0 $cb_bottom
+    set vdd_y [expr {$by0 + 24000}]
     set vdd_x [expr {$cg_left + 6000}]
     set vdd_top [expr {$dy1 - 300 - $vdd_w}]
-    # TopVia2 lands on a TopMetal1 pad left of the bypass tiles, whose own
-    # sheets are slit.
+    # TopVia2 lands on a TopMetal1 pad left of the plates
     stack::rect m7 $vdd_x [expr {$vdd_y - 12000}] $bx0 $vdd_y
     stack::rect m6 [expr {$bx0 - 12000}] [expr {$vdd_y - 12000}] [expr {$bx0 + 600}] $vdd_y
     stack::fill via6 [expr {$bx0 - 12000 + 100}] [expr {$vdd_y - 12000 + 100}] [expr {$bx0 - 100}] [expr {$vdd_y - 100}]
@@ -512,7 +570,8 @@ proc unit::main {} {
         VSS [dict get $stack VSS] \
         DP [dict get $stack DP] \
         DN [dict get $stack DN] \
-        bypass [dict get $stack bypass] \
+        bypass [list $cb_left $cb_bottom [expr {$cb_left + $cb_width}] $cb_top] \
+        bypass_feet [lrange $cb_boxes [expr {($cb_rows - 1) * $cb_columns}] end] \
         ring [list $outer_left [expr {$inner_bottom - $ring}] $outer_right $outer_top]]
     set p_sheet [expr {$p_right - $sw_height / 2}]
     set labels [dict create \

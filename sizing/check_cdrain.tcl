@@ -8,7 +8,8 @@ source [file join $here lib options.tcl]
 namespace eval cdrain {
     variable tolerance 0.05
     variable frequency 2.4e9
-    variable ports {INP INN DP DN CG VDD VSS}
+    variable ports {INP INN DP DN CG VSS}
+    variable optional {VDD}
     variable bias {INP 0.5 INN 0.5 DP 1.2 DN 1.2 CG 1.2 VDD 1.2 VSS 0}
     variable libraries {
         sg13_lv_nmos {cornerMOSlv.lib mos_tt}
@@ -20,6 +21,7 @@ namespace eval cdrain {
 # Port order of the pa_stack subcircuit and the kit libraries its instances need
 proc cdrain::netlist {path what} {
     variable ports
+    variable optional
     variable libraries
     if {![file readable $path]} {
         error "$path: $what netlist is missing"
@@ -32,7 +34,7 @@ proc cdrain::netlist {path what} {
         error "$path: no .subckt pa_stack in the $what netlist"
     }
     set order [regexp -all -inline {\S+} $order]
-    if {[lsort $order] ne [lsort $ports]} {
+    if {[lsort [lsearch -all -inline -not -exact $order $optional]] ne [lsort $ports]} {
         error "$path: pa_stack has ports '$order', not $ports"
     }
     set needed {}

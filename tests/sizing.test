@@ -445,15 +445,15 @@ test cxtool-1.2 {an lv table without its cx entry stops the tool, naming the key
 # a MIM plate or rppd bar): 4 x (4 x 126 stack + 2 x 552 switch + 20 MIM + 60 CG + 320 bypass + 4
 # driver + 4 divider) + 2 replica + 2 feeds + 1008 damping + 41 bars.
 test count-1.1 {the drawn sizes count 9117 devices, the extracted figure} -body {
-    count::core [dictfile::read design/pa_core.drawn.params.tcl] 4
+    count::core [dictfile::read tests/cases/dee9339.params.tcl] 4
 } -result 9117
 
 # DRAWN SIZES AND STUDY NETLISTS
 test drawn-1.1 {the drawn sizes are written back as they were read, but for the header} -body {
     set out [makeDirectory drawn]
-    exec [info nameofexecutable] sizing/size.tcl -sizes design/pa_core.drawn.params.tcl -out $out
+    exec [info nameofexecutable] sizing/size.tcl -sizes tests/cases/dee9339.params.tcl -out $out
     set lines {}
-    foreach path [list design/pa_core.drawn.params.tcl [file join $out sizing pa_core.params.tcl]] {
+    foreach path [list tests/cases/dee9339.params.tcl [file join $out sizing pa_core.params.tcl]] {
         set channel [open $path]
         lappend lines [lsearch -all -inline -not -regexp [split [read $channel] \n] {^(#|design )}]
         close $channel

@@ -63,7 +63,7 @@ proc corenet::pa_unit {sizes design header {wired 0}} {
     set lp sg13_lv_pmos
     set length [dict get $sizes l_um]
     set lines [list $header ".subckt pa_unit INP INN DP DN EN VDD VSS"]
-    lappend lines "xstack INP INN DP DN CG VDD VSS pa_stack"
+    lappend lines "xstack [netlist::stack_ports $sizes] pa_stack"
     if {[dict exists $sizes bypass_mim_count]} {
         lappend lines "* BYPASS"
         lappend lines {*}[mims xcb VDD VSS [dict get $sizes bypass_mim_count] [dict get $sizes bypass_mim_side_um]]

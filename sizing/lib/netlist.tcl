@@ -10,12 +10,20 @@ proc netlist::diffusion {junctions device} {
     }
 }
 
+# VDD reaches the stack only for the NMOS bypass of older designs
+proc netlist::stack_ports {sizes} {
+    if {[dict exists $sizes bypass_tiles]} {
+        return "INP INN DP DN CG VDD VSS"
+    }
+    return "INP INN DP DN CG VSS"
+}
+
 # One stacked finger pair a line pair; the junctions are not contacted, so each pair has its own.
 # Every finger carries the area and perimeter of its drawn diffusion, because without them the
 # kit's model assumes a contacted strip on both sides of it. The first and last m1 of a side have
 # the outer source strips.
 proc netlist::pa_stack {sizes header} {
-    set lines [list $header ".subckt pa_stack INP INN DP DN CG VDD VSS"]
+    set lines [list $header ".subckt pa_stack [netlist::stack_ports $sizes]"]
     set nf [dict get $sizes nf]
     set l [um [dict get $sizes l_um]]
     set w1 [um [dict get $sizes m1_wf_um]]

@@ -24,4 +24,4 @@ name = "stack_small"
 layout = "build/tests/layout/stack_small.gds"
 schematic = "tests/cases/stack_small.spice"
 lef = "build/tests/lef/stack_small.lef"
-ports = "INP INN DP DN CG VDD VSS"
+ports = "INP INN DP DN CG VSS"

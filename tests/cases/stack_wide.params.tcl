@@ -5,11 +5,6 @@ m1_wf_um 1
 m2_wf_um 3
 m1_w_um 4
 m2_w_um 12
-bypass_tiles 1
-bypass_rows 1
-bypass_fingers 2
-bypass_wf_um 2
-bypass_gate_l_um 1
 straps {
     drain {i_ma 1.0 contacts 2 via1 2 via2 2 via3 2 via4 2 topvia1 1 topvia2 1 metal1_um 1.0 metal2_um 0.5 metal3_um 0.5 metal4_um 0.5 metal5_um 0.5 topmetal1_um 0.07 topmetal2_um 0.07}
     drain_strip {i_ma 0.5 contacts 20 via1 1 via2 1 via3 1 via4 1 topvia1 1 topvia2 1 metal1_um 0.5 metal2_um 0.25 metal3_um 0.25 metal4_um 0.25 metal5_um 0.25 topmetal1_um 0.04 topmetal2_um 0.04}

@@ -13,22 +13,18 @@ layout, extraction and every row of the specification (`signoff/pa_core.limits.t
 
 ## Status
 
-The core (`pa_core`) is drawn whole: four `pa_unit` cells, the bias replica with its feeds, the
-damping branch and an outer ring (`doc/core_layout.md`). Each unit holds the drawn stack
-`pa_stack` (stacked m1 and m2 of both sides, the bypass NMOS capacitor tiles and its guard
-ring), the cascode gate driver with its NMOS decoupling, Ct on each drain and the off-state
-branch (Cx from each drain to X, a thin-oxide switch from X to VSS, X biased from EN). All three
-cells pass signoff's drc and lvs. The benches in `benches/` run on the core extracted
-with capacitance, at the three CI corners.
+The core (`pa_core`) is drawn whole from the tool's parameter file: four `pa_unit` cells, the bias
+replica with its feeds, the damping branch and an outer ring (`doc/core_layout.md`). Each unit
+holds the drawn stack `pa_stack` (stacked m1 and m2 of both sides and its guard ring), the
+centre-tap bypass of cap_cmim plates, the cascode gate driver with its NMOS decoupling, Ct on
+each drain and the off-state branch (Cx from each drain to X, a thin-oxide switch from X to VSS,
+X biased from EN). All three cells pass signoff's drc and lvs, and no Metal5 or TopMetal1 plate
+of the core is wider than 35 um (`make check-plates`). The benches in `benches/` run on the core
+extracted with capacitance, at the three CI corners.
 
-The layout draws the sizes of commit dee9339 (`design/pa_core.drawn.params.tcl`), and CI signs off
-that core. The tool's present design moves the centre-tap bypass to cap_cmim plates inside the
-kit's MIM area, keeps Cx on MIM and models the gate drive behind rdrive. Its netlists are the ones
-in `netlist/`, and it is judged on its schematic with the drawn wiring (`make study`,
-`make check-hand`) until it is drawn. The sizing equations are in `doc/sizing.md`, the
-schematic study in `doc/combiner_study.md`. Everything the specification asks for that is not
-built or not met yet is a row of `signoff/pending`, and design faults and their cover are in
-`doc/design_review.rst`.
+The sizing equations are in `doc/sizing.md`, the schematic study in `doc/combiner_study.md`.
+Everything the specification asks for that is not built or not met yet is a row of
+`signoff/pending`, and design faults and their cover are in `doc/design_review.rst`.
 
 | port | direction | function |
 |---|---|---|
@@ -36,7 +32,7 @@ built or not met yet is a row of `signoff/pending`, and design faults and their 
 | IBIAS | in | reference current into the replica, 100 uA |
 | EN1 .. EN4 | in | unit enables, VDD on and VSS off |
 | DP1, DN1 .. DP4, DN4 | inout | unit drains, to the primaries of the combiner |
-| VDD | supply | centre-tap supply, gate drivers, gates of the bypass and damping capacitors |
+| VDD | supply | centre-tap supply, gate drivers, bypass plates, gates of the damping capacitor |
 | VSS | supply | common source, substrate |
 
 ## Tools
@@ -61,17 +57,21 @@ On a fresh machine, from the project root:
 
 ```
 make        # size, write netlists, draw the layout, run signoff and print its verdict
-make test   # the tcltest suites, the drain-capacitance and MIM checks of the drawn core, the hand check
+make test   # the tcltest suites, the drain-capacitance, MIM and plate checks of the drawn core, the hand check
 ```
 
 `make views` copies the built netlists and LEF into `netlist/` and `views/`, which signoff holds
-equal to the built ones. `make study` runs the benches on the schematic of the tool's design with
-the drawn wiring as capacitors, at the three CI corners (`doc/sizing.md`). `make rc-study` runs the psat bench on the core extracted with wire
-resistance, which CI leaves out for time (`doc/core_layout.md`).
+equal to the built ones. `make study` runs the benches on the schematic with the drawn wiring
+as capacitors, at the three CI corners (`doc/sizing.md`). `make rc-study` runs the psat bench at
+tt and ss_hot_low on the core extracted with wire resistance, which CI leaves out for time
+(`doc/core_layout.md`).
 
 `make tech` remakes the committed technology tables `sizing/tech/sg13_lv_nmos.tcl` (with the
 thin-oxide switch, the NMOS Cx and the gate-capacitance grids) and `sizing/tech/sg13_hv_nmos.tcl`.
 `make check-cdrain` compares the schematic stack's drain capacitance plus Cwire with the extracted
 stack, `make check-hand` runs the tool's hand-check decks against its predictions (a figure past
 its bound must be listed in `signoff/pending`), and `make cwire` prints the sum of the wiring
-capacitors on the drains of the extracted `pa_stack`.
+capacitors on the drains of the extracted `pa_stack`. `make check-mim` holds the MIM area of
+`pa_core` alone to the kit's 174800 um2, since signoff's drc counts `pa_unit` beside it, and
+`make check-plates` measures every Metal5 and TopMetal1 plate of `pa_core` against 35 um and every
+MIM against 33.8 um a side, since the kit's density deck does not flag a plate with no slit.

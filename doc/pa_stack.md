@@ -1,7 +1,7 @@
 # pa_stack layout
 
-The unit is one row of fingers with side P on the left and side N on the right, the p+ guard
-ring around the row, and the bypass MIM array beside it. Each side is drawn as stacked fingers,
+The stack is one row of fingers with side P on the left and side N on the right and the p+ guard
+ring around the row. The unit draws the bypass plates below it. Each side is drawn as stacked fingers,
 S | G1 | J | G2 | D | G2 | J | G1 | S, where J is the m1-m2 junction with no contact. When m2's
 finger width differs from m1's, the junction steps between the two gates, so the cascode can be
 resized without touching m1. Because the junctions are not contacted, the schematic lists every
@@ -11,14 +11,13 @@ junction widths that the tiling script draws.
 
 Every size comes from `build/sizing/pa_core.params.tcl`. Drain strips rise through Metal1 to
 Metal5 and TopVia1 to a TopMetal1 strap and TopVia2 to the TopMetal2 strap that carries the DP or
-DN label. Source strips go down to a VSS strap on the same layers, which feeds the bypass bottom
-plates on Metal5. The tiling script counts every contact, via and strap width that it places and
+DN label. Source strips go down to a VSS strap on the same layers and to a Metal5 band below
+it, which the unit's bypass bottom plates join. The tiling script counts every contact, via and strap width that it places and
 stops, writing nothing, when one falls short of the tool's figure.
 
 | port | layer |
 |---|---|
 | DP, DN | TopMetal2 |
-| VDD | TopMetal1 (bypass top plates) |
 | VSS | TopMetal2 (source strap) |
 | INP, INN, CG | Metal2 gate buses |
 
