@@ -11,6 +11,7 @@ CONFIG = signoff/pa_core.toml
 SIZING_SOURCES = design/pa_core.tcl sizing/size.tcl $(wildcard sizing/lib/*.tcl sizing/tech/*.tcl models/*)
 LAYOUT_SOURCES = $(wildcard layout/*.tcl layout/*.py layout/leaf/*.tcl)
 PARAMS = build/sizing/pa_core.params.tcl
+CORE_GDS = build/layout/pa_core.gds
 
 .PHONY: all build sizing layout views signoff rc-study study test check-cdrain check-mim check-plates check-hand tech cwire clean
 
@@ -88,13 +89,13 @@ check-cdrain:
 
 # signoff's drc counts pa_unit's MIM on its own and again in pa_core, so the core's own total
 # stands in for MIM.gR.
-check-mim: build/layout/pa_core.gds
-	$(KLAYOUT) -r layout/mim_area.py -rd gds=build/layout/pa_core.gds -rd pdk_root=$(PDK_ROOT)
+check-mim: $(CORE_GDS)
+	$(KLAYOUT) -r layout/mim_area.py -rd gds=$(CORE_GDS) -rd pdk_root=$(PDK_ROOT)
 
 # The kit's Slt.i passes a plate over 35 um x 35 um that has no slits at all, and a MIM may carry
 # none, so Metal5 and TopMetal1 plates stay within 35 um and MIM plates within 33.8 um.
-check-plates: build/layout/pa_core.gds
-	$(KLAYOUT) -r layout/plate_width.py -rd gds=build/layout/pa_core.gds
+check-plates: $(CORE_GDS)
+	$(KLAYOUT) -r layout/plate_width.py -rd gds=$(CORE_GDS)
 
 # The hand-check decks run the schematic with the drawn wiring as capacitors (build/wired), the
 # design point the tool sizes for.

@@ -8,7 +8,7 @@ and ``signoff/pending`` carries a ``plan:`` or spec row for it. Rows DR1 to DR11
 first reading, rows R1 to R3 from a second reading of the plan, which was checked by simulation
 where a block of ours already existed, rows G1 to G5 from the review of the gain-change map
 and of the switch measurement, rows L1 to L3 from the first layout of the whole core, and rows
-H1, H2, m2 and m6 from the review of the repaired core plan (its other rows come with the layout,
+H1, H2, H5, m1, m2 and m6 from the review of the repaired core plan (its other rows come with the
 wiring and stress work).
 Schematic figures in the last column come from the runs of ``signoff sim`` and
 ``make check-hand`` on commit f0aa96d that ``doc/combiner_study.md`` records, and those of rows
@@ -234,9 +234,11 @@ H1 to m6 from ``make sizing``, ``make study`` and ``make check-hand`` at commit 
        to 18.89 dBm (rc) at tt. With every VSS piece joined to the port it came back to
        20.15 dBm, so about half of it was the VSS path to a port at one end of the core.
      - serious
-     - The VSS port moved to the middle of two TopMetal2 buses with four taps a unit. On the
-       present core the loss is 2.2 dB at tt, of which the gate buses take 1.2 dB and VSS
-       0.6 dB; a wider gate bus in pa_stack, fed from its middle, is not drawn yet.
+     - The VSS port moved to the middle of two TopMetal2 buses with four taps a unit. On the core
+       of dee9339 the loss was 2.3 dB at tt, of which the gate buses took 1.2 dB and VSS 0.6 dB,
+       and on the core of commit 4ff5ef9 it is 1.59 dB and 7.3 points of drain efficiency at tt
+       (18.88 dBm and 24.9 % at ss_hot_low). A wider gate bus in pa_stack, fed from its middle,
+       is not drawn yet.
      - ``make rc-study``, and runs with one net's pieces joined (``doc/core_layout.md``).
    * - L3
      - The drawn off-state branch puts 1.19 pF of wiring on X (the switch's drain sheet over its
@@ -264,7 +266,8 @@ H1 to m6 from ``make sizing``, ``make study`` and ``make check-hand`` at commit 
        (a garbled or missing cx entry of the table stops the tool and writes nothing). ``tests/tech.test`` cx-2.1
        (the NMOS table against an .ac of a 227-finger device, 0.33 %) and cx-3.1, cx-3.2 (channel
        resistance against hand figures). ``make study`` on the schematic at the three CI corners.
-       The drawn figures come with the layout of the bypass (``plan:bypass:cap_cmim``).
+       Drawn at commit 5fb1682: ``make check-mim`` measures 173196 um2 in 172 plates of pa_core's
+       GDS, and signoff's spec rows on the extracted core are in ``doc/core_layout.md``.
    * - H2
      - The off cascode's gate sits at VSS, so with 3 units on its drain-to-gate voltage reaches the
        centre tap plus the off swing, and an EN step from 4 to 1 on takes VDD up through the feed.
@@ -279,6 +282,30 @@ H1 to m6 from ``make sizing``, ``make study`` and ``make check-hand`` at commit 
        swing with 3 on is 0.278 V at ff_cold_high, and ``make study`` gives 1.787 V drain to source
        with 1 on and 1.588 V drain to gate with 3 on there, so case R3 stays open. The EN-edge
        bench is not built (``plan:case:en_edges_under_drive``).
+   * - H5
+     - A 34 um MIM has a 35.2 um Metal5 plate (0.6 um of MIM.c), past the 35 um of Slt.i, and a
+       MIM may carry no slit (Slt.e1). The kit's density deck flags a plate with too few slits but
+       never one with none, so density = true cannot catch it. The core of dee9339 had Cx MIMs of
+       47.1 um and Csh MIMs of 38.8 um.
+     - medium
+     - MIM plates of at most 33.8 um (the kit table of the tool), each with its own Metal5 and
+       TopMetal1 joined to its neighbours by bridges. The first tiling of the present design still
+       had a 48.6 um Metal5 plate where the inner Cx column met the switch's drain sheet along its
+       whole height, so the sheet now joins each plate through a 12 um tab.
+     - ``make check-plates`` (``layout/plate_width.py``) in ``make test``: on the core of commit
+       5fb1682, 2625 Metal5 and 36 TopMetal1 plates, none over 35 um, and 172 MIMs of at most
+       33.8 um. ``tests/layout.test`` layout-9.1 to 9.17 (35.0 um passes and 35.1 um fails on each
+       metal, a 33.8 and a 33.9 um MIM, the largest MIM side in both orders, a missing, a garbled
+       and a two-cell GDS).
+   * - m1
+     - signoff's drc holds pa_core and pa_unit in one layout, about 218500 um2 of MIM with the
+       bypass back, so MIM.gR stays a tool row.
+     - minor
+     - The row stays ``tool:`` as long as signoff places the cells side by side, and
+       ``make check-mim`` holds pa_core alone to the kit's area.
+     - ``make check-mim`` in ``make test``: 173196 um2 in 172 plates on the core of commit
+       5fb1682, where signoff's drc counts 216495 um2 over 215 plates.
+       ``tests/layout.test`` layout-8.1 to 8.7.
    * - m2
      - The ripple figures were low: 40 pF at 4.8 GHz is 0.83 ohm, 55 mV at 66 mA.
      - minor

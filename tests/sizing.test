@@ -448,6 +448,21 @@ test count-1.1 {the drawn sizes count 9117 devices, the extracted figure} -body 
     count::core [dictfile::read tests/cases/dee9339.params.tcl] 4
 } -result 9117
 
+# The drawn core of commit 5fb1682 extracts to 7498 devices with parasitics c: 4 x (4 x 108 stack +
+# 2 x 552 switch + 15 bypass + 28 off-branch MIM + 60 CG + 4 driver + 4 divider) + 2 replica +
+# 2 feeds + 864 damping + 42 bars.
+test count-1.2 {the committed design counts 7498 devices, the figure of its extracted core} -body {
+    list [count::core $base_params 4] [dict get $base_params devices_core]
+} -result {7498 7498}
+
+# FIXED POINT WITH THE DRAWN WIRING
+# Wiring of the drawn core of commit 5fb1682, extracted with parasitics c (sizing/cwire.tcl): DP1
+# less its 163.1 fF to XP, and XP.
+test fixedpoint-1.1 {the design sizes again with the wiring of its own drawn core} -body {
+    set wired [dict replace $base cwire_ff 614.0 cwire_width_um 1080 xwire_ff 1448 xwire_width_um 5520]
+    lindex [size_with $wired drawn_wiring] 0
+} -result 0
+
 # DRAWN SIZES AND STUDY NETLISTS
 test drawn-1.1 {the drawn sizes are written back as they were read, but for the header} -body {
     set out [makeDirectory drawn]

@@ -13,10 +13,10 @@ that the string is solved with and the current that the bypass is sized for, and
 the MIM left for the off-state branches. The loop ends when the finger count and the bypass plates
 repeat.
 
-The layout still draws the sizes of commit dee9339, which are kept in
-`design/pa_core.drawn.params.tcl`. `size.tcl -sizes` writes that revision's netlists and bench files
-into `build/drawn/` without sizing, and CI signs off that core. The tool's present design, with the
-cap_cmim bypass, is judged on its schematic (`make study`, `make check-hand`) until it is drawn.
+The layout draws the parameter file, and CI signs off that core. `size.tcl -sizes FILE` writes
+the netlists and bench files of an earlier parameter file without sizing. The sizes of commit
+dee9339, the last core with the NMOS bypass, are kept as such a case in
+`tests/cases/dee9339.params.tcl`.
 
 ## Unit amplifier
 
@@ -225,8 +225,9 @@ the common mode almost no inductance. About three quarters of the current reache
 
 The extracted device count is a design figure, because the extracted transients' run time
 follows it. The tool counts one device a finger and one a MIM plate or rppd bar, as Magic
-extracts them. On the drawn sizes of commit dee9339 that gives 9117, the figure of the extracted
-core (`tests/sizing.test` count-1.1).
+extracts them. On the sizes of commit dee9339 that gives 9117 and on the present design 7498,
+the figures of their extracted cores (`tests/sizing.test` count-1.1 and count-1.2). The cap_cmim
+bypass took 1280 NMOS bypass fingers out of the count.
 
 ## Strap currents (step 9)
 
@@ -259,6 +260,17 @@ it. Both come from the whole core extracted with capacitance, and their sum pred
 on-state drain capacitance that an .ac of the extracted core gives to 1.3 % (`doc/core_layout.md`).
 The schematic has no wiring, so the combiner tests size the design with xwire_ff at 0, while
 `make check-hand` and `make study` take the wired netlists, which add both as capacitors.
+
+The design file keeps the wiring of commit f0aa96d's core, which the tool scales to 607.3 fF a
+drain and 1321.5 fF at X for the present design. Its own drawn core (commit 5fb1682, extracted
+with capacitance) gives 614.0 fF on DP1, less its 163.1 fF to XP, and 1448 fF on XP. With those
+figures the fixed point finds no design at the same targets: its passes move between about 108
+and 128 fingers a side and end near 128, where the gain change over the Con spread misses by
+0.70 dB (`tests/sizing.test` fixedpoint-1.1, a listed miss). With the same wiring, size.tcl of
+commit 5fb1682 finds no design either at output targets of 21.6 to 21.9 dBm or ripple bounds of
+100 to 108 mV, each run missing a bound of the drain network or the MIM, and settles at 102
+fingers only for 21.5 dBm. So the present design stays as sized, and signoff judges its
+extracted core, which carries the drawn wiring.
 
 cwire_stack_ff is the stack's share alone, which `make check-cdrain` holds the extracted pa_stack
 to. We take it from the .ac difference of the extracted and the schematic stack that
