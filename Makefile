@@ -39,6 +39,7 @@ build/layout/pa_core.gds: build/layout/pa_unit.gds
 	$(MAGIC) layout/pa_core.tcl < /dev/null
 	$(KLAYOUT) -r layout/extblock.py -rd gds=$@
 	$(KLAYOUT) -r layout/labels.py -rd gds=$@ -rd labels=build/layout/pa_core.labels.txt
+	$(KLAYOUT) -r layout/fill.py -rd gds=$@ -rd keepout=build/layout/pa_core.keepout.txt $@
 
 # Committed copies of the built netlists and LEF, held equal by signoff's rebuilt check
 views: build

@@ -572,6 +572,10 @@ proc unit::main {} {
         DN [dict get $stack DN] \
         bypass [list $cb_left $cb_bottom [expr {$cb_left + $cb_width}] $cb_top] \
         bypass_feet [lrange $cb_boxes [expr {($cb_rows - 1) * $cb_columns}] end] \
+        keepout [list [list $stack_left $stack_bottom $stack_right $stack_top] \
+            [list [expr {[lindex $block 0] - 3000}] $stack_top [expr {[lindex $block 2] + 3000}] [expr {$top + 6500}]] \
+            [list [expr {$outer - 3600}] $stack_top [expr {$outer + $slot + 3600}] $row1] \
+            [list [expr {$axis - $outer - $slot - 3600}] $stack_top [expr {$axis - $outer + 3600}] $row1]] \
         ring [list $outer_left [expr {$inner_bottom - $ring}] $outer_right $outer_top]]
     set p_sheet [expr {$p_right - $sw_height / 2}]
     set labels [dict create \

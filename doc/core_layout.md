@@ -32,6 +32,32 @@ The damping array of NMOS capacitor tiles lies under the units, with its rppd ba
 | VDD | TopMetal1 | bridge nearest the core's middle |
 | VSS | TopMetal2 | damping spine |
 
+## Fill
+
+pa_core is the finished tile, so `make build` fills the written GDS with the kit's own filler macros (`sg13g2_filler_ActGatP`, `_Metal` and `_TopMetal` under the kit's `libs.tech/klayout`, run by `layout/fill.py`). They fill only inside EdgeSeal, which a tile has none of, so a frame of it stands around the core for the run and is taken out again. `layout/pa_core.tcl` writes the keep-out boxes to `build/layout/pa_core.keepout.txt`, which go in as the kit's nofill layers for the run:
+
+| keep-out | layers | reason |
+|---|---|---|
+| whole core | Metal5, TopMetal1 | the MIM plates and drain straps; both layers hold their density without fill (40.1 and 40.5 %) |
+| each stack | Activ, GatPoly, Metal1 to Metal4, TopMetal2 | drains and gate buses |
+| each switch block, with the ENB channel above it | the same | X sheets and switch gates |
+| drain columns from each drain strap to the first Cx row | the same | drain wiring |
+| gaps between the units | the same | INP and INN risers |
+| input buses | TopMetal2 | over the INP bus; Metal3 and Metal4 miss their density without the fill under the buses |
+
+Magic extracts no capacitance to floating fill, so fill beside a net hides part of its wiring from the benches instead of adding to it. Extracted with capacitance, the same core with and without fill (commit 4545fb4 and the working tree on top of it) gives:
+
+| figure | no fill | fill |
+|---|---|---|
+| wiring on DP1 | 777.1 fF | 593 fF |
+| wiring on XP of unit 1 | 1448 fF | 1206 fF |
+| wiring on INP | 811.3 fF | 636.9 fF |
+| wiring on CG of unit 1 | 706.1 fF | 704.1 fF |
+| capacitors, devices | 3835, 7498 | 3835, 7498 |
+| pex of the three cells | 128 s | 131 s |
+
+The drain and X losses come from fill under the Cx grids. Keeping each unit clear from its stack to its top holds DP1 and XP exactly (777.1 and 1448 fF), but leaves Metal3 and Metal4 at 22.2 and 22.3 %, so the grids are filled and the loss stands in `signoff/pending` (`plan:fill:extraction`). The tool's Cwire for this design is 607.3 fF a drain. With the keep-outs above signoff's drc passes the density rules, and the kit's density deck, run by hand on the built GDS, gives Activ 45.2 %, GatPoly 28.8 %, Metal1 40.4 %, Metal2 41.2 %, Metal3 36.2 %, Metal4 35.7 %, Metal5 40.1 %, TopMetal1 40.5 % and TopMetal2 40.3 %.
+
 ## Build steps and traps
 
 - Magic writes rppd without EXTBlock, so `layout/extblock.py` adds it to each GDS that holds a resistor.
