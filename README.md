@@ -19,8 +19,8 @@ holds the drawn stack `pa_stack` (stacked m1 and m2 of both sides and its guard 
 centre-tap bypass of cap_cmim plates, the cascode gate driver with its NMOS decoupling, Ct on
 each drain and the off-state branch (Cx from each drain to X, a thin-oxide switch from X to VSS,
 X biased from EN). All three cells pass signoff's drc and lvs, and no Metal5 or TopMetal1 plate
-of the core is wider than 35 um (`make check-plates`). The core carries the kit's fill and
-passes the kit's density rules. The benches in `benches/` run on the core
+of the core is wider than 35 um (`make check-plates`). `make fill` adds the kit's fill, which
+signoff does not judge yet (`doc/core_layout.md`). The benches in `benches/` run on the core
 extracted with capacitance, at the three CI corners.
 
 The sizing equations are in `doc/sizing.md`, the schematic study in `doc/combiner_study.md`.
@@ -43,7 +43,7 @@ Everything the specification asks for that is not built or not met yet is a row 
 | tclsh 8.6 | sizing tool, tests |
 | ngspice 45 with the kit's OSDI models | technology tables, benches |
 | Magic | leaf cells, tiling, LEF |
-| KLayout (Python) | EXTBlock, probe texts and the kit's fill added to the written GDS |
+| KLayout (Python) | EXTBlock and probe texts added to the written GDS, the kit's fill (`make fill`) |
 | netgen | run by `signoff` |
 | OpenVAF, xschem | behavioural model and symbol (not written yet) |
 | `signoff` | the sign-off command |

@@ -34,7 +34,7 @@ The damping array of NMOS capacitor tiles lies under the units, with its rppd ba
 
 ## Fill
 
-pa_core is the finished tile, so `make build` fills the written GDS with the kit's own filler macros (`sg13g2_filler_ActGatP`, `_Metal` and `_TopMetal` under the kit's `libs.tech/klayout`, run by `layout/fill.py`). They fill only inside EdgeSeal, which a tile has none of, so a frame of it stands around the core for the run and is taken out again. `layout/pa_core.tcl` writes the keep-out boxes to `build/layout/pa_core.keepout.txt`, which go in as the kit's nofill layers for the run:
+pa_core is the finished tile and must carry fill, but the core that signoff judges has none yet (`plan:drc:density`). `make fill` writes `build/layout/pa_core.filled.gds` with the kit's own filler macros (`sg13g2_filler_ActGatP`, `_Metal` and `_TopMetal` under the kit's `libs.tech/klayout`, run by `layout/fill.py`). They fill only inside EdgeSeal, which a tile has none of, so a frame of it stands around the core for the run and is taken out again. `layout/pa_core.tcl` writes the keep-out boxes to `build/layout/pa_core.keepout.txt`, which go in as the kit's nofill layers for the run:
 
 | keep-out | layers | reason |
 |---|---|---|
@@ -45,7 +45,7 @@ pa_core is the finished tile, so `make build` fills the written GDS with the kit
 | gaps between the units | the same | INP and INN risers |
 | input buses | TopMetal2 | over the INP bus; Metal3 and Metal4 miss their density without the fill under the buses |
 
-Magic extracts no capacitance to floating fill, so fill beside a net hides part of its wiring from the benches instead of adding to it. Extracted with capacitance, the same core with and without fill (commit 4545fb4 and the working tree on top of it) gives:
+Magic extracts no capacitance to floating fill, so fill beside a net hides part of its wiring from the benches instead of adding to it. Extracted with capacitance, the same core without fill (commit 4545fb4) and with it (commit cd767b0) gives:
 
 | figure | no fill | fill |
 |---|---|---|
@@ -56,7 +56,20 @@ Magic extracts no capacitance to floating fill, so fill beside a net hides part 
 | capacitors, devices | 3835, 7498 | 3835, 7498 |
 | pex of the three cells | 128 s | 131 s |
 
-The drain and X losses come from fill under the Cx grids. Keeping each unit clear from its stack to its top holds DP1 and XP exactly (777.1 and 1448 fF), but leaves Metal3 and Metal4 at 22.2 and 22.3 %, so the grids are filled and the loss stands in `signoff/pending` (`plan:fill:extraction`). The tool's Cwire for this design is 607.3 fF a drain. With the keep-outs above signoff's drc passes the density rules, and the kit's density deck, run by hand on the built GDS, gives Activ 45.2 %, GatPoly 28.8 %, Metal1 40.4 %, Metal2 41.2 %, Metal3 36.2 %, Metal4 35.7 %, Metal5 40.1 %, TopMetal1 40.5 % and TopMetal2 40.3 %.
+The drain and X losses come from fill under the Cx grids. Keeping each unit clear from its stack to its top holds DP1 and XP exactly (777.1 and 1448 fF), but leaves Metal3 and Metal4 at 22.2 and 22.3 %. The tool's Cwire for this design is 607.3 fF a drain.
+
+`.ci/run` on commit cd767b0, which drew the fill in `make build` and ran pa_core with `density = true`, passed drc with density, lvs, pex and every binding row, but missed the vds_peak_off goal, so the fill was taken out of `make build` again:
+
+| row | tt | ss_hot_low | ff_cold_high |
+|---|---|---|---|
+| psat_4on | 21.82 dBm | 20.70 dBm | 22.67 dBm |
+| de_4on | 36.7 % | 33.7 % | 38.6 % |
+| de_ratio_2on | 0.96 | 1.04 | 0.90 |
+| gain_change | 0.20 dB | 0.22 dB | 0.14 dB |
+| vds_peak_off (goal, at most 1.5 V) | 1.396 V | 1.301 V | 1.501 V |
+| vgd_peak_off (goal, at most 1.5 V) | 1.393 V | 1.297 V | 1.498 V |
+
+These figures are of an extraction that sees less wiring than the filled silicon has, so they are not the filled core's figures either. With the keep-outs above signoff's drc passes the density rules, and the kit's density deck, run by hand on the built GDS, gives Activ 45.2 %, GatPoly 28.8 %, Metal1 40.4 %, Metal2 41.2 %, Metal3 36.2 %, Metal4 35.7 %, Metal5 40.1 %, TopMetal1 40.5 % and TopMetal2 40.3 %.
 
 ## Build steps and traps
 
