@@ -56,7 +56,7 @@ Magic extracts no capacitance to floating fill, so fill beside a net hides part 
 | capacitors, devices | 3835, 7498 | 3835, 7498 |
 | pex of the three cells | 128 s | 131 s |
 
-The drain and X losses come from fill under the Cx grids. Keeping each unit clear from its stack to its top holds DP1 and XP exactly (777.1 and 1448 fF), but leaves Metal3 and Metal4 at 22.2 and 22.3 %. The tool's Cwire for this design is 607.3 fF a drain.
+The drain and X losses come from fill under the Cx grids. Keeping each unit clear from its stack to its top, and the input buses on every filled layer, holds DP1 and XP exactly (777.1 and 1448 fF), but leaves Metal3 and Metal4 at 22.2 and 22.3 % (`layout/fill.py` with those boxes and the kit's density deck, run by hand on the core of commit 4545fb4). The tool's Cwire for this design is 607.3 fF a drain.
 
 `.ci/run` on commit cd767b0, which drew the fill in `make build` and ran pa_core with `density = true`, passed drc with density, lvs, pex and every binding row, but missed the vds_peak_off goal, so the fill was taken out of `make build` again:
 
@@ -69,7 +69,7 @@ The drain and X losses come from fill under the Cx grids. Keeping each unit clea
 | vds_peak_off (goal, at most 1.5 V) | 1.396 V | 1.301 V | 1.501 V |
 | vgd_peak_off (goal, at most 1.5 V) | 1.393 V | 1.297 V | 1.498 V |
 
-These figures are of an extraction that sees less wiring than the filled silicon has, so they are not the filled core's figures either. With the keep-outs above signoff's drc passes the density rules, and the kit's density deck, run by hand on the built GDS, gives Activ 45.2 %, GatPoly 28.8 %, Metal1 40.4 %, Metal2 41.2 %, Metal3 36.2 %, Metal4 35.7 %, Metal5 40.1 %, TopMetal1 40.5 % and TopMetal2 40.3 %.
+These figures are of an extraction that sees less wiring than the filled silicon has, so they are not the filled core's figures either. With the keep-outs above signoff's drc passes the density rules, and the kit's density deck, run by hand on the GDS of commit cd767b0, gives Activ 45.2 %, GatPoly 28.8 %, Metal1 40.4 %, Metal2 41.2 %, Metal3 36.2 %, Metal4 35.7 %, Metal5 40.1 %, TopMetal1 40.5 % and TopMetal2 40.3 %.
 
 ## Build steps and traps
 
