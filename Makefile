@@ -13,7 +13,7 @@ LAYOUT_SOURCES = $(wildcard layout/*.tcl layout/*.py layout/leaf/*.tcl)
 PARAMS = build/sizing/pa_core.params.tcl
 CORE_GDS = build/layout/pa_core.gds
 
-.PHONY: all build sizing layout fill views signoff rc-study study test check-cdrain check-mim check-plates check-hand tech cwire clean
+.PHONY: all build sizing layout views signoff rc-study study test check-cdrain check-mim check-plates check-hand tech cwire clean
 
 all: build signoff
 
@@ -39,12 +39,6 @@ build/layout/pa_core.gds: build/layout/pa_unit.gds
 	$(MAGIC) layout/pa_core.tcl < /dev/null
 	$(KLAYOUT) -r layout/extblock.py -rd gds=$@
 	$(KLAYOUT) -r layout/labels.py -rd gds=$@ -rd labels=build/layout/pa_core.labels.txt
-
-# The core with the kit's fill, which signoff does not judge yet (doc/core_layout.md)
-fill: build/layout/pa_core.filled.gds
-
-build/layout/pa_core.filled.gds: build/layout/pa_core.gds layout/fill.py
-	cp build/layout/pa_core.gds $@
 	$(KLAYOUT) -r layout/fill.py -rd gds=$@ -rd keepout=build/layout/pa_core.keepout.txt $@
 
 # Committed copies of the built netlists and LEF, held equal by signoff's rebuilt check
@@ -100,7 +94,7 @@ check-mim: $(CORE_GDS)
 	$(KLAYOUT) -r layout/mim_area.py -rd gds=$(CORE_GDS) -rd pdk_root=$(PDK_ROOT)
 
 # The kit's Slt.i passes a plate over 35 um x 35 um that has no slits at all, and a MIM may carry
-# none, so Metal5 and TopMetal1 plates stay within 35 um and MIM plates within 33.8 um.
+# none, so metal plates stay within 35 um and MIM plates within 33.8 um.
 check-plates: $(CORE_GDS)
 	$(KLAYOUT) -r layout/plate_width.py -rd gds=$(CORE_GDS)
 

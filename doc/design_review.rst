@@ -291,12 +291,15 @@ H1 to m6 from ``make sizing``, ``make study`` and ``make check-hand`` at commit 
      - MIM plates of at most 33.8 um (the kit table of the tool), each with its own Metal5 and
        TopMetal1 joined to its neighbours by bridges. The first tiling of the present design still
        had a 48.6 um Metal5 plate where the inner Cx column met the switch's drain sheet along its
-       whole height, so the sheet now joins each plate through a 12 um tab.
-     - ``make check-plates`` (``layout/plate_width.py``) in ``make test``: on the core of commit
-       5fb1682, 2625 Metal5 and 36 TopMetal1 plates, none over 35 um, and 172 MIMs of at most
-       33.8 um. ``tests/layout.test`` layout-9.1 to 9.17 (35.0 um passes and 35.1 um fails on each
-       metal, a 33.8 and a 33.9 um MIM, the largest MIM side in both orders, a missing, a garbled
-       and a two-cell GDS).
+       whole height, so the sheet now joins each plate through a 12 um tab. The bottom plates now
+       reach down to Metal3 (Cx) and Metal1 (bypass) for the density, in two strips of the Metal5
+       plate's outline 0.6 um apart (Slt.c asks slits in Metal1 to Metal4 past 30 um).
+     - ``make check-plates`` (``layout/plate_width.py``) in ``make test`` measures every metal: on
+       the filled core of the fill change (doc/core_layout.md), 5684 Metal1, 4725 Metal2, 4811
+       Metal3, 4799 Metal4, 2625 Metal5, 36 TopMetal1 and 14 TopMetal2 plates, none over 35 um,
+       and 172 MIMs of at most 33.8 um. ``tests/layout.test`` layout-9.1 to 9.20 (35.0 um passes
+       and 35.1 um fails on Metal3, Metal5 and TopMetal1, a 33.8 and a 33.9 um MIM, the largest MIM
+       side in both orders, a missing, a garbled and a two-cell GDS).
    * - m1
      - signoff's drc holds pa_core and pa_unit in one layout, about 218500 um2 of MIM with the
        bypass back, so MIM.gR stays a tool row.

@@ -164,8 +164,12 @@ proc unit::main {} {
     set outer_right [expr {$inner_right + $ring}]
 
     # LEAF CELLS
-    leaf::mim_unit ${cell}_cb $cb $cb
-    leaf::mim_unit ${cell}_cx $cx $cx
+    # Bottom plates reach down for the metal density, which fill under them
+    # would give at the cost of their extracted wiring: the bypass's (VSS) to
+    # Metal1, the Cx plates' (X) to Metal3. Ct and Csh stay on Metal5, since
+    # their VSS posts stand under their edges.
+    leaf::mim_unit ${cell}_cb $cb $cb 1
+    leaf::mim_unit ${cell}_cx $cx $cx 3
     leaf::mim_unit ${cell}_csh $csh $csh
     leaf::mim_unit ${cell}_ct $ct $ct
     leaf::moscap ${cell}_cg {*}$cg_tile
@@ -574,8 +578,9 @@ proc unit::main {} {
         bypass_feet [lrange $cb_boxes [expr {($cb_rows - 1) * $cb_columns}] end] \
         keepout [list [list $stack_left $stack_bottom $stack_right $stack_top] \
             [list [expr {[lindex $block 0] - 3000}] $stack_top [expr {[lindex $block 2] + 3000}] [expr {$top + 6500}]] \
-            [list [expr {$outer - 3600}] $stack_top [expr {$outer + $slot + 3600}] $row1] \
-            [list [expr {$axis - $outer - $slot - 3600}] $stack_top [expr {$axis - $outer + 3600}] $row1]] \
+            [list [expr {$outer - 3600}] $stack_top [expr {$inner + $slot + 3600}] [expr {$grid_top + 3600}]] \
+            [list [expr {$axis - $inner - $slot - 3600}] $stack_top [expr {$axis - $outer + 3600}] [expr {$grid_top + 3600}]] \
+            [list [expr {$outer_left - 3000}] [expr {$inp_low - 5000}] $stack_left [expr {$inp_high + 3000}]]] \
         ring [list $outer_left [expr {$inner_bottom - $ring}] $outer_right $outer_top]]
     set p_sheet [expr {$p_right - $sw_height / 2}]
     set labels [dict create \

@@ -1,14 +1,16 @@
-# Metal5 and TopMetal1 plates no wider than 35 um and MIM plates no more than 33.8 um a side.
+# Metal plates no wider than 35 um and MIM plates no more than 33.8 um a side.
 # The kit's Slt.i flags a plate over 35 um x 35 um only when it has too few slits, never when it
 # has none, and a MIM may carry no slits (Slt.e1), so a plate over a MIM has to stay under the size
-# that needs slits: 33.8 um of MIM and the 0.6 um Metal5 enclosure of MIM.c make 35.0 um.
+# that needs slits: 33.8 um of MIM and the 0.6 um Metal5 enclosure of MIM.c make 35.0 um. The
+# bottom plates reach down to Metal1 under the MIMs, so every metal is measured.
 import os
 import sys
 
 import klayout.db as db
 
 # Kit layers, drawing datatype (sg13g2.lyp)
-METALS = (("Metal5", (67, 0)), ("TopMetal1", (126, 0)))
+METALS = (("Metal1", (8, 0)), ("Metal2", (10, 0)), ("Metal3", (30, 0)), ("Metal4", (50, 0)),
+          ("Metal5", (67, 0)), ("TopMetal1", (126, 0)), ("TopMetal2", (134, 0)))
 MIM = (36, 0)
 
 PLATE_LIMIT = 35.0
@@ -87,7 +89,7 @@ def plate_width(gds_path):
     top = tops[0]
     metals = [(name, merged(layout, top, layer)) for name, layer in METALS]
     if all(region.is_empty() for name, region in metals):
-        raise ValueError(f"{top.name} in {gds_path} has no Metal5 or TopMetal1 shape")
+        raise ValueError(f"{top.name} in {gds_path} has no metal shape")
     passed = True
     for name, region in metals:
         passed = check_metal(top.name, name, region, layout.dbu) and passed

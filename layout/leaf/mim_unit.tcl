@@ -4,9 +4,19 @@ namespace eval leaf {}
 # and TopMetal1 plates keep 600 nm around the MIM (MIM.c), so units placed
 # 1.2 um apart share both plates. The Vmim field sits 200 nm inside the MIM,
 # as the kit's generator draws it.
-proc leaf::mim_unit {name width length} {
+# low below 5 stacks the bottom plate down to that metal through via arrays:
+# drawn metal density under the plate, on the plate's own net. Below Metal5
+# each level is two strips 600 nm apart (Mn.f), since Metal1 to Metal4 wider
+# than 30 um need slits (Slt.c).
+proc leaf::mim_unit {name width length {low 5}} {
     load $name
     stack::rect m5 -600 -600 [expr {$width + 600}] [expr {$length + 600}]
+    if {$low < 5} {
+        set middle [expr {($width / 20) * 10}]
+        foreach {x0 x1} [list -600 [expr {$middle - 300}] [expr {$middle + 300}] [expr {$width + 600}]] {
+            stack::post $x0 -600 $x1 [expr {$length + 600}] $low 5
+        }
+    }
     stack::rect m6 -600 -600 [expr {$width + 600}] [expr {$length + 600}]
     stack::rect mimcap 0 0 $width $length
     stack::rect mimcc 200 200 [expr {$width - 200}] [expr {$length - 200}]

@@ -1,7 +1,7 @@
-# Metal5, TopMetal1 and MIM plates for tests/layout.test, each "side" or "width x height" in um
+# Metal and MIM plates for tests/layout.test, each "side" or "width x height" in um
 import klayout.db as db
 
-LAYERS = {"metal5": (67, 0), "topmetal1": (126, 0), "mim": (36, 0)}
+LAYERS = {"metal3": (30, 0), "metal5": (67, 0), "topmetal1": (126, 0), "mim": (36, 0)}
 
 
 def option(name, default):

@@ -18,10 +18,10 @@ replica with its feeds, the damping branch and an outer ring (`doc/core_layout.m
 holds the drawn stack `pa_stack` (stacked m1 and m2 of both sides and its guard ring), the
 centre-tap bypass of cap_cmim plates, the cascode gate driver with its NMOS decoupling, Ct on
 each drain and the off-state branch (Cx from each drain to X, a thin-oxide switch from X to VSS,
-X biased from EN). All three cells pass signoff's drc and lvs, and no Metal5 or TopMetal1 plate
-of the core is wider than 35 um (`make check-plates`). `make fill` adds the kit's fill, which
-signoff does not judge yet (`doc/core_layout.md`). The benches in `benches/` run on the core
-extracted with capacitance, at the three CI corners.
+X biased from EN). All three cells pass signoff's drc and lvs, and no metal plate of the core is
+wider than 35 um (`make check-plates`). `make build` fills the core with the kit's
+filler, and signoff runs its drc with the density rules (`doc/core_layout.md`). The benches in
+`benches/` run on the core extracted with capacitance, at the three CI corners.
 
 The sizing equations are in `doc/sizing.md`, the schematic study in `doc/combiner_study.md`.
 Everything the specification asks for that is not built or not met yet is a row of
@@ -43,7 +43,7 @@ Everything the specification asks for that is not built or not met yet is a row 
 | tclsh 8.6 | sizing tool, tests |
 | ngspice 45 with the kit's OSDI models | technology tables, benches |
 | Magic | leaf cells, tiling, LEF |
-| KLayout (Python) | EXTBlock and probe texts added to the written GDS, the kit's fill (`make fill`) |
+| KLayout (Python) | EXTBlock and probe texts added to the written GDS, the kit's fill |
 | netgen | run by `signoff` |
 | OpenVAF, xschem | behavioural model and symbol (not written yet) |
 | `signoff` | the sign-off command |
@@ -74,5 +74,5 @@ stack, `make check-hand` runs the tool's hand-check decks against its prediction
 its bound must be listed in `signoff/pending`), and `make cwire` prints the sum of the wiring
 capacitors on the drains of the extracted `pa_stack`. `make check-mim` holds the MIM area of
 `pa_core` alone to the kit's 174800 um2, since signoff's drc counts `pa_unit` beside it, and
-`make check-plates` measures every Metal5 and TopMetal1 plate of `pa_core` against 35 um and every
+`make check-plates` measures every metal plate of `pa_core` against 35 um and every
 MIM against 33.8 um a side, since the kit's density deck does not flag a plate with no slit.

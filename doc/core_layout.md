@@ -6,19 +6,19 @@ The unit and the core are tiled by `layout/pa_unit.tcl` and `layout/pa_core.tcl`
 
 pa_stack sits at the origin, with its drain straps at the top edge and a Metal5 VSS band under its source strap. Around it:
 
-- **Bypass.** The cap_cmim plates of the centre-tap bypass stand in the fewest rows that fit under the stack, filled evenly (15 plates of 33.8 um in three rows of five). Top plates carry VDD on TopMetal1 and bottom plates VSS on Metal5. Each plate keeps its own metal, joined to its neighbours by bridges as wide as the plate across 3 um gaps, and the first row's bottom plates climb to the stack's Metal5 band.
-- **Off-state grids.** One grid a side over its drain strap, two columns wide. Row 0 holds Ct (outer column) and Csh (inner column), the rows above hold the Cx units. The Cx top plates are one TopMetal1 sheet with the drain strap, their bottom plates one Metal5 sheet (X). Csh's top plate reaches the X sheet over the wider gap above it, through TopVia1 outside both MIMs. Plates join only across the gaps between neighbouring units. The drain strap reaches the first Cx row through two TopMetal1 columns 1.64 um apart, each under 30 um (Slt.c).
+- **Bypass.** The cap_cmim plates of the centre-tap bypass stand in the fewest rows that fit under the stack, filled evenly (15 plates of 33.8 um in three rows of five). Top plates carry VDD on TopMetal1 and bottom plates VSS on Metal5, stacked down to Metal1 through Via1 to Via4 arrays under the whole plate; below Metal5 each level is two strips 0.6 um apart, since Metal1 to Metal4 wider than 30 um need slits (Slt.c). Each plate keeps its own metal, joined to its neighbours by bridges as wide as the plate across 3 um gaps, and the first row's bottom plates climb to the stack's Metal5 band.
+- **Off-state grids.** One grid a side over its drain strap, two columns wide. Row 0 holds Ct (outer column) and Csh (inner column), the rows above hold the Cx units. The Cx top plates are one TopMetal1 sheet with the drain strap, their bottom plates one Metal5 sheet (X), each plate stacked down to Metal3 in two strips in the same way. Csh's top plate reaches the X sheet over the wider gap above it, through TopVia1 outside both MIMs. Plates join only across the gaps between neighbouring units. The drain strap reaches the first Cx row through two TopMetal1 columns 1.64 um apart, each under 30 um (Slt.c).
 - **Switches.** Both switches stand on the unit's axis, back to back, in rows of at most 170 fingers, turned so that the two VSS buses face a p+ tap strip between them. The off unit's primary current closes from one X sheet to the other through a few um of wiring. Each drain sheet joins every inner Cx plate through a 12 um Metal5 tab, since a link along the whole column would make plate and sheet one Metal5 plate wider than 35 um.
 - **Driver and X bias.** The two inverters, in their own ring, and the divider sit left of the P grid. EN comes down from the unit's top edge on Metal4. ENB rises to the switch gates along the top, CG drops on Metal3 to its bus. Its decoupling, NMOS tiles left of pa_stack under the INP crossing, joins the CG bus through a 12 um TopMetal1 link and pa_stack's ring through a Metal5 tie. The feed to XN crosses the unit on Metal4.
 - **VDD.** A TopMetal2 strap lands through TopVia2 on a 12 um TopMetal1 pad left of the lowest bypass row and runs round the CG tiles to the driver. It carries the unit's VDD port.
 
-No Metal5 or TopMetal1 plate of the core is wider than 35 um and no MIM wider than 33.8 um, which `make check-plates` (`layout/plate_width.py`) measures on the built GDS, because the kit's density deck flags only plates with too few slits and a MIM takes none (design review H5).
+No metal plate of the core is wider than 35 um and no MIM wider than 33.8 um, which `make check-plates` (`layout/plate_width.py`) measures on the built GDS, because the kit's density deck flags only plates with too few slits and a MIM takes none (design review H5).
 
 Every ring (the unit's, the switches', the driver's) joins pa_stack's ring in Metal1, since the substrate is no VSS wire for LVS.
 
 ## Core
 
-The four units stand side by side, 20 um apart. Each gap carries two TopMetal1 risers, the INN of the unit on its left and the INP of the unit on its right, up to the input buses above the units (INP on TopMetal1, INN on TopMetal2, which crosses the INP bus). The bias replica, in its own ring, and the two 5 kohm feeds sit left of unit 1 under the buses.
+The four units stand side by side, 20 um apart. Each gap carries two TopMetal1 risers, the INN of the unit on its left and the INP of the unit on its right, up to the input buses above the units (INP on TopMetal1, INN on TopMetal2, which crosses the INP bus). The bias replica, in its own ring, and the two 5 kohm feeds sit left of unit 1 under the buses. From the feeds to the last riser a VSS shield of Metal1 and Metal2 lies under both buses, its Metal1 joined to the core's ring.
 
 The damping array of NMOS capacitor tiles lies under the units, with its rppd bars along its top edge below the gap between units 2 and 3. The bars' DMP ends reach the tiles' Metal5 sheet; their VSS heads join a Metal1 to Metal5 strap and a TopMetal2 spine up that gap to two TopMetal2 VSS buses, which run under the units and tap each unit's VSS strap four times across its bypass plates. TopMetal1 bridges, 25 um wide, rise from the damping tiles' gate sheet into the first, middle and last plate of each unit's lowest bypass row, but none near the spine, so the gate sheet carries VDD between the units. Since the tiles carry Metal1, only units 1 and 4 have a Metal1 jumper from their ring to the core's, outside the array; the rings of units 2 and 3 reach VSS through their stacks.
 
@@ -34,42 +34,58 @@ The damping array of NMOS capacitor tiles lies under the units, with its rppd ba
 
 ## Fill
 
-pa_core is the finished tile and must carry fill, but the core that signoff judges has none yet (`plan:drc:density`). `make fill` writes `build/layout/pa_core.filled.gds` with the kit's own filler macros (`sg13g2_filler_ActGatP`, `_Metal` and `_TopMetal` under the kit's `libs.tech/klayout`, run by `layout/fill.py`). They fill only inside EdgeSeal, which a tile has none of, so a frame of it stands around the core for the run and is taken out again. `layout/pa_core.tcl` writes the keep-out boxes to `build/layout/pa_core.keepout.txt`, which go in as the kit's nofill layers for the run:
+pa_core is the finished tile, so `make build` fills it and signoff runs its drc with the density rules (`density = true`). `layout/fill.py` runs the kit's own filler macros (`sg13g2_filler_ActGatP`, `_Metal` and `_TopMetal` under the kit's `libs.tech/klayout`) on the written GDS. They fill only inside EdgeSeal, which a tile has none of, so a frame of it stands around the core for the run and is taken out again. `layout/pa_core.tcl` writes the keep-out boxes to `build/layout/pa_core.keepout.txt`, which go in as the kit's nofill layers for the run.
+
+Magic extracts no capacitance to floating fill: a net over fill loses the capacitance under it and gains none to the fill. On the core of commit cd767b0, filled everywhere but at the stacks, switches, drain columns and risers, DP1 lost 184 fF of wiring, XP 242 fF and INP 175 fF, and vds_peak_off rose to 1.5007 V at ff_cold_high, past its goal. So no fill lies under or beside a net whose capacitance the benches need, and drawn metal on that net or on VSS gives the density there:
 
 | keep-out | layers | reason |
 |---|---|---|
-| whole core | Metal5, TopMetal1 | the MIM plates and drain straps; both layers hold their density without fill (40.1 and 40.5 %) |
+| whole core | Metal5, TopMetal1 | the MIM plates and drain straps; both layers hold their density without fill |
 | each stack | Activ, GatPoly, Metal1 to Metal4, TopMetal2 | drains and gate buses |
 | each switch block, with the ENB channel above it | the same | X sheets and switch gates |
-| drain columns from each drain strap to the first Cx row | the same | drain wiring |
+| each off-state grid with its drain columns, 3.6 um round | the same | drain columns and X sheets |
+| each INP crossing, left of the stack | the same | INP on Metal2 to Metal4 |
 | gaps between the units | the same | INP and INN risers |
-| input buses | TopMetal2 | over the INP bus; Metal3 and Metal4 miss their density without the fill under the buses |
+| bus band | the same | INP and INN buses |
 
-Magic extracts no capacitance to floating fill, so fill beside a net hides part of its wiring from the benches instead of adding to it. Extracted with capacitance, the same core without fill (commit 4545fb4) and with it (commit cd767b0) gives:
-
-| figure | no fill | fill |
+| drawn metal for density | layers | net |
 |---|---|---|
-| wiring on DP1 | 777.1 fF | 593 fF |
-| wiring on XP of unit 1 | 1448 fF | 1206 fF |
-| wiring on INP | 811.3 fF | 636.9 fF |
-| wiring on CG of unit 1 | 706.1 fF | 704.1 fF |
-| capacitors, devices | 3835, 7498 | 3835, 7498 |
-| pex of the three cells | 128 s | 131 s |
+| bypass bottom plates | Metal1 to Metal4 under each plate | VSS |
+| Cx bottom plates | Metal3, Metal4 under each plate | X |
+| bus shield | Metal1, Metal2 under both buses | VSS |
 
-The drain and X losses come from fill under the Cx grids. Keeping each unit clear from its stack to its top, and the input buses on every filled layer, holds DP1 and XP exactly (777.1 and 1448 fF), but leaves Metal3 and Metal4 at 22.2 and 22.3 % (`layout/fill.py` with those boxes and the kit's density deck, run by hand on the core of commit 4545fb4). The tool's Cwire for this design is 607.3 fF a drain.
+The kit's density deck, run by hand on the filled GDS of `make build` (working tree of this change, the GDS that the closing run of the change signs off), gives:
 
-`.ci/run` on commit cd767b0, which drew the fill in `make build` and ran pa_core with `density = true`, passed drc with density, lvs, pex and every binding row, but missed the vds_peak_off goal, so the fill was taken out of `make build` again:
+| layer | density | rule |
+|---|---|---|
+| Activ | 36.12 % | 35 to 55 % |
+| GatPoly | 23.30 % | at least 15 % |
+| Metal1 | 37.84 % | 35 to 60 % |
+| Metal2 | 37.82 % | 35 to 60 % |
+| Metal3 | 43.13 % | 35 to 60 % |
+| Metal4 | 42.53 % | 35 to 60 % |
+| Metal5 | 40.06 % | 35 to 60 % |
+| TopMetal1 | 40.50 % | 25 to 70 % |
+| TopMetal2 | 32.46 % | 25 to 70 % |
 
-| row | tt | ss_hot_low | ff_cold_high |
-|---|---|---|---|
-| psat_4on | 21.82 dBm | 20.70 dBm | 22.67 dBm |
-| de_4on | 36.7 % | 33.7 % | 38.6 % |
-| de_ratio_2on | 0.96 | 1.04 | 0.90 |
-| gain_change | 0.20 dB | 0.22 dB | 0.14 dB |
-| vds_peak_off (goal, at most 1.5 V) | 1.396 V | 1.301 V | 1.501 V |
-| vgd_peak_off (goal, at most 1.5 V) | 1.393 V | 1.297 V | 1.498 V |
+and no local window or slit rule fails.
 
-These figures are of an extraction that sees less wiring than the filled silicon has, so they are not the filled core's figures either. With the keep-outs above signoff's drc passes the density rules, and the kit's density deck, run by hand on the GDS of commit cd767b0, gives Activ 45.2 %, GatPoly 28.8 %, Metal1 40.4 %, Metal2 41.2 %, Metal3 36.2 %, Metal4 35.7 %, Metal5 40.1 %, TopMetal1 40.5 % and TopMetal2 40.3 %.
+The fill's cost, extracted with capacitance (`signoff extract`, same GDS): wiring from `sizing/cwire.tcl`, port capacitance at 2.4 GHz from `sizing/core_cac.tcl` (.ac, unit 1 on, every other port AC-grounded). The core without plates, shield or fill is that of commit 4545fb4:
+
+| figure | 4545fb4, no fill | plates, shield, fill |
+|---|---|---|
+| wiring on DP1 | 777.1 fF | 778.2 fF |
+| wiring on XP of unit 1 | 1447.9 fF | 1578.0 fF |
+| wiring on INP | 811.3 fF | 840.0 fF |
+| wiring on INN | 666.3 fF | 654.5 fF |
+| wiring on CG of unit 1 | 706.1 fF | 704.7 fF |
+| DP1 by .ac | 5254.1 fF | 5337.5 fF |
+| INP by .ac | 6642.4 fF | 6671.1 fF |
+| capacitors, devices, nets | 3835, 7498, 966 | 3835, 7498, 966 |
+
+The tool's Cwire for this design is 607.3 fF a drain, against 778.2 fF drawn. The .ac difference on INP, 28.6 fF, equals the wiring sums' 28.7 fF. On DP1 the .ac adds 83.4 fF against 1.1 fF of wiring on DP1 itself: with the switch off, DP1 also sees XP's added wiring through Cx. The fill adds no net, since Magic drops the floating shapes.
+
+The Cx plates' Metal3 and Metal4 give XP 130.1 fF more wiring. By hand, with the kit's Magic values: Metal3 takes 11.994 aF/um2 to substrate where Metal5 took 7.136, over 12 plates of two 16.59 x 33.78 um strips, 65.3 fF; round each plate's outline Metal3 and Metal4 add 31.352 and 29.083 aF/um of fringe over 1621 um, less the 27.527 aF/um of Metal5's edge that they shade, 53.4 fF, with the strips' facing edges 0.6 um apart taken as shading each other. That is 118.7 fF against 130.1 fF extracted. The shield gives INP its 28.7 fF: TopMetal1 over Metal2 takes 9.214 aF/um2 where it took 5.649 to substrate, over the 8 um bus for about 1430 um, 40.8 fF by hand before the shading of the bus's fringe.
 
 ## Build steps and traps
 
