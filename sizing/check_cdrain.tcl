@@ -4,6 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib dictfile.tcl]
 source [file join $here lib options.tcl]
+source [file join $here lib acdeck.tcl]
 
 namespace eval cdrain {
     variable tolerance 0.05
@@ -11,10 +12,6 @@ namespace eval cdrain {
     variable ports {INP INN DP DN CG VSS}
     variable optional {VDD}
     variable bias {INP 0.5 INN 0.5 DP 1.2 DN 1.2 CG 1.2 VDD 1.2 VSS 0}
-    variable libraries {
-        sg13_lv_nmos {cornerMOSlv.lib mos_tt}
-        cap_cmim {cornerCAP.lib cap_typ}
-    }
 }
 
 # NETLIST
@@ -22,33 +19,8 @@ namespace eval cdrain {
 proc cdrain::netlist {path what} {
     variable ports
     variable optional
-    variable libraries
-    if {![file readable $path]} {
-        error "$path: $what netlist is missing"
-    }
-    set channel [open $path r]
-    set text [regsub -all {\n\+} [read $channel] { }]
-    close $channel
-
-    if {![regexp -line -nocase {^\.subckt\s+pa_stack\s+(.*)$} $text -> order]} {
-        error "$path: no .subckt pa_stack in the $what netlist"
-    }
-    set order [regexp -all -inline {\S+} $order]
-    if {[lsort [lsearch -all -inline -not -exact $order $optional]] ne [lsort $ports]} {
-        error "$path: pa_stack has ports '$order', not $ports"
-    }
-    set needed {}
-    foreach line [split $text \n] {
-        if {![regexp -nocase {^x} $line]} continue
-        set model [lindex [lsearch -all -inline -not [regexp -all -inline {\S+} $line] *=*] end]
-        if {![dict exists $libraries $model]} {
-            error "$path: no kit library is known for '$model'"
-        }
-        if {[dict get $libraries $model] ni $needed} {
-            lappend needed [dict get $libraries $model]
-        }
-    }
-    if {[llength $needed] == 0} {
+    lassign [acdeck::netlist $path pa_stack $ports $optional $what] order needed devices
+    if {$devices == 0} {
         error "$path: the $what netlist holds no devices"
     }
     return [list $order $needed]
@@ -86,59 +58,13 @@ proc cdrain::deck {path what order needed} {
 }
 
 proc cdrain::simulate {folder name text} {
-    global env
-    file mkdir $folder
-    file copy -force [file join $env(PDK_ROOT) $env(PDK) libs.tech ngspice .spiceinit] $folder
-    set channel [open [file join $folder $name.sp] w]
-    puts -nonewline $channel $text
-    close $channel
-
-    set log [file join $folder $name.log]
-    set start [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $name.sp >& $name.log} message]
-    cd $start
-    if {$status} {
-        if {[file readable $log]} {
-            set channel [open $log r]
-            set lines [lsearch -all -inline -not -regexp [split [read $channel] \n] {^\s*$}]
-            close $channel
-            set message [join [lmap line [lrange $lines end-2 end] {string trim $line}] "; "]
-        }
-        error "ngspice failed on [file join $folder $name.sp]: $message"
-    }
-    set channel [open $log r]
-    set output [read $channel]
-    close $channel
-    return [list $log $output]
+    return [acdeck::simulate $folder $name $text]
 }
 
 # RESULTS
 # Drain capacitance in farads of DP and DN from an ngspice log
 proc cdrain::parse {path output} {
-    set result [dict create]
-    set number 0
-    foreach line [split $output \n] {
-        incr number
-        if {[regexp -nocase {^\s*error\M} $line]} {
-            error "$path:$number: simulator error '[string trim $line]'"
-        }
-        if {![regexp {^cdrain\M} $line]} continue
-        if {![regexp {^cdrain\s+(DP|DN)\s+(\S+)\s*$} $line -> side value]
-                || ![string is double -strict $value] || $value <= 0} {
-            error "$path:$number: garbled result '$line'"
-        }
-        if {[dict exists $result $side]} {
-            error "$path:$number: a second result for $side"
-        }
-        dict set result $side $value
-    }
-    foreach side {DP DN} {
-        if {![dict exists $result $side]} {
-            error "$path: no result for $side"
-        }
-    }
-    return $result
+    return [acdeck::parse $path $output cdrain {DP DN}]
 }
 
 proc cdrain::larger {result} {

@@ -7,6 +7,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib dictfile.tcl]
 source [file join $here lib options.tcl]
+source [file join $here lib acdeck.tcl]
 
 namespace eval cac {
     variable frequency 2.4e9
@@ -14,44 +15,14 @@ namespace eval cac {
     variable driven {DP1 INP}
     variable bias {INP 0.5 INN 0.5 IBIAS 0.5 EN1 1.2 EN2 0 EN3 0 EN4 0 DP1 1.2 DN1 1.2 DP2 1.2
         DN2 1.2 DP3 1.2 DN3 1.2 DP4 1.2 DN4 1.2 VDD 1.2 VSS 0}
-    variable libraries {
-        sg13_lv_nmos {cornerMOSlv.lib mos_tt}
-        sg13_lv_pmos {cornerMOSlv.lib mos_tt}
-        cap_cmim {cornerCAP.lib cap_typ}
-        rppd {cornerRES.lib res_typ}
-    }
 }
 
 # NETLIST
 # Port order of the pa_core subcircuit and the kit libraries its instances need
 proc cac::netlist {path} {
     variable ports
-    variable libraries
-    if {![file readable $path]} {
-        error "$path: netlist is missing"
-    }
-    set channel [open $path r]
-    set text [regsub -all {\n\+} [read $channel] { }]
-    close $channel
-    if {![regexp -line -nocase {^\.subckt\s+pa_core\s+(.*)$} $text -> order]} {
-        error "$path: no .subckt pa_core"
-    }
-    set order [regexp -all -inline {\S+} $order]
-    if {[lsort [string toupper $order]] ne [lsort $ports]} {
-        error "$path: pa_core has ports '$order', not $ports"
-    }
-    set needed {}
-    foreach line [split $text \n] {
-        if {![regexp -nocase {^x} $line]} continue
-        set model [lindex [lsearch -all -inline -not [regexp -all -inline {\S+} $line] *=*] end]
-        if {![dict exists $libraries $model]} {
-            error "$path: no kit library is known for '$model'"
-        }
-        if {[dict get $libraries $model] ni $needed} {
-            lappend needed [dict get $libraries $model]
-        }
-    }
-    return [list [string toupper $order] $needed]
+    lassign [acdeck::netlist $path pa_core $ports {} extracted] order needed
+    return [list $order $needed]
 }
 
 # One .ac a driven port, each with the others AC-grounded
@@ -85,58 +56,11 @@ proc cac::deck {path order needed} {
     return "[join $lines \n]\n"
 }
 
-proc cac::simulate {folder name text} {
-    global env
-    set init [file join $env(PDK_ROOT) $env(PDK) libs.tech ngspice .spiceinit]
-    if {![file readable $init]} {
-        error "$init is missing"
-    }
-    file mkdir $folder
-    file copy -force $init $folder
-    set channel [open [file join $folder $name.sp] w]
-    puts -nonewline $channel $text
-    close $channel
-    set log [file join $folder $name.log]
-    set start [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $name.sp >& $name.log} message]
-    cd $start
-    if {$status} {
-        error "ngspice failed on [file join $folder $name.sp]: $message"
-    }
-    set channel [open $log r]
-    set output [read $channel]
-    close $channel
-    return [list $log $output]
-}
-
 # RESULTS
 # Capacitance in farads of each driven port from an ngspice log
 proc cac::parse {path output} {
     variable driven
-    set result [dict create]
-    set number 0
-    foreach line [split $output \n] {
-        incr number
-        if {[regexp -nocase {^\s*error\M} $line]} {
-            error "$path:$number: simulator error '[string trim $line]'"
-        }
-        if {![regexp {^cac\M} $line]} continue
-        if {![regexp {^cac\s+(\S+)\s+(\S+)\s*$} $line -> port value] || $port ni $driven
-                || ![string is double -strict $value] || $value <= 0} {
-            error "$path:$number: garbled result '$line'"
-        }
-        if {[dict exists $result $port]} {
-            error "$path:$number: a second result for $port"
-        }
-        dict set result $port $value
-    }
-    foreach port $driven {
-        if {![dict exists $result $port]} {
-            error "$path: no result for $port"
-        }
-    }
-    return $result
+    return [acdeck::parse $path $output cac $driven]
 }
 
 proc cac::report {names results} {
@@ -182,12 +106,11 @@ proc cac::main {arguments} {
     if {![info exists env(PDK_ROOT)]} {
         set env(PDK_ROOT) /opt/pdk
     }
-    set env(OMP_NUM_THREADS) 1
     set results {}
     set count 0
     foreach path $arguments {
         lassign [netlist $path] order needed
-        lassign [simulate $folder netlist[incr count] [deck $path $order $needed]] log output
+        lassign [acdeck::simulate $folder netlist[incr count] [deck $path $order $needed]] log output
         lappend results [parse $log $output]
     }
     puts [report $arguments $results]

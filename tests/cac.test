@@ -40,7 +40,7 @@ test cac-1.2 {the netlists in the other order give the difference with its sign 
 # BAD INPUT
 test cac-2.1 {a missing netlist fails with a message naming it} -body {
     lassign [cac tests/cases/no_such.spice] status output
-    list $status [string match "*tests/cases/no_such.spice: netlist is missing*" $output]
+    list $status [string match "*tests/cases/no_such.spice: extracted netlist is missing*" $output]
 } -result {1 1}
 
 test cac-2.2 {a pa_core without one of its ports fails} -body {

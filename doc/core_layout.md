@@ -6,7 +6,7 @@ The unit and the core are tiled by `layout/pa_unit.tcl` and `layout/pa_core.tcl`
 
 pa_stack sits at the origin, with its drain straps at the top edge and a Metal5 VSS band under its source strap. Around it:
 
-- **Bypass.** The cap_cmim plates of the centre-tap bypass stand in the fewest rows that fit under the stack, filled evenly (15 plates of 33.8 um in three rows of five). Top plates carry VDD on TopMetal1 and bottom plates VSS on Metal5, stacked down to Metal1 through Via1 to Via4 arrays under the whole plate; below Metal5 each level is two strips 0.6 um apart, since Metal1 to Metal4 wider than 30 um need slits (Slt.c). Each plate keeps its own metal, joined to its neighbours by bridges as wide as the plate across 3 um gaps, and the first row's bottom plates climb to the stack's Metal5 band.
+- **Bypass.** The cap_cmim plates of the centre-tap bypass stand in the fewest rows that fit under the stack, filled evenly (15 plates of 33.8 um in three rows of five). Top plates carry VDD on TopMetal1 and bottom plates VSS on Metal5, stacked down to Metal1: below Metal5 each level is two strips 0.6 um apart, since Metal1 to Metal4 wider than 30 um need slits (Slt.c), joined at each strip's centre by a 2 um square of cuts. The strips carry only their own charge. With whole via arrays under every plate (commit 3294e83) signoff's drc took 522 s and pex 283 s in CI, beside a `make rc-study` whose rc extraction ran past 28 minutes against 14 before; with the squares of cuts `signoff run --only drc,lvs,pex` on the working tree of the commit that drew them took 164 s for drc and 124 s for lvs and pex. Each plate keeps its own metal, joined to its neighbours by bridges as wide as the plate across 3 um gaps, and the first row's bottom plates climb to the stack's Metal5 band.
 - **Off-state grids.** One grid a side over its drain strap, two columns wide. Row 0 holds Ct (outer column) and Csh (inner column), the rows above hold the Cx units. The Cx top plates are one TopMetal1 sheet with the drain strap, their bottom plates one Metal5 sheet (X), each plate stacked down to Metal3 in two strips in the same way. Csh's top plate reaches the X sheet over the wider gap above it, through TopVia1 outside both MIMs. Plates join only across the gaps between neighbouring units. The drain strap reaches the first Cx row through two TopMetal1 columns 1.64 um apart, each under 30 um (Slt.c).
 - **Switches.** Both switches stand on the unit's axis, back to back, in rows of at most 170 fingers, turned so that the two VSS buses face a p+ tap strip between them. The off unit's primary current closes from one X sheet to the other through a few um of wiring. Each drain sheet joins every inner Cx plate through a 12 um Metal5 tab, since a link along the whole column would make plate and sheet one Metal5 plate wider than 35 um.
 - **Driver and X bias.** The two inverters, in their own ring, and the divider sit left of the P grid. EN comes down from the unit's top edge on Metal4. ENB rises to the switch gates along the top, CG drops on Metal3 to its bus. Its decoupling, NMOS tiles left of pa_stack under the INP crossing, joins the CG bus through a 12 um TopMetal1 link and pa_stack's ring through a Metal5 tie. The feed to XN crosses the unit on Metal4.
@@ -101,19 +101,19 @@ The first drawn core, tiled at commit f0aa96d's point, met every binding row but
 
 The present core draws the tool's design of `doc/sizing.md`: 108 fingers of 10 um a side, L1 1.26 nH, Ct of 9.2 um, twelve Cx units of 32.58 um and Csh of 16.1 um a side, a 5520 um switch in four rows of 138 fingers, 15 bypass plates of 33.8 um a unit and 36 damping tiles with 42 bars. It extracts to 7498 devices with capacitance, against 9117 for the core of dee9339, since the 1280 NMOS bypass fingers are gone.
 
-Figures of `signoff run signoff/pa_core.toml` on commit 4ff5ef9, the core extracted with capacitance:
+Figures of `.ci/run` on a clean clone of commit 3294e83, the filled core extracted with capacitance (4ff5ef9, before the fill, in brackets where they differ):
 
 | row | tt | ss_hot_low | ff_cold_high | limit |
 |---|---|---|---|---|
-| psat_4on | 21.69 dBm | 20.51 dBm | 22.56 dBm | at least 20 dBm |
-| de_4on | 35.0 % | 31.8 % | 37.0 % | at least 25 % |
+| psat_4on | 21.66 (21.69) dBm | 20.46 (20.51) dBm | 22.54 (22.56) dBm | at least 20 dBm |
+| de_4on | 34.6 (35.0) % | 31.4 (31.8) % | 36.6 (37.0) % | at least 25 % |
 | de_ratio_2on | 0.97 | 1.05 | 0.91 | at least 0.8 |
-| gain_change | 0.25 dB | 0.17 dB | 0.30 dB | at most 1 dB |
-| vds_peak_off (goal) | 1.393 V | 1.308 V | 1.496 V | at most 1.5 V |
-| vgd_peak_off (goal) | 1.388 V | 1.292 V | 1.492 V | at most 1.5 V |
-| vmim_peak (goal) | 2.42 V | 2.19 V | 2.67 V | at most 15 V |
+| gain_change | 0.23 (0.25) dB | 0.14 (0.17) dB | 0.31 (0.30) dB | at most 1 dB |
+| vds_peak_off (goal) | 1.393 V | 1.311 (1.308) V | 1.496 V | at most 1.5 V |
+| vgd_peak_off (goal) | 1.387 (1.388) V | 1.291 (1.292) V | 1.491 (1.492) V | at most 1.5 V |
+| vmim_peak (goal) | 2.41 (2.42) V | 2.19 V | 2.66 (2.67) V | at most 15 V |
 
-iq over the 30 mismatch samples at tt lies between 49.9 and 58.9 mA (at most 100 mA). The two-tone IM3 at tt is -22.0 dBc at the bench's drive, which lies 11 dB under psat_4on, not 6 dB (stretch row). With 1 or 3 units on the stress bench gives 1.778 V drain to source (1 on), 1.593 V drain to gate (3 on) and 1.761 V on the switch (1 on) at ff_cold_high, which stand in `signoff/pending` (case R3).
+In both runs iq over the 30 mismatch samples at tt lies between 49.9 and 58.9 mA (at most 100 mA), and the two-tone IM3 at tt is -22.0 dBc at the bench's drive, which lies 11 dB under psat_4on, not 6 dB (stretch row). With 1 or 3 units on, the stress bench on 3294e83 gives 1.775 V drain to source (1 on), 1.593 V drain to gate (3 on) and 1.746 V on the switch (1 on) at ff_cold_high (1.778, 1.593 and 1.761 V on 4ff5ef9), which stand in `signoff/pending` (case R3).
 
 ## Wire resistance
 
