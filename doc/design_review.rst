@@ -237,7 +237,8 @@ H1 to m6 from ``make sizing``, ``make study`` and ``make check-hand`` at commit 
      - The VSS port moved to the middle of two TopMetal2 buses with four taps a unit. On the core
        of dee9339 the loss was 2.3 dB at tt, of which the gate buses took 1.2 dB and VSS 0.6 dB,
        and on the core of commit 4ff5ef9 it is 1.59 dB and 7.3 points of drain efficiency at tt
-       (18.88 dBm and 24.9 % at ss_hot_low). A wider gate bus in pa_stack, fed from its middle,
+       (18.88 dBm and 24.9 % at ss_hot_low); on the filled core of commit e9fc12b 1.61 dB and 7.2
+       points (18.83 dBm and 24.6 % at ss_hot_low). A wider gate bus in pa_stack, fed from its middle,
        is not drawn yet.
      - ``make rc-study``, and runs with one net's pieces joined (``doc/core_layout.md``).
    * - L3

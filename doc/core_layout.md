@@ -101,7 +101,7 @@ The first drawn core, tiled at commit f0aa96d's point, met every binding row but
 
 The present core draws the tool's design of `doc/sizing.md`: 108 fingers of 10 um a side, L1 1.26 nH, Ct of 9.2 um, twelve Cx units of 32.58 um and Csh of 16.1 um a side, a 5520 um switch in four rows of 138 fingers, 15 bypass plates of 33.8 um a unit and 36 damping tiles with 42 bars. It extracts to 7498 devices with capacitance, against 9117 for the core of dee9339, since the 1280 NMOS bypass fingers are gone.
 
-Figures of `.ci/run` on a clean clone of commit 3294e83, the filled core extracted with capacitance (4ff5ef9, before the fill, in brackets where they differ):
+Figures of `.ci/run` on a clean clone of commit 3294e83, the filled core extracted with capacitance, which that of e9fc12b repeats value for value (4ff5ef9, before the fill, in brackets where they differ):
 
 | row | tt | ss_hot_low | ff_cold_high | limit |
 |---|---|---|---|---|
@@ -117,15 +117,17 @@ In both runs iq over the 30 mismatch samples at tt lies between 49.9 and 58.9 mA
 
 ## Wire resistance
 
-CI judges the core with capacitance only, because its rc extraction and transients do not fit the 60 minute budget (design review DR9). `make rc-study` runs the psat bench at tt and ss_hot_low on the core extracted with wire resistance. On commit 4ff5ef9 the rc extraction took 14 minutes and the two psat runs, in parallel, 15 minutes:
+CI judges the core with capacitance only, because its rc extraction and transients do not fit the 60 minute budget (design review DR9). `make rc-study` runs the psat bench at tt and ss_hot_low on the core extracted with wire resistance:
 
-| figure | tt | ss_hot_low |
-|---|---|---|
-| pout_4on_dbm | 20.10 dBm | 18.88 dBm |
-| de_4on_pct | 27.6 % | 24.9 % |
-| de_ratio_2on | 0.97 | 1.07 |
+| figure | 4ff5ef9, tt | 4ff5ef9, ss_hot_low | e9fc12b, tt | e9fc12b, ss_hot_low |
+|---|---|---|---|---|
+| pout_4on_dbm | 20.10 dBm | 18.88 dBm | 20.05 dBm | 18.83 dBm |
+| de_4on_pct | 27.6 % | 24.9 % | 27.3 % | 24.6 % |
+| de_ratio_2on | 0.97 | 1.07 | 0.98 | 1.08 |
+| rc extraction | 14 min | | 30.5 min | |
+| two psat runs, in parallel | 15 min | | 14 min | |
 
-Against the extraction with capacitance that is 1.59 dB and 7.3 points at tt, where the core of dee9339 lost 2.31 dB and 7.1 points (19.80 dBm and 23.4 % at tt, 18.40 dBm and 20.3 % at ss_hot_low).
+Commit e9fc12b is the filled core; its rc netlist holds 236943 resistors, 27951 capacitors and 7498 devices. The rc extraction doubled with the fill's bottom-plate strips and bus shield, which Magic meshes like any other wire, and for most of the run `.ci/run` ran beside it. Against the extraction with capacitance the rc core loses 1.61 dB and 7.2 points at tt on e9fc12b (1.59 dB and 7.3 points on 4ff5ef9), where the core of dee9339 lost 2.31 dB and 7.1 points (19.80 dBm and 23.4 % at tt, 18.40 dBm and 20.3 % at ss_hot_low).
 
 So psat_4on and de_4on are not met at ss_hot_low once the wiring's resistance is in, and both stand in `signoff/pending` with these figures (design review L2). To find where the power goes, the rc netlist of the tt run on commit 9168aa9 (before the NMOS decoupling) was simulated at 4 on (16 periods) with the pieces of one net at a time joined to its port:
 
