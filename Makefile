@@ -7,13 +7,14 @@ TCLSH ?= tclsh
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT = klayout -zz
 CONFIG = signoff/pa_core.toml
+UNIT_CONFIG = signoff/pa_unit.toml
 
 SIZING_SOURCES = design/pa_core.tcl sizing/size.tcl $(wildcard sizing/lib/*.tcl sizing/tech/*.tcl models/*)
 LAYOUT_SOURCES = $(wildcard layout/*.tcl layout/*.py layout/leaf/*.tcl)
 PARAMS = build/sizing/pa_core.params.tcl
 CORE_GDS = build/layout/pa_core.gds
 
-.PHONY: all build sizing layout views signoff rc-study study test check-cdrain check-mim check-plates check-hand tech cwire clean
+.PHONY: all build sizing layout views signoff rc-study study test check-cdrain check-plates check-hand tech cwire clean
 
 all: build signoff
 
@@ -47,8 +48,12 @@ views: build
 	cp build/netlist/pa_stack.spice build/netlist/pa_unit.spice build/netlist/pa_core.spice netlist/
 	cp build/lef/pa_core.lef views/
 
+# Both verdicts are printed, and a failure of either fails the target
 signoff:
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run $(UNIT_CONFIG) || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 # The psat bench at tt and ss_hot_low on the core extracted with wire resistance, which CI does not run
 rc-study: build
@@ -80,18 +85,12 @@ study: $(PARAMS)
 test: build
 	$(TCLSH) tests/all.tcl
 	$(MAKE) --no-print-directory check-cdrain
-	$(MAKE) --no-print-directory check-mim
 	$(MAKE) --no-print-directory check-plates
 	$(MAKE) --no-print-directory check-hand
 
 check-cdrain:
-	signoff extract $(CONFIG) pa_stack
+	signoff extract $(UNIT_CONFIG) pa_stack
 	$(TCLSH) sizing/check_cdrain.tcl
-
-# signoff's drc counts pa_unit's MIM on its own and again in pa_core, so the core's own total
-# stands in for MIM.gR.
-check-mim: $(CORE_GDS)
-	$(KLAYOUT) -r layout/mim_area.py -rd gds=$(CORE_GDS) -rd pdk_root=$(PDK_ROOT)
 
 # The kit's Slt.i passes a plate over 35 um x 35 um that has no slits at all, and a MIM may carry
 # none, so metal plates stay within 35 um and MIM plates within 33.8 um.
@@ -107,7 +106,7 @@ tech:
 	$(TCLSH) sizing/tech/characterise.tcl
 
 cwire:
-	signoff extract $(CONFIG) pa_stack
+	signoff extract $(UNIT_CONFIG) pa_stack
 	$(TCLSH) sizing/cwire.tcl build/extracted/pa_stack.spice
 
 clean:

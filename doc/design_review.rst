@@ -9,7 +9,7 @@ first reading, rows R1 to R3 from a second reading of the plan, which was checke
 where a block of ours already existed, rows G1 to G5 from the review of the gain-change map
 and of the switch measurement, rows L1 to L3 from the first layout of the whole core, and rows
 H1, H2, H5, m1, m2 and m6 from the review of the repaired core plan (its other rows come with the
-wiring and stress work).
+wiring and stress work), and rows K1 to K3 from the review of the core with its cap_cmim bypass.
 Schematic figures in the last column come from the runs of ``signoff sim`` and
 ``make check-hand`` on commit f0aa96d that ``doc/combiner_study.md`` records, and those of rows
 H1 to m6 from ``make sizing``, ``make study`` and ``make check-hand`` at commit 27e4c74, which
@@ -222,10 +222,8 @@ H1 to m6 from ``make sizing``, ``make study`` and ``make check-hand`` at commit 
        bars. The kit's model is quasi-static, so the benches see neither. In an off unit CG sits
        at VSS, where the NMOS keeps about an eighth of its capacitance and the driver's
        inverter holds the node.
-     - signoff's drc on the three cells but for MIM.gR, which signoff counts over pa_unit and
-       pa_core placed side by side (a ``tool:`` row of ``signoff/pending``). ``make check-mim``
-       holds pa_core's own MIM to the kit's figure (``tests/layout.test`` layout-8.1 to 8.7
-       test it against the hand sum of the plates). The .ac of each array's netlist line against the
+     - signoff's drc on the three cells, MIM.gR judged on pa_core alone since row K1. The .ac of
+       each array's netlist line against the
        tool's capacitance (``tests/combiner.test`` decap-1.1), and the kit figures from
        ``sizing/tech/moscap.sp`` at the three CI corners.
    * - L2
@@ -267,8 +265,9 @@ H1 to m6 from ``make sizing``, ``make study`` and ``make check-hand`` at commit 
        (a garbled or missing cx entry of the table stops the tool and writes nothing). ``tests/tech.test`` cx-2.1
        (the NMOS table against an .ac of a 227-finger device, 0.33 %) and cx-3.1, cx-3.2 (channel
        resistance against hand figures). ``make study`` on the schematic at the three CI corners.
-       Drawn at commit 5fb1682: ``make check-mim`` measures 173196 um2 in 172 plates of pa_core's
-       GDS, and signoff's spec rows on the extracted core are in ``doc/core_layout.md``.
+       Drawn at commit 5fb1682, pa_core holds 173196 um2 in 172 plates, and signoff's drc of the
+       core alone passes MIM.gR (row K1). signoff's spec rows on the extracted core are in
+       ``doc/core_layout.md``.
    * - H2
      - The off cascode's gate sits at VSS, so with 3 units on its drain-to-gate voltage reaches the
        centre tap plus the off swing, and an EN step from 4 to 1 on takes VDD up through the feed.
@@ -305,11 +304,8 @@ H1 to m6 from ``make sizing``, ``make study`` and ``make check-hand`` at commit 
      - signoff's drc holds pa_core and pa_unit in one layout, about 218500 um2 of MIM with the
        bypass back, so MIM.gR stays a tool row.
      - minor
-     - The row stays ``tool:`` as long as signoff places the cells side by side, and
-       ``make check-mim`` holds pa_core alone to the kit's area.
-     - ``make check-mim`` in ``make test``: 173196 um2 in 172 plates on the core of commit
-       5fb1682, where signoff's drc counts 216495 um2 over 215 plates.
-       ``tests/layout.test`` layout-8.1 to 8.7.
+     - Replaced by row K1. The ``tool:`` row, ``make check-mim`` and its tests are gone.
+     - Row K1.
    * - m2
      - The ripple figures were low: 40 pF at 4.8 GHz is 0.83 ohm, 55 mV at 66 mA.
      - minor
@@ -328,4 +324,37 @@ H1 to m6 from ``make sizing``, ``make study`` and ``make check-hand`` at commit 
      - ``tests/combiner.test`` decap-1.1 (.ac of the cascode-gate line against the tool's
        capacitance), and ``tests/sizing.test`` mim-1.5 (the cap_cmim lines of the written netlists
        sum to the tool's MIM figure, and none sits on the cascode gate).
-
+   * - K1
+     - The ``tool:`` row on MIM.gR was not the tool's. A copy of ``signoff/pa_core.toml`` that
+       lists only pa_core passes MIM.gR (173196 um2), so the row came from three levels in one
+       configuration, and ``make check-mim`` stood in for a check that signoff makes.
+     - medium
+     - One configuration a level. ``signoff/pa_core.toml`` holds the core alone with its benches,
+       goals, faults and rebuilt views, and its lvs takes the subcircuits of pa_unit and pa_stack
+       from the schematic files that it lists. ``signoff/pa_unit.toml`` holds pa_stack and pa_unit
+       (drc, lvs, pex, lef) and the unit bench, whose con_ratio row holds each drain's on-state
+       capacitance of the extracted unit within the tool's Con spread of x 0.88 to x 1.12, since
+       signoff runs no analog configuration without a binding row. ``make`` runs both. The
+       ``tool:`` row, ``make check-mim``, ``layout/mim_area.py`` and tests layout-8.1 to 8.8 are
+       gone.
+     - The core's drc in CI, MIM.gR included (``signoff run signoff/pa_core.toml``), and
+       ``signoff run signoff/pa_unit.toml``. ``tests/combiner.test`` combiner-3.2 holds the unit
+       bench on the wired schematic at tt to an independent .ac deck of the same unit (5.529 pF
+       and 0.911 mS a drain, within 0.5 %), and combiner-3.3 stops it without the tool's Con.
+   * - K2
+     - The rc netlist of the filled core holds 236943 resistors with Magic's extresist tolerance
+       at 1e-6 and at 1, so no extraction setting shortens it. The bottom-plate strips and the
+       bus shield drawn for density doubled the rc extraction (14 to 30.5 minutes).
+     - serious
+     - Shapes drawn for density are as few and as coarse as the rules allow, and the rc
+       extraction time is reported with every layout change.
+     - Not built yet. The strips and the shield stand as drawn at commit e9fc12b, and
+       ``plan:review:K2`` in ``signoff/pending`` stands for the row. The rc extraction times
+       of 4ff5ef9 and e9fc12b are in ``doc/core_layout.md``.
+   * - K3
+     - The core takes 99.1 % of the kit's MIM figure a chip, so the next release's interpolator
+       and the rest of the transmit chain have almost none.
+     - medium
+     - The next release's blocks use no MIM, or the PA gives some back. The tool reports what a
+       design leaves as mim_left_um2 (``doc/sizing.md``).
+     - ``tests/sizing.test`` mim-1.6 (mim_left_um2 and mim_core_um2 sum to the kit's 174800 um2).

@@ -120,6 +120,7 @@ proc size_core {state strict} {
     set budget [dict get $state kit mim gr_max_um2]
     set total [expr {[dict get $sizes bypass_mim_um2] + [dict get $sizes branch_mim_um2]}]
     dict set state sizes mim_core_um2 $total
+    dict set state sizes mim_left_um2 [expr {$budget - $total}]
     set misses [dict replace [dict get $state search figures misses] mim [expr {max(0.0, $total - $budget) / $budget}]]
     set mim [dict create bypass_um2 [dict get $sizes bypass_mim_um2] branch_um2 [dict get $sizes branch_mim_um2] \
         budget_um2 $budget]

@@ -205,6 +205,15 @@ test combiner-2.3 {at the midway series capacitance the tool's prediction is wit
 # ON-STATE DRAIN ADMITTANCE
 # One unit on, driven differentially with 1 V between DP and DN, as the primary drives it. The
 # wired unit carries the drain and X wiring that the tool's admittance holds.
+set drain_on [simulate drain_on [join [list \
+    [includes wired/netlist/pa_stack.spice wired/netlist/pa_unit.spice] \
+    "xu inp inn dp dn en vdd 0 pa_unit" "vdd vdd 0 {vdd}" "ven en 0 {vdd}" \
+    "vinp inp 0 [dict get $params corners tt vbias_v]" "vinn inn 0 [dict get $params corners tt vbias_v]" \
+    "vdp dp 0 dc {vdd} ac 0.5" "vdn dn 0 dc {vdd} ac 0.5 180" "vfc fc 0 {fcarrier}" \
+    ".control" "op" "setplot const" "let f0 = op1.fc" "ac lin 1 \$&f0 \$&f0" \
+    "let y = -i(vdp) / (v(dp) - v(dn))" "let g = real(y)" "let b = imag(y)" \
+    "echo \"g = \$&g\"" "echo \"b = \$&b\"" ".endc"] \n]]
+
 test combiner-3.1 {the tool's on-state drain admittance matches an .ac of the unit, real and imaginary parts within 5 %} -body {
     set width [dict get $params m2_w_um]
     set drain [dict create \
@@ -223,15 +232,7 @@ test combiner-3.1 {the tool's on-state drain admittance matches an .ac of the un
     set w [expr {2.0 * acos(-1) * [dict get $design fcarrier_hz]}]
     set predicted [combiner::drain_admittance $w $drain 1 1.0]
 
-    set vbias [dict get $params corners tt vbias_v]
-    set result [simulate drain_on [join [list \
-        [includes wired/netlist/pa_stack.spice wired/netlist/pa_unit.spice] \
-        "xu inp inn dp dn en vdd 0 pa_unit" "vdd vdd 0 {vdd}" "ven en 0 {vdd}" \
-        "vinp inp 0 $vbias" "vinn inn 0 $vbias" "vdp dp 0 dc {vdd} ac 0.5" "vdn dn 0 dc {vdd} ac 0.5 180" \
-        "vfc fc 0 {fcarrier}" \
-        ".control" "op" "setplot const" "let f0 = op1.fc" "ac lin 1 \$&f0 \$&f0" \
-        "let y = -i(vdp) / (v(dp) - v(dn))" "let g = real(y)" "let b = imag(y)" \
-        "echo \"g = \$&g\"" "echo \"b = \$&b\"" ".endc"] \n]]
+    set result $drain_on
     if {[dict exists $result error]} {
         error [dict get $result error]
     }
@@ -241,6 +242,36 @@ test combiner-3.1 {the tool's on-state drain admittance matches an .ac of the un
 } -cleanup {
     puts "combiner-3.1: simulated [dict get $result g] [dict get $result b] S, tool [cx::re $predicted] [cx::im $predicted] S"
 } -result {1 1}
+
+# The unit bench of signoff/pa_unit.toml on the same wired unit, with its design.param lines
+# taken from the test's own sizing, or left out
+proc unit_bench {name {param design.param}} {
+    global sized
+    set lines [lrange [split [read_text benches/unit.sp] \n] 1 end]
+    set text [string map [list "\$ROOT/build/sizing/design.param" [file join $sized sizing $param]] \
+        [join $lines \n]]
+    regsub -line {^\.end$} $text {} text
+    simulate $name "[includes wired/netlist/pa_stack.spice wired/netlist/pa_unit.spice]\n$text"
+}
+
+test combiner-3.2 {the unit bench gives per drain twice the differential admittance of the deck above} -body {
+    set bench [unit_bench unit_bench]
+    if {[dict exists $bench error]} {
+        error [dict get $bench error]
+    }
+    set w [expr {2.0 * acos(-1) * [dict get $design fcarrier_hz]}]
+    set con [expr {2.0 * [dict get $drain_on b] / $w * 1e12}]
+    set gon [expr {2.0 * [dict get $drain_on g] * 1e3}]
+    list [expr {abs([dict get $bench con_pf] / $con - 1.0) < 0.01}] \
+        [expr {abs([dict get $bench gon_ms] / $gon - 1.0) < 0.02}] \
+        [expr {abs([dict get $bench con_ratio] * [dict get $params con_pf] / [dict get $bench con_pf] - 1.0) < 1e-4}]
+} -cleanup {
+    puts "combiner-3.2: bench [dict get $bench con_pf] pF [dict get $bench gon_ms] mS, deck $con pF $gon mS"
+} -result {1 1 1}
+
+test combiner-3.3 {the unit bench without the tool's Con stops with an error} -body {
+    dict exists [unit_bench unit_bench_no_param no_such.param] error
+} -result 1
 
 # STATE TABLE
 proc unit_op {enable} {

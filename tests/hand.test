@@ -270,7 +270,7 @@ proc verdict_with {simulated lines} {
 
 test hand-6.1 {a figure past its bound and listed is a listed miss, and the check passes} -body {
     verdict_with [dict replace [measured] ripple_ct_mv 26.1] {
-        "pa_core:drc:*/MIM.gR   tool: another check's row"
+        "plan:view:symbol       another check's row"
         "plan:hand:ripple_ct_mv the prediction runs high"}
 } -result {1 {} ripple_ct_mv {}}
 

@@ -376,6 +376,10 @@ test mim-1.2 {the committed design sized just inside the kit's area, and one wit
         [string match "*kit's recommended area (MIM.gR)*um2 past the*" [lindex $past 1]]
 } -result {0 1 1 1}
 
+test mim-1.6 {the MIM a design leaves is the kit's area less the core's sum, within the file's six digits} -body {
+    expr {abs([dict get $base_params mim_left_um2] + [dict get $base_params mim_core_um2] - 174800.0) < 1.0}
+} -result 1
+
 test mim-1.3 {every plate of the core is at most the kit's 33.8 um} -body {
     set sides [list [dict get $base_params bypass_mim_side_um] [dict get $base_params ct_side_um] \
         [dict get $base_params csh_side_um]]

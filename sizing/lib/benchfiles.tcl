@@ -58,6 +58,10 @@ proc benchfiles::design_param {sizes design header} {
         ".param rfeed = [dict get $design rfeed_ohm]" \
         ".param ibias = [format %.6g [expr {[dict get $sizes ibias_ua] * 1e-6}]]" \
         ".param cblock = [format %.6g [expr {[dict get $design cblock_pf] * 1e-12}]]" \
+        ".param con_design = [format %.6g [expr {[dict get $sizes con_pf] * 1e-12}]]" \
+        ".param rep_w = [format %.6g [expr {[dict get $sizes rep_w_um] * 1e-6}]]" \
+        ".param rep_l = [format %.6g [expr {[dict get $sizes l_um] * 1e-6}]]" \
+        ".param rep_nf = [dict get $sizes rep_nf]" \
         ""] \n]
 }
 

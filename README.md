@@ -23,6 +23,21 @@ wider than 35 um (`make check-plates`). `make build` fills the core with the kit
 filler, and signoff runs its drc with the density rules (`doc/core_layout.md`). The benches in
 `benches/` run on the core extracted with capacitance, at the three CI corners.
 
+Two configurations sign off the design, one a level, and `make` runs both:
+
+| configuration | cells | checks |
+|---|---|---|
+| `signoff/pa_unit.toml` | pa_stack, pa_unit | drc, lvs, pex, lef, the unit bench (drain capacitance against the tool's Con) |
+| `signoff/pa_core.toml` | pa_core | lock, drc with density, lvs, pex, lef, every row of the specification, goals, faults, rebuilt views |
+
+The core's drc judges MIM.gR on the core alone. Its lvs takes the subcircuits of pa_unit and
+pa_stack from the schematic files that the core lists, so they are matched device by device.
+
+The core's verdict can read SIGNOFF PASS while the core is judged with capacitance only. With the
+wiring's resistance extracted, psat_4on and de_4on miss at ss_hot_low, and those rows stand in
+`signoff/pending` as `plan:rc:psat_4on`, `plan:rc:de_4on` and `plan:budget:psat_ss_hot_low`. Until
+they go, a PASS of the core is not a sign-off of the core with its wiring resistance.
+
 The sizing equations are in `doc/sizing.md`, the schematic study in `doc/combiner_study.md`.
 Everything the specification asks for that is not built or not met yet is a row of
 `signoff/pending`, and design faults and their cover are in `doc/design_review.rst`.
@@ -57,8 +72,8 @@ everything that failed is on the pending list. The kit is found under `PDK_ROOT`
 On a fresh machine, from the project root:
 
 ```
-make        # size, write netlists, draw the layout, run signoff and print its verdict
-make test   # the tcltest suites, the drain-capacitance, MIM and plate checks of the drawn core, the hand check
+make        # size, write netlists, draw the layout, run signoff on both configurations and print the verdicts
+make test   # the tcltest suites, the drain-capacitance and plate checks of the drawn core, the hand check
 ```
 
 `make views` copies the built netlists and LEF into `netlist/` and `views/`, which signoff holds
@@ -72,7 +87,5 @@ thin-oxide switch, the NMOS Cx and the gate-capacitance grids) and `sizing/tech/
 `make check-cdrain` compares the schematic stack's drain capacitance plus Cwire with the extracted
 stack, `make check-hand` runs the tool's hand-check decks against its predictions (a figure past
 its bound must be listed in `signoff/pending`), and `make cwire` prints the sum of the wiring
-capacitors on the drains of the extracted `pa_stack`. `make check-mim` holds the MIM area of
-`pa_core` alone to the kit's 174800 um2, since signoff's drc counts `pa_unit` beside it, and
-`make check-plates` measures every metal plate of `pa_core` against 35 um and every
+capacitors on the drains of the extracted `pa_stack`. `make check-plates` measures every metal plate of `pa_core` against 35 um and every
 MIM against 33.8 um a side, since the kit's density deck does not flag a plate with no slit.

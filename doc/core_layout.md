@@ -95,6 +95,24 @@ The Cx plates' Metal3 and Metal4 give XP 130.1 fF more wiring. By hand, with the
 - The LEF is written with `-hide`, which covers the core in one obstruction a layer.
 - The taps of each NMOS capacitor tile join a Metal1 strap along its left side, which the tiler runs down to the ring. With taps that met only through the substrate, signoff's lvs took 1028 s instead of 156 s, since every such tap is a net of its own that it traces through the whole layout.
 
+## Sign-off
+
+Each level has its own configuration, and `make` runs both. `signoff/pa_unit.toml` judges pa_stack and pa_unit (drc, lvs, pex, lef and the unit bench). `signoff/pa_core.toml` judges the core alone, so its drc counts only the core's MIM against MIM.gR, and its lvs reads the subcircuits of pa_unit and pa_stack from the schematic files that it lists and matches them device by device.
+
+The core's verdict can read SIGNOFF PASS while the core is judged with capacitance only. With the wiring's resistance extracted, psat_4on and de_4on miss at ss_hot_low (Wire resistance, below), and they stand in `signoff/pending` as plan rows, not as rows of the core's configuration. Until those rows go, a PASS of the core does not cover its wiring resistance.
+
+signoff runs no analog configuration without a binding row, so the leaves carry a bench of their own. `benches/unit.sp` drives the drains of the extracted unit differentially at the carrier, with the gates at the voltage of a copy of the core's bias replica, and gives each drain's admittance with the unit on and off. Its row con_ratio holds the on-state capacitance within the Con spread over which the tool holds the gain change (x 0.88 to x 1.12). `signoff run signoff/pa_unit.toml` on the working tree of the change that split the configurations:
+
+| figure | tt | ss_hot_low | ff_cold_high |
+|---|---|---|---|
+| con_ratio (0.88 to 1.12) | 1.033 | 1.064 | 1.000 |
+| on-state capacitance a drain | 5.724 pF | 5.895 pF | 5.542 pF |
+| on-state conductance a drain | 0.706 mS | 0.748 mS | 0.578 mS |
+| off-state series capacitance a drain | 20.70 pF | 22.64 pF | 18.76 pF |
+| off-state series resistance a drain | 0.098 ohm | 0.123 ohm | 0.083 ohm |
+
+The tool's Con is 5.540 pF. On the wired schematic at tt the bench gives 5.529 pF and 0.911 mS, so the extracted unit adds 0.19 pF a drain over the tool's Cwire and has 23 % less on-state conductance than the wired schematic, which is not explained yet.
+
 ## Design point and results
 
 The first drawn core, tiled at commit f0aa96d's point, met every binding row but two after extraction: at ss_hot_low psat_4on gave 19.86 dBm and de_4on 24.6 %. Its drains carried more wiring than the tool's Cwire (1377.5 fF against 500 fF), most of it through the switch's drain sheet at X, so the tool now takes the wiring at the drain and at X apart (`cwire_ff`, `xwire_ff` in `design/pa_core.tcl`) and shrinks Csh by the wiring at X. The core of commit dee9339 (NMOS bypass, eight Cx units of 47.1 um a side) held every binding row, but its MIM plates were wider than 35 um (design review H5) and its centre tap had no cap_cmim.

@@ -169,6 +169,11 @@ slits. The tool sums the MIM of the core as drawn, four units of bypass plates a
 a message that names the bypass and branch areas and the shortfall, and writes nothing, when no
 network fits.
 
+The core takes nearly all of the kit's figure, and the rest of the transmit chain, the phase
+interpolator of the next release among it, must share what is left. The parameter file gives it as
+mim_left_um2, 1604 um2 for the committed design (`make sizing` at the commit that added the key),
+so the next release's blocks use no MIM unless the PA gives some back (design review K3).
+
 The tool sizes the off-state branch with both Cx devices. The one that the design file names
 (cx_device) is sized with every bound and the MIM area, and the other without the MIM bound, to
 show what it would need. Both go into the parameter file under `designs`. `make sizing` at commit
