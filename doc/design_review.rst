@@ -337,10 +337,11 @@ H1 to m6 from ``make sizing``, ``make study`` and ``make check-hand`` at commit 
        signoff runs no analog configuration without a binding row. ``make`` runs both. The
        ``tool:`` row, ``make check-mim``, ``layout/mim_area.py`` and tests layout-8.1 to 8.8 are
        gone.
-     - The core's drc in CI, MIM.gR included (``signoff run signoff/pa_core.toml``), and
-       ``signoff run signoff/pa_unit.toml``. ``tests/combiner.test`` combiner-3.2 holds the unit
-       bench on the wired schematic at tt to an independent .ac deck of the same unit (5.529 pF
-       and 0.911 mS a drain, within 0.5 %), and combiner-3.3 stops it without the tool's Con.
+     - The core's drc in CI, MIM.gR included, and ``signoff run signoff/pa_unit.toml``: both
+       read SIGNOFF PASS in ``.ci/run`` on a clean clone of commit 87ddf60.
+       ``tests/combiner.test`` combiner-3.2 holds the unit bench on the wired schematic at tt to
+       an independent .ac deck of the same unit (5.529 pF and 0.911 mS a drain, within 0.5 %),
+       and combiner-3.3 stops it without the tool's Con.
    * - K2
      - The rc netlist of the filled core holds 236943 resistors with Magic's extresist tolerance
        at 1e-6 and at 1, so no extraction setting shortens it. The bottom-plate strips and the

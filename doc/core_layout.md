@@ -101,7 +101,7 @@ Each level has its own configuration, and `make` runs both. `signoff/pa_unit.tom
 
 The core's verdict can read SIGNOFF PASS while the core is judged with capacitance only. With the wiring's resistance extracted, psat_4on and de_4on miss at ss_hot_low (Wire resistance, below), and they stand in `signoff/pending` as plan rows, not as rows of the core's configuration. Until those rows go, a PASS of the core does not cover its wiring resistance.
 
-signoff runs no analog configuration without a binding row, so the leaves carry a bench of their own. `benches/unit.sp` drives the drains of the extracted unit differentially at the carrier, with the gates at the voltage of a copy of the core's bias replica, and gives each drain's admittance with the unit on and off. Its row con_ratio holds the on-state capacitance within the Con spread over which the tool holds the gain change (x 0.88 to x 1.12). `signoff run signoff/pa_unit.toml` on the working tree of the change that split the configurations:
+signoff runs no analog configuration without a binding row, so the leaves carry a bench of their own. `benches/unit.sp` drives the drains of the extracted unit differentially at the carrier, with the gates at the voltage of a copy of the core's bias replica, and gives each drain's admittance with the unit on and off. Its row con_ratio holds the on-state capacitance within the Con spread over which the tool holds the gain change (x 0.88 to x 1.12). `.ci/run` on a clean clone of commit 87ddf60:
 
 | figure | tt | ss_hot_low | ff_cold_high |
 |---|---|---|---|
@@ -119,7 +119,7 @@ The first drawn core, tiled at commit f0aa96d's point, met every binding row but
 
 The present core draws the tool's design of `doc/sizing.md`: 108 fingers of 10 um a side, L1 1.26 nH, Ct of 9.2 um, twelve Cx units of 32.58 um and Csh of 16.1 um a side, a 5520 um switch in four rows of 138 fingers, 15 bypass plates of 33.8 um a unit and 36 damping tiles with 42 bars. It extracts to 7498 devices with capacitance, against 9117 for the core of dee9339, since the 1280 NMOS bypass fingers are gone.
 
-Figures of `.ci/run` on a clean clone of commit 3294e83, the filled core extracted with capacitance, which that of e9fc12b repeats value for value (4ff5ef9, before the fill, in brackets where they differ):
+Figures of `.ci/run` on a clean clone of commit 3294e83, the filled core extracted with capacitance, which those of e9fc12b and 87ddf60 repeat value for value (4ff5ef9, before the fill, in brackets where they differ):
 
 | row | tt | ss_hot_low | ff_cold_high | limit |
 |---|---|---|---|---|

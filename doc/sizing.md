@@ -171,7 +171,7 @@ network fits.
 
 The core takes nearly all of the kit's figure, and the rest of the transmit chain, the phase
 interpolator of the next release among it, must share what is left. The parameter file gives it as
-mim_left_um2, 1604 um2 for the committed design (`make sizing` at the commit that added the key),
+mim_left_um2, 1604 um2 for the committed design (`make sizing` at commit 87ddf60),
 so the next release's blocks use no MIM unless the PA gives some back (design review K3).
 
 The tool sizes the off-state branch with both Cx devices. The one that the design file names
