@@ -243,6 +243,16 @@ test combiner-3.1 {the tool's on-state drain admittance matches an .ac of the un
     puts "combiner-3.1: simulated [dict get $result g] [dict get $result b] S, tool [cx::re $predicted] [cx::im $predicted] S"
 } -result {1 1}
 
+# The leaves' configuration carries its own copy of the specification's corners
+proc corner_blocks {path} {
+    regexp -all -inline {\[\[corner\]\]\n(?:[^\n]+\n)+} [read_text $path]
+}
+
+test combiner-3.4 {signoff/pa_unit.toml has the corners of signoff/pa_core.limits.toml} -body {
+    set blocks [corner_blocks signoff/pa_core.limits.toml]
+    list [llength $blocks] [expr {$blocks eq [corner_blocks signoff/pa_unit.toml]}]
+} -result {3 1}
+
 # The unit bench of signoff/pa_unit.toml on the same wired unit, with its design.param lines
 # taken from the test's own sizing, or left out
 proc unit_bench {name {param design.param}} {
