@@ -14,7 +14,7 @@ LAYOUT_SOURCES = $(wildcard layout/*.tcl layout/*.py layout/leaf/*.tcl)
 PARAMS = build/sizing/pa_core.params.tcl
 CORE_GDS = build/layout/pa_core.gds
 
-.PHONY: all build sizing layout views signoff rc-study study test check-cdrain check-plates check-hand tech cwire clean
+.PHONY: all build sizing layout views signoff rc-study rc-nets study test check-cdrain check-plates check-hand tech cwire clean
 
 all: build signoff
 
@@ -41,6 +41,7 @@ build/layout/pa_core.gds: build/layout/pa_unit.gds
 	$(KLAYOUT) -r layout/extblock.py -rd gds=$@
 	$(KLAYOUT) -r layout/labels.py -rd gds=$@ -rd labels=build/layout/pa_core.labels.txt
 	$(KLAYOUT) -r layout/fill.py -rd gds=$@ -rd keepout=build/layout/pa_core.keepout.txt $@
+	$(TCLSH) sizing/gatepath.tcl build/layout/pa_core.gatepath.tcl
 
 # Committed copies of the built netlists and LEF, held equal by signoff's rebuilt check
 views: build
@@ -56,10 +57,38 @@ signoff:
 	exit $$status
 
 # The psat bench at tt and ss_hot_low on the core extracted with wire resistance, which CI does not run
+# Every row of the core at the three corners on its rc extraction, which CI cannot hold: one
+# extraction for all benches but the two-tone one, whose row the run then lists as failed.
 rc-study: build
 	mkdir -p build/study
-	sed 's/^parasitics = "c"$$/parasitics = "rc"/' $(CONFIG) > build/study/pa_core_rc.toml
-	signoff sim build/study/pa_core_rc.toml psat --corner tt,ss_hot_low --out build/study/rc
+	$(TCLSH) sizing/rc_config.tcl $(CONFIG) twotone > build/study/pa_core_rc.toml
+	signoff run build/study/pa_core_rc.toml --only lvs,pex,spec,goals -v > build/study/rc.txt 2>&1; \
+		tail -n 40 build/study/rc.txt
+
+# After rc-study: the psat bench at tt on its rc netlist with the pieces of one group of nets
+# joined to their ports, for what each group's wiring resistance costs, and the gate path's
+# resistance from the input impedance with and without the INP and INN pieces
+RC_RUN = build/signoff/pa_core_rc/spec/psat/tt
+RC_GROUPS = gates:INP,INN vss:VSS drains:DP1,DN1,DP2,DN2,DP3,DN3,DP4,DN4
+rc-nets:
+	test -f $(RC_RUN)/cells.spice
+	rm -rf build/study/rc_nets
+	for group in $(RC_GROUPS) rc_z: gates_z:INP,INN; do \
+		name=$${group%%:*}; nets=$$(echo $${group#*:} | tr , ' '); dir=build/study/rc_nets/$$name; \
+		mkdir -p $$dir; \
+		if [ -n "$$nets" ]; then $(TCLSH) sizing/join_pieces.tcl $(RC_RUN)/cells.spice $$nets > $$dir/cells.spice \
+			|| exit 1; else cp $(RC_RUN)/cells.spice $$dir/; fi; \
+		case $$name in \
+		*_z) sed -n '1,/^\.include cells\.spice$$/p' $(RC_RUN)/run.sp > $$dir/run.sp; \
+			sed "1d; s#\$$ROOT#$(CURDIR)#" benches/study/gate_z.sp >> $$dir/run.sp;; \
+		*) cp $(RC_RUN)/run.sp $$dir/;; \
+		esac; \
+	done
+	for dir in build/study/rc_nets/*; do \
+		(cd $$dir && SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/pa_core_rc/spice OMP_NUM_THREADS=1 \
+			ngspice -b run.sp > run.log 2>&1) & \
+	done; wait
+	grep -H "pout_4on_dbm\|de_4on_pct\|zin_re_ohm" build/study/rc_nets/*/run.log
 
 # The design on its schematic with the drawn wiring as capacitors, at the three CI corners, and
 # psat at tt with four times the bypass plates, for what the ripple costs. The bypass study takes

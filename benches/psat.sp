@@ -1,7 +1,9 @@
 PA core at the saturating drive, 4 and 2 units on
 * The combiner, the supply feed and the driver are bench elements. Units go off from the top
 * (EN4 first), so with 2 on, units 3 and 4 are the off ones. Every run has a fixed step of a
-* 64th of the carrier period and stops after 16 periods; the last two are kept and measured.
+* 64th of the carrier period and stops after 24 periods; the last two are kept and measured.
+* The supply current rings at about an eighth of the carrier for the first 20 periods (doc/core_layout.md,
+* Settling), so isup_change_pct compares the mean supply current of the last two periods.
 * Output power is the carrier's Fourier term of v(out) over those two periods.
 * The switch current of an on unit is not measured, since an extracted netlist cannot name the
 * device. Its lowest X node stands for it: the switch conducts once X falls about a threshold below VSS.
@@ -46,7 +48,7 @@ let r0 = op1.rl
 let vs = op1.sup
 let period = 1 / f0
 let tstep = period / 64
-let tstop = 16 * period
+let tstop = 24 * period
 let tstart = tstop - 2 * period
 let tmid = tstop - period
 
@@ -62,6 +64,9 @@ let vout1 = sqrt(cosine[last] * cosine[last] + sine[last] * sine[last]) / period
 let pout = vout1 * vout1 / (2 * r0)
 let pout_dbm = 10 * log10(pout * 1000)
 meas tran isup avg i(vsup) from=$&tstart to=$&tstop
+meas tran isup_early avg i(vsup) from=$&tstart to=$&tmid
+meas tran isup_late avg i(vsup) from=$&tmid to=$&tstop
+let isup_change = 100 * abs(isup_late / isup_early - 1)
 let de = 100 * pout / (-isup * vs)
 meas tran vrms_early rms v(out) from=$&tstart to=$&tmid
 meas tran vrms_late rms v(out) from=$&tmid to=$&tstop
@@ -85,6 +90,7 @@ let all_switch = max(max(vsw1, vsw2), max(vsw3, vsw4))
 echo "pout_4on_dbm = $&pout_dbm"
 echo "de_4on_pct = $&de"
 echo "settle_db = $&settle"
+echo "isup_change_pct = $&isup_change"
 echo "vmim_peak_v = $&mim"
 echo "vds_peak_all_v = $&all_vds"
 echo "vgd_peak_all_v = $&all_vgd"
@@ -114,6 +120,9 @@ let vout1 = sqrt(cosine[last] * cosine[last] + sine[last] * sine[last]) / period
 let pout = vout1 * vout1 / (2 * r0)
 let pout_dbm = 10 * log10(pout * 1000)
 meas tran isup avg i(vsup) from=$&tstart to=$&tstop
+meas tran isup_early avg i(vsup) from=$&tstart to=$&tmid
+meas tran isup_late avg i(vsup) from=$&tmid to=$&tstop
+let isup_change = 100 * abs(isup_late / isup_early - 1)
 let de = 100 * pout / (-isup * vs)
 meas tran vrms_early rms v(out) from=$&tstart to=$&tmid
 meas tran vrms_late rms v(out) from=$&tmid to=$&tstop
@@ -137,6 +146,7 @@ let all_switch = max(max(vsw1, vsw2), max(vsw3, vsw4))
 echo "pout_2on_dbm = $&pout_dbm"
 echo "de_2on_pct = $&de"
 echo "settle_db = $&settle"
+echo "isup_change_pct = $&isup_change"
 echo "vmim_peak_v = $&mim"
 echo "vds_peak_all_v = $&all_vds"
 echo "vgd_peak_all_v = $&all_vgd"

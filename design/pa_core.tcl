@@ -90,3 +90,7 @@ rppd_wide_um 20
 inv_wn_um 2
 inv_wp_um 4
 cblock_pf 100
+# WIRING
+# Effective series resistance of one side's drawn gate path, port to taps (sizing/gatepath.tcl):
+# behind the 5 ohm source each ohm costs about 0.43 dB of gate swing (design review m3)
+rgate_max_ohm 0.25

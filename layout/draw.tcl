@@ -96,16 +96,16 @@ proc stack::pin {name index layer x0 y0 x1 y1} {
 }
 
 # Via stack from metal level low to high over a box, each cut array inset
-# far enough for the metals' overlap rules.
+# far enough for the metals' overlap rules. Returns the cuts of each level.
 proc stack::post {x0 y0 x1 y1 low high} {
     variable inset
     for {set level $low} {$level <= $high} {incr level} {
         rect m$level $x0 $y0 $x1 $y1
     }
-    set placed 0
+    set placed [dict create]
     for {set level $low} {$level < $high} {incr level} {
         set cut [dict get $inset via$level]
-        incr placed [lindex [fill via$level [expr {$x0 + $cut}] [expr {$y0 + $cut}] \
+        dict set placed via$level [lindex [fill via$level [expr {$x0 + $cut}] [expr {$y0 + $cut}] \
             [expr {$x1 - $cut}] [expr {$y1 - $cut}]] 0]
     }
     return $placed

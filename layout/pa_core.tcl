@@ -49,7 +49,7 @@ proc core::main {} {
         file delete [file join $mag_dir $name.mag]
     }
     file delete [file join $mag_dir $cell.gds] [file join $mag_dir $cell.labels.txt] \
-        [file join $mag_dir $cell.keepout.txt] $lef_file
+        [file join $mag_dir $cell.keepout.txt] [file join $mag_dir $cell.gatepath.tcl] $lef_file
 
     set params [read_params [file join $root $params_file]]
     set unit [::dictfile::read [file join $mag_dir pa_unit.terminals.tcl]]
@@ -61,21 +61,23 @@ proc core::main {} {
 
     # UNIT ROW
     # Units stand side by side, each gap carrying the INN riser of the unit on
-    # its left and the INP riser of the unit on its right.
+    # its left and the INP riser of the unit on its right, 10 um wide and
+    # 6 um apart (TM2.bR), 2 um off each unit.
     set units 4
     lassign [dict get $unit ring] unit_left unit_bottom unit_right unit_top
-    set pitch [stack::snap [expr {$unit_right - $unit_left + 20000}]]
+    set pitch [stack::snap [expr {$unit_right - $unit_left + 30000}]]
     set origins {}
     for {set k 0} {$k < $units} {incr k} {
         lappend origins [expr {$k * $pitch}]
     }
     set row_left [expr {$unit_left - 12000}]
     set row_right [expr {[lindex $origins end] + $unit_right + 12000}]
-    set riser 6000
+    set riser 10000
 
     # INPUT BUSES
-    set inp_bus [list [expr {$unit_top + 3000}] [expr {$unit_top + 11000}]]
-    set inn_bus [list [expr {$unit_top + 14000}] [expr {$unit_top + 22000}]]
+    # 24 um of TopMetal1 and TopMetal2 each, 5 um apart (TM2.bR)
+    set inp_bus [list [expr {$unit_top + 3000}] [expr {$unit_top + 27000}]]
+    set inn_bus [list [expr {$unit_top + 32000}] [expr {$unit_top + 56000}]]
 
     # DAMPING PLAN
     # The tiles carry Metal1, so the ring jumpers of the outer units pass
@@ -131,33 +133,114 @@ proc core::main {} {
     }
 
     # INPUT RISERS
-    # TopMetal1 risers from each unit's gate pin up to the buses; INN climbs
-    # to TopMetal2 under the INP bus and crosses it there.
+    # TopMetal1 and TopMetal2 risers from each unit's gate pin up to the
+    # buses; INN crosses the INP bus on TopMetal2 alone.
     set inp_left {}
+    set inn_left {}
     set inn_right {}
+    set turn [expr {[lindex $inp_bus 0] - 1640}]
+    # Each riser starts on a 20 um post from Metal2, for its cuts
+    set post_h 20000
     foreach origin $origins {
         lassign [core::shift [core::area [dict get $unit INP]] $origin] px0 py0 px1 py1
         set x1 [expr {$px0 - 2000}]
         set x0 [expr {$x1 - $riser}]
         stack::rect m2 $x0 $py0 $px1 $py1
-        stack::post $x0 $py0 $x1 $py1 2 6
+        set inp_post [stack::post $x0 $py0 $x1 [expr {$py0 + $post_h}] 2 7]
         stack::rect m6 $x0 $py0 $x1 [lindex $inp_bus 1]
+        stack::rect m7 $x0 $py0 $x1 [lindex $inp_bus 1]
+        stack::fill via6 [expr {$x0 + 100}] [expr {[lindex $inp_bus 0] + 100}] \
+            [expr {$x1 - 100}] [expr {[lindex $inp_bus 1] - 100}]
         lappend inp_left $x0
 
         lassign [core::shift [core::area [dict get $unit INN]] $origin] nx0 ny0 nx1 ny1
         set x0 [expr {$nx1 + 2000}]
         set x1 [expr {$x0 + $riser}]
         stack::rect m2 $nx0 $ny0 $x1 $ny1
-        stack::post $x0 $ny0 $x1 $ny1 2 6
-        set turn [expr {[lindex $inp_bus 0] - 1640}]
+        set inn_post [stack::post $x0 $ny0 $x1 [expr {$ny0 + $post_h}] 2 7]
         stack::rect m6 $x0 $ny0 $x1 $turn
-        stack::rect m7 $x0 [expr {$turn - 4000}] $x1 [lindex $inn_bus 1]
+        stack::rect m7 $x0 $ny0 $x1 [lindex $inn_bus 1]
         stack::fill via6 [expr {$x0 + 100}] [expr {$turn - 3900}] [expr {$x1 - 100}] [expr {$turn - 100}]
+        lappend inn_left $x0
         lappend inn_right $x1
     }
+
+    # INPUT BUSES AND PORTS
+    # Each bus is fed from the middle gap, between units 2 and 3, where unit 3's
+    # INP riser and unit 2's INN riser climb: INP on a 30 um TopMetal1 stub up
+    # through the INN bus, INN on its own TopMetal2, both to the top edge.
+    # INP's TopMetal2 stands between the INN crossings, INN's TopMetal1 beside
+    # the INP stub; each piece meets the other layer at both ends.
     set bus_left [expr {$feed_left - 1000}]
-    stack::rect m6 $bus_left [lindex $inp_bus 0] [lindex $inn_right end] [lindex $inp_bus 1]
-    stack::rect m7 $bus_left [lindex $inn_bus 0] [lindex $inn_right end] [lindex $inn_bus 1]
+    set bus_right [lindex $inn_right end]
+    set stub [list [expr {[lindex $inp_left 2] - 10000}] [expr {[lindex $inp_left 2] + $riser + 10000}]]
+    set inn_feed [list [lindex $inn_left 1] [lindex $inn_right 1]]
+    stack::rect m6 $bus_left [lindex $inp_bus 0] $bus_right [lindex $inp_bus 1]
+    stack::rect m7 $bus_left [lindex $inn_bus 0] $bus_right [lindex $inn_bus 1]
+    set pieces {}
+    set from $bus_left
+    foreach x0 $inn_left x1 $inn_right {
+        lappend pieces [list m7 $from [expr {$x0 - 5000}] $inp_bus]
+        set from [expr {$x1 + 5000}]
+    }
+    lappend pieces [list m6 $bus_left [expr {[lindex $stub 0] - 1640}] $inn_bus] \
+        [list m6 [expr {[lindex $stub 1] + 1640}] $bus_right $inn_bus]
+    foreach piece $pieces {
+        lassign $piece layer x0 x1 band
+        lassign $band y0 y1
+        stack::rect $layer $x0 $y0 $x1 $y1
+        foreach {a b} [list $x0 [expr {min($x1, $x0 + 10000)}] [expr {max($x0, $x1 - 10000)}] $x1] {
+            stack::fill via6 [expr {$a + 100}] [expr {$y0 + 100}] [expr {$b - 100}] [expr {$y1 - 100}]
+        }
+    }
+    stack::rect m6 [lindex $stub 0] [lindex $inp_bus 1] [lindex $stub 1] $outer_top
+    stack::rect m7 [lindex $inn_feed 0] [lindex $inn_bus 1] [lindex $inn_feed 1] $outer_top
+
+    # GATE PATH OF EACH SIDE, for the tool (um): the feed, the bus with a tap
+    # at each riser, then each unit's riser, its post and the unit's own path
+    set um {{nm} {expr {$nm / 1000.0}}}
+    set w_riser [apply $um $riser]
+    set w_inp [apply $um [expr {[lindex $inp_bus 1] - [lindex $inp_bus 0]}]]
+    set w_inn [apply $um [expr {[lindex $inn_bus 1] - [lindex $inn_bus 0]}]]
+    set inp_pieces [list [list [apply $um $bus_left] [apply $um $bus_right] [list m6 $w_inp]]]
+    set inn_pieces [list [list [apply $um $bus_left] [apply $um $bus_right] [list m7 $w_inn]]]
+    foreach piece $pieces {
+        lassign $piece layer x0 x1
+        if {$layer eq "m7"} {
+            lappend inp_pieces [list [apply $um $x0] [apply $um $x1] [list m7 $w_inp]]
+        } else {
+            lappend inn_pieces [list [apply $um $x0] [apply $um $x1] [list m6 $w_inn]]
+        }
+    }
+    set centre {{x0 width} {expr {($x0 + $width / 2) / 1000.0}}}
+    set inp_taps [lmap x $inp_left {apply $centre $x $riser}]
+    set inn_taps [lmap x $inn_left {apply $centre $x $riser}]
+    lassign [core::area [dict get $unit INP]] - py0 - py1
+    lassign [core::area [dict get $unit INN]] - ny0 - ny1
+    set gatepath [dict create units $units \
+        INP [dict create \
+            core [list [list stub line [apply $um [expr {$outer_top - [lindex $inp_bus 1]}]] \
+                    [list m6 [apply $um [expr {[lindex $stub 1] - [lindex $stub 0]}]]]] \
+                [list bus bus $inp_pieces $inp_taps [apply $centre [lindex $stub 0] \
+                    [expr {[lindex $stub 1] - [lindex $stub 0]}]]]] \
+            unit [concat [list [list riser line [apply $um [expr {[lindex $inp_bus 0] - $py0 - $post_h}]] \
+                    [list m6 $w_riser m7 $w_riser]] \
+                [list post cuts $inp_post]] [dict get $unit gate INP]]] \
+        INN [dict create \
+            core [list [list feed line [apply $um [expr {$outer_top - [lindex $inn_bus 1]}]] \
+                    [list m7 $w_riser]] \
+                [list bus bus $inn_pieces $inn_taps [apply $centre [lindex $inn_feed 0] $riser]]] \
+            unit [concat [list [list riser line [apply $um [expr {$turn - $ny0 - $post_h}]] \
+                    [list m6 $w_riser m7 $w_riser]] \
+                [list over_inp line [apply $um [expr {[lindex $inn_bus 0] - $turn}]] [list m7 $w_riser]] \
+                [list post cuts $inn_post]] [dict get $unit gate INN]]]]
+    set channel [open $cell.gatepath.tcl w]
+    puts $channel "# Generated by layout/pa_core.tcl: drawn gate path of each side of $cell, lengths and\
+        widths in um; read by sizing/gatepath.tcl"
+    dict for {key value} $gatepath {
+        puts $channel [list $key $value]
+    }
+    close $channel
 
     # BIAS REPLICA AND FEEDS
     # The replica's drain sheet covers its gate bus, so one post ties gate and
@@ -242,8 +325,8 @@ proc core::main {} {
     }
     set vss_bus [lindex $vss_buses 1]
     lassign [core::area [dict get $unit VSS]] vx0 vy0 vx1 vy1
-    set taps 4
-    set tap_w 12000
+    set taps 6
+    set tap_w 20000
     foreach origin $origins {
         for {set k 0} {$k < $taps} {incr k} {
             set tap [expr {$bp0 + 20000 + $k * (($bp2 - $bp0 - 40000 - $tap_w) / ($taps - 1) / 10 * 10)}]
@@ -283,11 +366,17 @@ proc core::main {} {
     # would hide the buses' wiring from the benches
     set shield_left [expr {$feed_left + 24000 + [lindex [dict get $feed size] 0] + 5000}]
     set shield_right [lindex $inn_right end]
-    set shield_low [lindex $inp_bus 0]
-    stack::rect m1 $shield_left $shield_low $shield_right [expr {$inner_top + 300}]
-    stack::rect m2 $shield_left $shield_low $shield_right $inner_top
+    # One strip under each bus, each under Slt.c's 30 um
+    foreach {low high} [list [lindex $inp_bus 0] [lindex $inp_bus 1] [lindex $inn_bus 0] $inner_top] {
+        stack::rect m1 $shield_left $low $shield_right [expr {$high == $inner_top ? $inner_top + 300 : $high}]
+        stack::rect m2 $shield_left $low $shield_right $high
+        for {set x [expr {$shield_left + 1000}]} {$x + 2000 < $shield_right} {incr x 100000} {
+            stack::fill via1 $x [expr {$low + 100}] [expr {$x + 2000}] [expr {$high - 100}]
+        }
+    }
+    # Metal1 links across the gap, so the lower strip reaches the ring too
     for {set x [expr {$shield_left + 1000}]} {$x + 2000 < $shield_right} {incr x 100000} {
-        stack::fill via1 $x [expr {$shield_low + 100}] [expr {$x + 2000}] [expr {$inner_top - 100}]
+        stack::rect m1 $x [lindex $inp_bus 1] [expr {$x + 2000}] [lindex $inn_bus 0]
     }
     # Damping tap straps down to the ring
     for {set column 0} {$column < min($count, $columns)} {incr column} {
@@ -304,8 +393,8 @@ proc core::main {} {
 
     # PORTS
     set edge 2000
-    stack::pin INP 1 metal6 $bus_left [lindex $inp_bus 0] [expr {$bus_left + $edge}] [lindex $inp_bus 1]
-    stack::pin INN 2 metal7 $bus_left [lindex $inn_bus 0] [expr {$bus_left + $edge}] [lindex $inn_bus 1]
+    stack::pin INP 1 metal6 [lindex $stub 0] [expr {$outer_top - $edge}] [lindex $stub 1] $outer_top
+    stack::pin INN 2 metal7 [lindex $inn_feed 0] [expr {$outer_top - $edge}] [lindex $inn_feed 1] $outer_top
     stack::pin IBIAS 3 metal2 $outer_left $ibias_y [expr {$outer_left + $edge}] [expr {$ibias_y + 600}]
     lassign [core::area [dict get $unit EN]] ex0 - ex1 -
     foreach origin $origins index {1 2 3 4} {
@@ -370,7 +459,9 @@ proc core::main {} {
         puts $channel [list risers $lower [expr {$left + $unit_right - 3000}] $unit_bottom \
             [expr {$right + $unit_left + 3000}] $outer_top]
     }
-    puts $channel [list buses $lower $outer_left [expr {[lindex $inp_bus 0] - 3000}] $outer_right $outer_top]
+    # Under the buses the shield screens them from any Activ and GatPoly fill
+    puts $channel [list buses [string map {Activ,GatPoly, {}} $lower] $outer_left \
+        [expr {[lindex $inp_bus 0] - 3000}] $outer_right $outer_top]
     close $channel
 
     # OUTPUT

@@ -205,9 +205,14 @@ proc stack::main {} {
         dict set placed_tv2 $side [lindex [fill via6 $x0 $drain_via2 $x1 $drain_top] 0]
     }
 
-    # VSS strap across both sides
+    # VSS strap across both sides; its TopMetal2 rises over the row to
+    # TM2.bR's 5 um under the drain straps' own
     set x0 -630
     set x1 [expr {$last_source + 630}]
+    set vss_tm2 [list [lindex $vss_tm2 0] [expr {[lindex $drain_tm2_box 0] - 5000}]]
+    if {[lindex $vss_tm2 1] - [lindex $vss_tm2 0] >= 30000} {
+        error "the VSS TopMetal2 strap reaches the 30 um slit width (Slt.c)"
+    }
     rect m6 $x0 $source_bottom $x1 $source_top
     rect m7 $x0 [lindex $vss_tm2 0] $x1 [lindex $vss_tm2 1]
     dict set straps VSS [list $x0 [lindex $vss_tm2 0] $x1 [lindex $vss_tm2 1]]
@@ -222,10 +227,25 @@ proc stack::main {} {
     rect m1 [expr {$last_source + $metal1 / 2 - 10}] 70 $outer_right $jumper
 
     # GATE BUSES
+    # INP and INN: Metal2 from the taps down to the ring, over a Metal1 bus
+    # that takes in every tap's island, each fed from the side's outer end.
+    # The Metal1 keeps 700 nm inside the ring (M1.f) and clear of the other side.
     set inp_top -410
-    set inp_bottom [expr {$inp_top - $gate_bus}]
-    rect m2 $outer_left $inp_bottom [expr {$side_span + 300}] $inp_top
-    rect m2 [expr {[lindex $origins 1] - 300}] $inp_bottom $outer_right $inp_top
+    set inp_bottom [expr {$inp_top - 6000}]
+    set gate_low [expr {$inner_bottom + 700}]
+    set bus_x [list [list $outer_left [expr {$side_span + 300}]] \
+        [list [expr {[lindex $origins 1] - 300}] $outer_right]]
+    set m1_x [list [list [expr {$inner_left + 700}] [expr {$side_span + 300}]] \
+        [list [expr {[lindex $origins 1] - 300}] [expr {$inner_right - 700}]]]
+    set gate_cuts 0
+    foreach span $bus_x m1_span $m1_x {
+        lassign $span x0 x1
+        rect m2 $x0 $gate_low $x1 $inp_top
+        lassign $m1_span m0 m1
+        rect m1 $m0 $gate_low $m1 -250
+        incr gate_cuts [lindex [fill via1 [expr {$m0 + 100}] [expr {$gate_low + 100}] \
+            [expr {$m1 - 100}] [expr {$gate_low + 1330}]] 0]
+    }
     rect m2 $outer_left $tap_via $outer_right [expr {$tap_via + $gate_bus}]
 
     # PORTS
@@ -236,6 +256,20 @@ proc stack::main {} {
     pin DN 4 metal7 {*}[dict get $straps DN]
     pin CG 5 metal2 $outer_left $tap_via $edge [expr {$tap_via + $gate_bus}]
     pin VSS 6 metal7 {*}[dict get $straps VSS]
+
+    # GATE PATH OF EACH SIDE, for the tool's resistance (um): from the feed end
+    # to the first tap, spread evenly over the side's taps, each tap through
+    # its poly contacts into the Metal1 bus
+    set m2_w [expr {($inp_top - $gate_low) / 1000.0}]
+    set m1_w [expr {(-250 - $gate_low) / 1000.0}]
+    set taps [dict create count [expr {$periods + 1}] pc [dict get $placed_source gate_pc]]
+    set gate_parts [dict create \
+        INP [list [list bus_end line [expr {(0 - $outer_left) / 1000.0}] [list m2 $m2_w]] \
+            [list bus spread [expr {$side_span / 1000.0}] [list m1 $m1_w m2 $m2_w]] \
+            [list taps taps [dict get $taps count] [list pc [dict get $taps pc]]]] \
+        INN [list [list bus_end line [expr {($outer_right - $last_source) / 1000.0}] [list m2 $m2_w]] \
+            [list bus spread [expr {$side_span / 1000.0}] [list m1 $m1_w m2 $m2_w]] \
+            [list taps taps [dict get $taps count] [list pc [dict get $taps pc]]]]]
 
     # TERMINALS FOR THE UNIT'S TILING
     set terminals [dict create \
@@ -255,6 +289,7 @@ proc stack::main {} {
         dict set labels ${prefix}_$nf [list ndiff $last [expr {$low_w / 2}]]
     }
     dict set terminals junctions $labels
+    dict set terminals gate $gate_parts
     foreach side {DP DN} {
         lassign [dict get $straps $side] x0 - x1 -
         dict set terminals $side [list m7 {*}[dict get $straps $side]]

@@ -535,9 +535,9 @@ proc unit::main {} {
     stack::rect m1 -4800 [lindex $tie 0] [expr {$stack_left + 500}] [lindex $tie 1]
 
     # RF INPUTS TO THE UNIT EDGES
-    # INP crosses above the CG column on Metal2 to Metal4, since its gate current is large
+    # INP crosses above the CG column on Metal2 to Metal5, since its gate current is large
     stack::rect m2 $outer_left $inp_low [expr {$stack_left + 230}] $inp_high
-    stack::post $outer_left [expr {$inp_low - 2000}] [expr {$stack_left - 2000}] $inp_high 2 4
+    stack::post $outer_left [expr {$inp_low - 2000}] [expr {$stack_left - 2000}] $inp_high 2 5
     lassign [unit::area [dict get $stack INN]] - inn_low - inn_high
     stack::rect m2 [expr {$stack_right - 230}] $inn_low $outer_right $inn_high
 
@@ -591,6 +591,16 @@ proc unit::main {} {
         xb [list m4 [expr {$xb_x + 250}] [expr {$xb_y + 250}]]]
     dict set terminals labels $labels
     dict set terminals junctions [dict get $stack junctions]
+
+    # GATE PATH OF EACH SIDE, for the tool (um): the crossing, then the stack's own
+    set post_h [expr {($inp_high - $inp_low + 2000) / 1000.0}]
+    set bus_h [expr {($inp_high - $inp_low) / 1000.0}]
+    set crossing [expr {($stack_left - 2000 - $outer_left) / 1000.0}]
+    dict set terminals gate [dict create \
+        INP [concat [list [list crossing line $crossing [list m2 $post_h m3 $post_h m4 $post_h m5 $post_h]] \
+                [list crossing_end line 2.0 [list m2 $bus_h]]] [dict get $stack gate INP]] \
+        INN [concat [list [list crossing line [expr {($outer_right - $stack_right) / 1000.0}] \
+                [list m2 [expr {($inn_high - $inn_low) / 1000.0}]]]] [dict get $stack gate INN]]]
 
     # OUTPUT
     select top cell

@@ -50,8 +50,8 @@ proc leaf::contact_strip {name geo side} {
     # GATE BRIDGE AND TAP
     set bridge_half [expr {$half_c + $l}]
     if {$side eq "source"} {
-        set bridge [list -480 -180]
-        set taps [list -410 -250]
+        set bridge [list -820 -180]
+        set taps [list -750 -250]
         set via [list -610 -410]
     } else {
         set bridge [list [expr {$w2 + 180}] [expr {$w2 + 480}]]
@@ -64,6 +64,7 @@ proc leaf::contact_strip {name geo side} {
     if {$count == 0} {
         error "no poly contact fits on the $side gate bridge"
     }
+    dict set placed gate_pc $count
     set island_low [expr {min([lindex $taps 0], [lindex $via 0] - 5)}]
     set island_high [expr {max([lindex $taps 1], [lindex $via 1] + 5)}]
     stack::rect m1 [expr {$x0 - 50}] $island_low [expr {$x1 + 50}] $island_high

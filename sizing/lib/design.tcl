@@ -56,6 +56,7 @@ namespace eval design {
         rfeed_ohm nonnegative
         damping_ratio_max positive
         overshoot_max_mv positive
+        rgate_max_ohm positive
         bypass_bulk_pf nonnegative
         ibias_ua positive
         gate_feed_kohm positive

@@ -46,3 +46,21 @@ rppd {
     min_w_um 0.5
     min_l_um 0.5
 }
+# Wire sheet resistance (ohm a square) and cut resistance (ohm a cut), typical, from the kit's
+# Magic extraction rules (ihp-sg13g2-extract.tech), which signoff's rc extraction uses
+wire {
+    m1_ohm_sq 0.110
+    m2_ohm_sq 0.088
+    m3_ohm_sq 0.088
+    m4_ohm_sq 0.088
+    m5_ohm_sq 0.088
+    m6_ohm_sq 0.018
+    m7_ohm_sq 0.011
+    pc_ohm 15
+    via1_ohm 9
+    via2_ohm 9
+    via3_ohm 9
+    via4_ohm 9
+    via5_ohm 2.2
+    via6_ohm 1.1
+}

@@ -21,6 +21,12 @@ stops, writing nothing, when one falls short of the tool's figure.
 | VSS | TopMetal2 (source strap) |
 | INP, INN, CG | Metal2 gate buses |
 
+## Gate buses
+
+Each side's G1 gates are tapped below the row at every source strip, through a poly bridge with two rows of two poly contacts. Under the taps lies the side's gate bus: Metal2 from the taps down to 0.7 um inside the ring (13.15 um), over a Metal1 bus of the same span (13.31 um) that takes in every tap's Metal1 island, so no tap has a Via1 in series. Three rows of Via1 along the bus's lower edge join the two. INP enters the P bus at its outer end from the unit's crossing, INN the N bus at its outer end. The VSS strap's TopMetal2 rises over the row to 5 um under the drain straps' own (TM2.bR), 20.3 um in all.
+
+The taps cannot be fed from the middle of a side: Metal3 to Metal5 of the source and drain strips stand every 1.26 um along the row, so a via stack down to the bus would need a break in the row, and its cuts (9 ohm a Via2 to Via4, 2.2 ohm a TopVia1) would cost more than the middle feed saves. A bus fed from its end counts a third of its end-to-end resistance, one fed from its middle a twelfth. The Metal1 and Metal2 pair fed from its end gives 0.168 ohm a unit side (`sizing/gatepath.tcl`). The same Metal2 alone fed from the middle would give 0.076 ohm, but by hand a 2.5 um break holds about 57 cuts a level from Via2 to Via4 and 9 TopVia1 cuts, about 0.7 ohm, and a TopMetal1 feed over the row to the middle (6.7 um by 68 um) adds 0.18 ohm.
+
 ## Counts
 
 Drawn against asked, for one side's drain and the unit's source, from the tiling script's report
