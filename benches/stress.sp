@@ -2,7 +2,8 @@ PA core at the saturating drive, 3 and 1 units on
 * The device stress of the states that the psat bench leaves out, as its own run so that both
 * share the cores. The combiner, the supply feed and the driver are bench elements. Units go
 * off from the top (EN4 first). Every run has a fixed step of a
-* 64th of the carrier period and stops after 16 periods; the last two are kept and measured.
+* 64th of the carrier period and stops after 24 periods, as the psat bench (doc/core_layout.md,
+* Settling); the last two are kept and measured.
 * Output power is the carrier's Fourier term of v(out) over those two periods.
 * The switch current of an on unit is not measured, since an extracted netlist cannot name the
 * device. Its lowest X node stands for it: the switch conducts once X falls about a threshold below VSS.
@@ -47,7 +48,7 @@ let r0 = op1.rl
 let vs = op1.sup
 let period = 1 / f0
 let tstep = period / 64
-let tstop = 16 * period
+let tstop = 24 * period
 let tstart = tstop - 2 * period
 let tmid = tstop - period
 

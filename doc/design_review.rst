@@ -8,8 +8,8 @@ and ``signoff/pending`` carries a ``plan:`` or spec row for it. Rows DR1 to DR11
 first reading, rows R1 to R3 from a second reading of the plan, which was checked by simulation
 where a block of ours already existed, rows G1 to G5 from the review of the gain-change map
 and of the switch measurement, rows L1 to L3 from the first layout of the whole core, and rows
-H1, H2, H5, m1, m2 and m6 from the review of the repaired core plan (its other rows come with the
-wiring and stress work), and rows K1 to K3 from the review of the core with its cap_cmim bypass.
+H1 to H5 and m1 to m6 from the review of the repaired core plan (H3, H4, m3 and m5 with the
+wiring work), and rows K1 to K3 from the review of the core with its cap_cmim bypass.
 Schematic figures in the last column come from the runs of ``signoff sim`` and
 ``make check-hand`` on commit f0aa96d that ``doc/combiner_study.md`` records, and those of rows
 H1 to m6 from ``make sizing``, ``make study`` and ``make check-hand`` at commit 27e4c74, which
@@ -236,9 +236,11 @@ H1 to m6 from ``make sizing``, ``make study`` and ``make check-hand`` at commit 
        of dee9339 the loss was 2.3 dB at tt, of which the gate buses took 1.2 dB and VSS 0.6 dB,
        and on the core of commit 4ff5ef9 it is 1.59 dB and 7.3 points of drain efficiency at tt
        (18.88 dBm and 24.9 % at ss_hot_low); on the filled core of commit e9fc12b 1.61 dB and 7.2
-       points (18.83 dBm and 24.6 % at ss_hot_low). A wider gate bus in pa_stack, fed from its middle,
-       is not drawn yet.
-     - ``make rc-study``, and runs with one net's pieces joined (``doc/core_layout.md``).
+       points (18.83 dBm and 24.6 % at ss_hot_low). Commit e46cd47 feeds the gates from the core's
+       middle on wide buses and risers and widens each stack's gate bus (row m3): the loss at tt is
+       @@LOSS_TT@@, of which the gates take @@GATES_DB@@, the drains @@DRAINS_DB@@ and VSS
+       @@VSS_DB@@, nearly all of it inside the stacks (row H4).
+     - ``make rc-study`` and ``make rc-nets`` (``doc/core_layout.md``, Wire resistance).
    * - L3
      - The drawn off-state branch puts 1.19 pF of wiring on X (the switch's drain sheet over its
        source wiring), which the tool had left out, so the first drawn core was tuned low and
@@ -282,6 +284,34 @@ H1 to m6 from ``make sizing``, ``make study`` and ``make check-hand`` at commit 
        swing with 3 on is 0.278 V at ff_cold_high, and ``make study`` gives 1.787 V drain to source
        with 1 on and 1.588 V drain to gate with 3 on there, so case R3 stays open. The EN-edge
        bench is not built (``plan:case:en_edges_under_drive``).
+   * - H3
+     - With the rc core, CI needs the rc extraction (19 minutes then, 16.8 minutes on the core of
+       commit e46cd47) and transients that take about twice as long as with capacitance, past the
+       60 minutes of CI. The plan asks the extracted device count as a design figure and settling
+       shortened by the benches' initial conditions.
+     - serious
+     - The core stays "c" in CI, and ``make rc-study`` runs every row at the three corners on the
+       rc core, each miss a pending row. The tool counts the devices it draws (``devices_core``,
+       7498, of them 4416 off-switch fingers), which the rc netlist of e46cd47 holds too.
+       A bench source that starts the supply feed at the tool's loaded current does not shorten
+       the ring of the supply current, so the psat bench runs 24 periods from the DC point, with
+       goals on settle_db (0.05 dB) and on the supply current's change over the last two periods
+       (0.5 %).
+     - The CI time and each bench's time in the closing note of issue 18; the rc study's figures
+       and times with their commit in ``doc/core_layout.md``, and the settling study there.
+   * - H4
+     - Psat at tt does not cover the wiring and the corner together: a plan target of 21.5 dBm at tt
+       leaves 19.74 dBm at ss_hot_low after the corner and the wiring.
+     - serious
+     - Budgets at ss_hot_low with rc: at least 20.5 dBm and 27 %, and the loss from c to rc at tt
+       at most 0.3 dB and 1.5 points. Not met: the rc study of e46cd47 gives @@SS_RC@@ at
+       ss_hot_low and a loss of @@LOSS_TT@@ at tt. The core with capacitance gives
+       @@SS_C@@ at ss_hot_low itself, and VSS inside the stacks costs about 0.5 dB: each source strip
+       climbs from its diffusion to TopMetal1 through 24 Via1, 24 Via2, 39 Via3, 39 Via4 and 7
+       TopVia1 cuts, about 1.5 ohm a strip or 28 mOhm a side of a unit beside 11 mOhm of contacts,
+       so the stack needs wider strips or more of them, which the tool's sizing must take up.
+     - The rc study at ss_hot_low; ``plan:budget:psat_ss_hot_low`` and ``plan:budget:rc_loss_tt``
+       in ``signoff/pending``.
    * - H5
      - A 34 um MIM has a 35.2 um Metal5 plate (0.6 um of MIM.c), past the 35 um of Slt.i, and a
        MIM may carry no slit (Slt.e1). The kit's density deck flags a plate with too few slits but
@@ -315,6 +345,26 @@ H1 to m6 from ``make sizing``, ``make study`` and ``make check-hand`` at commit 
      - ``tests/sizing.test`` figures-1.3 and 1.4 (22 plates of 33.8 um hold 100 mA to 97.41 mV, a
        hair more takes 23). ``make check-hand`` holds the prediction to the schematic's 4-on run
        within 30 %, and misses it: 47.9 against 27.2 mV (``plan:hand:ripple_ct_mv``).
+   * - m3
+     - One side's gates are about 8.7 ohm behind the 5 ohm source, so each ohm of gate wiring costs
+       about 0.43 dB of gate swing.
+     - minor
+     - The core's buses are fed from its middle, 24 um of TopMetal1 and TopMetal2 on 10 um risers,
+       and each stack's gate bus is 13 um of Metal2 over 13 um of Metal1 that takes in every tap,
+       fed from its outer end (``doc/pa_stack.md``, Gate buses). ``sizing/gatepath.tcl`` computes
+       each side from the drawn widths: 0.223 ohm for INP and 0.176 ohm for INN, held at
+       rgate_max_ohm 0.25 ohm by ``make build``, against the about 0.15 ohm that the plan asks
+       (``plan:review:m3``).
+     - ``tests/gatepath.test`` (hand figures, the bound just past and inside), and the rc study:
+       the input impedance's real part falls by @@DZ@@ ohm with the INP and INN pieces joined,
+       against the tool's 0.399 ohm for both sides (``tests/gatepath.test`` gatepath-4.1), and the
+       psat bench gains @@GATES_DB@@ at tt.
+   * - m5
+     - The wiring budget is a difference between c and rc, which a CI run of one kind never computes.
+     - minor
+     - The rc rows are the gate, as pending rows until they hold, and the budget is the design target
+       that the rc study checks.
+     - ``make rc-study``; the ``plan:rc:`` and ``plan:budget:`` rows of ``signoff/pending``.
    * - m6
      - The plan put the cascode-gate decoupling on cap_cmim in one place and NMOS in another, and
        the MIM budget did not count it.

@@ -33,10 +33,12 @@ Two configurations sign off the design, one a level, and `make` runs both:
 The core's drc judges MIM.gR on the core alone. Its lvs takes the subcircuits of pa_unit and
 pa_stack from the schematic files that the core lists, so they are matched device by device.
 
-The core's verdict can read SIGNOFF PASS while the core is judged with capacitance only. With the
-wiring's resistance extracted, psat_4on and de_4on miss at ss_hot_low, and those rows stand in
-`signoff/pending` as `plan:rc:psat_4on`, `plan:rc:de_4on` and `plan:budget:psat_ss_hot_low`. Until
-they go, a PASS of the core is not a sign-off of the core with its wiring resistance.
+The core's verdict can read SIGNOFF PASS while the core is judged with capacitance only, since
+its rc extraction and transients do not fit CI's time (design review H3). `make rc-study` runs
+every row at the three corners on the core extracted with wire resistance. There psat_4on misses
+at ss_hot_low, and the wiring budgets of design review H4 miss too; those rows stand in
+`signoff/pending` under `plan:rc:` and `plan:budget:`. Until they go, a PASS of the core is not a
+sign-off of the core with its wiring resistance.
 
 The sizing equations are in `doc/sizing.md`, the schematic study in `doc/combiner_study.md`.
 Everything the specification asks for that is not built or not met yet is a row of
@@ -78,9 +80,11 @@ make test   # the tcltest suites, the drain-capacitance and plate checks of the 
 
 `make views` copies the built netlists and LEF into `netlist/` and `views/`, which signoff holds
 equal to the built ones. `make study` runs the benches on the schematic with the drawn wiring
-as capacitors, at the three CI corners (`doc/sizing.md`). `make rc-study` runs the psat bench at
-tt and ss_hot_low on the core extracted with wire resistance, which CI leaves out for time
-(`doc/core_layout.md`).
+as capacitors, at the three CI corners (`doc/sizing.md`). `make rc-study` runs every bench but
+the two-tone one at the three corners on the core extracted with wire resistance, which CI leaves
+out for time, and `make rc-nets` then runs the psat bench at tt on that netlist with one group of
+nets joined to their ports (the gates, VSS, the drains) and the gate path's input-impedance deck
+(`doc/core_layout.md`, Wire resistance).
 
 `make tech` remakes the committed technology tables `sizing/tech/sg13_lv_nmos.tcl` (with the
 thin-oxide switch, the NMOS Cx and the gate-capacitance grids) and `sizing/tech/sg13_hv_nmos.tcl`.

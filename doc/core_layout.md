@@ -1,6 +1,6 @@
 # pa_unit and pa_core layout
 
-The unit and the core are tiled by `layout/pa_unit.tcl` and `layout/pa_core.tcl` from the tool's parameter file, so a change of size reaches the layout through `make build` with no hand edit. Both read the terminal boxes that the level below writes (`build/layout/pa_stack.terminals.tcl`, `build/layout/pa_unit.terminals.tcl`). The unit is 333.6 x 444.4 um and the core 1473.5 x 601.6 um (LEF sizes of `make build` at commit 5fb1682).
+The unit and the core are tiled by `layout/pa_unit.tcl` and `layout/pa_core.tcl` from the tool's parameter file, so a change of size reaches the layout through `make build` with no hand edit. Both read the terminal boxes that the level below writes (`build/layout/pa_stack.terminals.tcl`, `build/layout/pa_unit.terminals.tcl`). The unit is 333.6 x 444.4 um and the core 1503.5 x 635.6 um (LEF sizes of `make build` at commit e46cd47).
 
 ## Unit
 
@@ -9,6 +9,7 @@ pa_stack sits at the origin, with its drain straps at the top edge and a Metal5 
 - **Bypass.** The cap_cmim plates of the centre-tap bypass stand in the fewest rows that fit under the stack, filled evenly (15 plates of 33.8 um in three rows of five). Top plates carry VDD on TopMetal1 and bottom plates VSS on Metal5, stacked down to Metal1: below Metal5 each level is two strips 0.6 um apart, since Metal1 to Metal4 wider than 30 um need slits (Slt.c), joined at each strip's centre by a 2 um square of cuts. The strips carry only their own charge. With whole via arrays under every plate (commit 3294e83) signoff's drc took 522 s and pex 283 s in CI, beside a `make rc-study` whose rc extraction ran past 28 minutes against 14 before; with the squares of cuts `signoff run --only drc,lvs,pex` on the working tree of the commit that drew them took 164 s for drc and 124 s for lvs and pex. Each plate keeps its own metal, joined to its neighbours by bridges as wide as the plate across 3 um gaps, and the first row's bottom plates climb to the stack's Metal5 band.
 - **Off-state grids.** One grid a side over its drain strap, two columns wide. Row 0 holds Ct (outer column) and Csh (inner column), the rows above hold the Cx units. The Cx top plates are one TopMetal1 sheet with the drain strap, their bottom plates one Metal5 sheet (X), each plate stacked down to Metal3 in two strips in the same way. Csh's top plate reaches the X sheet over the wider gap above it, through TopVia1 outside both MIMs. Plates join only across the gaps between neighbouring units. The drain strap reaches the first Cx row through two TopMetal1 columns 1.64 um apart, each under 30 um (Slt.c).
 - **Switches.** Both switches stand on the unit's axis, back to back, in rows of at most 170 fingers, turned so that the two VSS buses face a p+ tap strip between them. The off unit's primary current closes from one X sheet to the other through a few um of wiring. Each drain sheet joins every inner Cx plate through a 12 um Metal5 tab, since a link along the whole column would make plate and sheet one Metal5 plate wider than 35 um.
+- **INP crossing.** INP reaches pa_stack's gate bus from the unit's left edge on Metal2 to Metal5, 8 um tall, above the CG column; INN reaches it on Metal2 at the right edge.
 - **Driver and X bias.** The two inverters, in their own ring, and the divider sit left of the P grid. EN comes down from the unit's top edge on Metal4. ENB rises to the switch gates along the top, CG drops on Metal3 to its bus. Its decoupling, NMOS tiles left of pa_stack under the INP crossing, joins the CG bus through a 12 um TopMetal1 link and pa_stack's ring through a Metal5 tie. The feed to XN crosses the unit on Metal4.
 - **VDD.** A TopMetal2 strap lands through TopVia2 on a 12 um TopMetal1 pad left of the lowest bypass row and runs round the CG tiles to the driver. It carries the unit's VDD port.
 
@@ -18,14 +19,14 @@ Every ring (the unit's, the switches', the driver's) joins pa_stack's ring in Me
 
 ## Core
 
-The four units stand side by side, 20 um apart. Each gap carries two TopMetal1 risers, the INN of the unit on its left and the INP of the unit on its right, up to the input buses above the units (INP on TopMetal1, INN on TopMetal2, which crosses the INP bus). The bias replica, in its own ring, and the two 5 kohm feeds sit left of unit 1 under the buses. From the feeds to the last riser a VSS shield of Metal1 and Metal2 lies under both buses, its Metal1 joined to the core's ring.
+The four units stand side by side, 30 um apart. Each gap carries two risers 10 um wide, each of TopMetal1 and TopMetal2 on a 20 um post from Metal2: the INN of the unit on its left and the INP of the unit on its right, up to the input buses above the units. The buses are 24 um each: INP on TopMetal1 with TopMetal2 between the INN risers, which cross it on TopMetal2 alone, and INN above it on TopMetal2 with TopMetal1 beside the INP stub. Both are fed from the gap between units 2 and 3: INP through a 30 um TopMetal1 stub over unit 3's riser, up through the INN bus to the top edge, and INN on its own TopMetal2 over unit 2's riser. The bias replica, in its own ring, and the two 5 kohm feeds sit left of unit 1 under the buses. From the feeds to the last riser a VSS shield of Metal1 and Metal2 lies under each bus, in two strips under 30 um (Slt.c) joined by Metal1 links, and joined to the core's ring.
 
-The damping array of NMOS capacitor tiles lies under the units, with its rppd bars along its top edge below the gap between units 2 and 3. The bars' DMP ends reach the tiles' Metal5 sheet; their VSS heads join a Metal1 to Metal5 strap and a TopMetal2 spine up that gap to two TopMetal2 VSS buses, which run under the units and tap each unit's VSS strap four times across its bypass plates. TopMetal1 bridges, 25 um wide, rise from the damping tiles' gate sheet into the first, middle and last plate of each unit's lowest bypass row, but none near the spine, so the gate sheet carries VDD between the units. Since the tiles carry Metal1, only units 1 and 4 have a Metal1 jumper from their ring to the core's, outside the array; the rings of units 2 and 3 reach VSS through their stacks.
+The damping array of NMOS capacitor tiles lies under the units, with its rppd bars along its top edge below the gap between units 2 and 3. The bars' DMP ends reach the tiles' Metal5 sheet; their VSS heads join a Metal1 to Metal5 strap and a TopMetal2 spine up that gap to two TopMetal2 VSS buses, which run under the units and tap each unit's VSS strap six times across its bypass plates, with taps 20 um wide. TopMetal1 bridges, 25 um wide, rise from the damping tiles' gate sheet into the first, middle and last plate of each unit's lowest bypass row, but none near the spine, so the gate sheet carries VDD between the units. Since the tiles carry Metal1, only units 1 and 4 have a Metal1 jumper from their ring to the core's, outside the array; the rings of units 2 and 3 reach VSS through their stacks.
 
 | port | layer | place |
 |---|---|---|
-| INP | TopMetal1 | left end of the INP bus |
-| INN | TopMetal2 | left end of the INN bus |
+| INP | TopMetal1 | top edge, the stub between units 2 and 3 |
+| INN | TopMetal2 | top edge, beside INP |
 | IBIAS | Metal2 | left edge, above the replica |
 | EN1 .. EN4 | Metal4 | top edge, over each unit's driver |
 | DP1, DN1 .. DP4, DN4 | TopMetal2 | each unit's drain straps |
@@ -46,7 +47,7 @@ Magic extracts no capacitance to floating fill: a net over fill loses the capaci
 | each off-state grid with its drain columns, 3.6 um round | the same | drain columns and X sheets |
 | each INP crossing, left of the stack | the same | INP on Metal2 to Metal4 |
 | gaps between the units | the same | INP and INN risers |
-| bus band | the same | INP and INN buses |
+| bus band | Metal1 to Metal4, TopMetal2 | INP and INN buses; the shield screens them from Activ and GatPoly fill |
 
 | drawn metal for density | layers | net |
 |---|---|---|
@@ -132,6 +133,29 @@ Figures of `.ci/run` on a clean clone of commit 3294e83, the filled core extract
 | vmim_peak (goal) | 2.41 (2.42) V | 2.19 V | 2.66 (2.67) V | at most 15 V |
 
 In both runs iq over the 30 mismatch samples at tt lies between 49.9 and 58.9 mA (at most 100 mA), and the two-tone IM3 at tt is -22.0 dBc at the bench's drive, which lies 11 dB under psat_4on, not 6 dB (stretch row). With 1 or 3 units on, the stress bench on 3294e83 gives 1.775 V drain to source (1 on), 1.593 V drain to gate (3 on) and 1.746 V on the switch (1 on) at ff_cold_high (1.778, 1.593 and 1.761 V on 4ff5ef9), which stand in `signoff/pending` (case R3).
+
+## Settling
+
+The psat bench runs 24 periods of the carrier and measures the last two. Its supply current rings
+at about an eighth of the carrier after the drive starts, decaying by about 0.4 each cycle of the
+ring. On the schematic at tt with 4 on, run for 32 periods (`build/study/settle`, a copy of the
+bench that prints the mean supply current of each period), the mean over a period comes to:
+
+| start of the supply feed | period 14 | period 15 | change | period 22 | period 23 | change | period 31 |
+|---|---|---|---|---|---|---|---|
+| from the DC point | 318.2 mA | 316.9 mA | 0.39 % | 323.5 mA | 323.4 mA | 0.01 % | 324.6 mA |
+| preloaded by the tool's rise (392 mA), handed over in one period | 323.1 mA | 328.9 mA | 1.79 % | 324.7 mA | 325.6 mA | 0.28 % | 325.2 mA |
+| preloaded by 0.4 of it, in one period | 320.1 mA | 321.7 mA | 0.50 % | 324.0 mA | 324.3 mA | 0.09 % | 324.9 mA |
+| preloaded by the tool's rise, handed over in four periods | 303.6 mA | 312.4 mA | 2.90 % | 321.3 mA | 323.1 mA | 0.56 % | 324.8 mA |
+
+A bench source that carries the tool's rise of the supply current through the DC point, so that
+the feed starts near its loaded current, does not shorten the ring: its first swing changes sign
+but keeps its size, so the ring is not the feed's step alone but the core's own current building
+up with the combiner. The benches keep the DC point as their initial condition, and the run is
+longer. With 16 periods the change over the last two reached 0.92 % at tt on the core extracted
+with capacitance (working tree of commit e46cd47 before its risers' posts grew, `signoff sim` at
+tt and ss_hot_low), past the 0.5 % that the goal on isup_change holds. settle_db there was at most
+0.033 dB. The stress bench keeps 16 periods; its settle_db is held at 0.05 dB by its own goal.
 
 ## Wire resistance
 

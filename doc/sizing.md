@@ -255,6 +255,38 @@ densities allow (SG13G2 process specification, section 2.15):
 
 A drain of 42 mA thus needs 140 contacts, 105 vias a level, 30 TopVia1 and 5 TopVia2.
 
+## Gate path resistance
+
+One side's gates are about 8.7 ohm of reactance behind the 5 ohm source, so each ohm of series
+wiring costs about 0.43 dB of gate swing (design review m3). `sizing/gatepath.tcl` reads the drawn
+gate path that `layout/pa_core.tcl` writes (`build/layout/pa_core.gatepath.tcl`, lengths and widths
+in um) and the kit's wire table (`sizing/tech/sg13_kit.tcl`: the sheet and cut resistances of the
+kit's Magic extraction rules). Each part counts its resistance times the square of the share of
+the side's gate current that it carries: the stub and the bus carry it all or split it at the four
+risers, and each unit's riser, post, crossing, stack bus and taps carry a quarter. A bus fed from
+one end that gives its current out evenly counts a third of its end-to-end resistance. `make build`
+runs it after the core's layout and stops when a side lies past `rgate_max_ohm` (0.25 ohm). On the
+core of commit e46cd47:
+
+| part | INP | INN |
+|---|---|---|
+| stub or feed to the top edge | 0.0190 | 0.0029 |
+| core bus, fed between units 2 and 3 | 0.0423 | 0.0402 |
+| riser | 0.0520 | 0.0517 |
+| INN riser over the INP bus | | 0.0084 |
+| riser post, Via2 to TopVia2 | 0.0077 | 0.0077 |
+| unit crossing | 0.0431 | 0.0059 |
+| stack bus, end to first tap | 0.0037 | 0.0037 |
+| stack bus, Metal1 and Metal2 | 0.0419 | 0.0419 |
+| taps, four poly contacts each | 0.0136 | 0.0136 |
+| side | 0.2233 | 0.1760 |
+
+INP carries the 52 um crossing over the unit's CG column and the stub through the INN bus, which
+INN has not. `tests/gatepath.test` holds the stack bus to a hand figure (0.04193 ohm), a bus with
+lumped taps fed between them in both orders of the taps, and the bound just past and just inside.
+The rc study checks the sum of both sides against the input impedance with and without the INP
+and INN pieces joined (`doc/core_layout.md`, Wire resistance).
+
 ## Drain wiring capacitance (step 6)
 
 Two keys of the design file carry the wiring of the drawn unit. cwire_ff is what the unit's layout
