@@ -238,8 +238,8 @@ H1 to m6 from ``make sizing``, ``make study`` and ``make check-hand`` at commit 
        (18.88 dBm and 24.9 % at ss_hot_low); on the filled core of commit e9fc12b 1.61 dB and 7.2
        points (18.83 dBm and 24.6 % at ss_hot_low). Commit e46cd47 feeds the gates from the core's
        middle on wide buses and risers and widens each stack's gate bus (row m3): the loss at tt is
-       @@LOSS_TT@@, of which the gates take @@GATES_DB@@, the drains @@DRAINS_DB@@ and VSS
-       @@VSS_DB@@, nearly all of it inside the stacks (row H4).
+       0.96 dB and 4.4 points, of which the gates take 0.09 dB, the drains 0.08 dB and VSS
+       0.54 dB, nearly all of it inside the stacks (row H4).
      - ``make rc-study`` and ``make rc-nets`` (``doc/core_layout.md``, Wire resistance).
    * - L3
      - The drawn off-state branch puts 1.19 pF of wiring on X (the switch's drain sheet over its
@@ -285,7 +285,7 @@ H1 to m6 from ``make sizing``, ``make study`` and ``make check-hand`` at commit 
        with 1 on and 1.588 V drain to gate with 3 on there, so case R3 stays open. The EN-edge
        bench is not built (``plan:case:en_edges_under_drive``).
    * - H3
-     - With the rc core, CI needs the rc extraction (19 minutes then, 16.8 minutes on the core of
+     - With the rc core, CI needs the rc extraction (19 minutes then, 16.6 minutes on the core of
        commit e46cd47) and transients that take about twice as long as with capacitance, past the
        60 minutes of CI. The plan asks the extracted device count as a design figure and settling
        shortened by the benches' initial conditions.
@@ -304,9 +304,9 @@ H1 to m6 from ``make sizing``, ``make study`` and ``make check-hand`` at commit 
        leaves 19.74 dBm at ss_hot_low after the corner and the wiring.
      - serious
      - Budgets at ss_hot_low with rc: at least 20.5 dBm and 27 %, and the loss from c to rc at tt
-       at most 0.3 dB and 1.5 points. Not met: the rc study of e46cd47 gives @@SS_RC@@ at
-       ss_hot_low and a loss of @@LOSS_TT@@ at tt. The core with capacitance gives
-       @@SS_C@@ at ss_hot_low itself, and VSS inside the stacks costs about 0.5 dB: each source strip
+       at most 0.3 dB and 1.5 points. Not met: the rc study of e46cd47 gives 19.22 dBm and 25.8 % at
+       ss_hot_low and a loss of 0.96 dB and 4.4 points at tt. The core with capacitance gives
+       20.20 dBm and 29.9 % at ss_hot_low itself, and VSS inside the stacks costs about 0.5 dB: each source strip
        climbs from its diffusion to TopMetal1 through 24 Via1, 24 Via2, 39 Via3, 39 Via4 and 7
        TopVia1 cuts, about 1.5 ohm a strip or 28 mOhm a side of a unit beside 11 mOhm of contacts,
        so the stack needs wider strips or more of them, which the tool's sizing must take up.
@@ -356,9 +356,9 @@ H1 to m6 from ``make sizing``, ``make study`` and ``make check-hand`` at commit 
        rgate_max_ohm 0.25 ohm by ``make build``, against the about 0.15 ohm that the plan asks
        (``plan:review:m3``).
      - ``tests/gatepath.test`` (hand figures, the bound just past and inside), and the rc study:
-       the input impedance's real part falls by @@DZ@@ ohm with the INP and INN pieces joined,
+       the input impedance's real part falls by 0.440 ohm with the INP and INN pieces joined,
        against the tool's 0.399 ohm for both sides (``tests/gatepath.test`` gatepath-4.1), and the
-       psat bench gains @@GATES_DB@@ at tt.
+       psat bench gains 0.09 dB at tt.
    * - m5
      - The wiring budget is a difference between c and rc, which a CI run of one kind never computes.
      - minor

@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # usage: tclsh sizing/rc_config.tcl CONFIG ?BENCH ...? > OUT
 # Writes the configuration with parasitics "rc" in place of "c", leaving out the named benches,
-# for make rc-study. Stops when the configuration has no parasitics "c" line or lacks a bench named.
+# for make rc-study, with patience = 3 after its include line: the rc psat run at tt took past its
+# 40 minutes beside a CI run (commit e46cd47). Stops when the configuration has no parasitics "c" line or lacks a bench named.
 
 proc main {argv} {
     if {[llength $argv] < 1} {
@@ -26,6 +27,7 @@ proc main {argv} {
     set out {}
     set switched 0
     set dropped {}
+    set included 0
     foreach block $blocks {
         set name {}
         if {[lindex $block 0] eq {[[bench]]}} {
@@ -45,10 +47,17 @@ proc main {argv} {
                 incr switched
             }
             lappend out $line
+            if {!$included && [string match {include = *} $line]} {
+                lappend out {patience = 3}
+                incr included
+            }
         }
     }
     if {$switched != 1} {
         error "[lindex $argv 0]: $switched lines read 'parasitics = \"c\"', not one"
+    }
+    if {!$included} {
+        error "[lindex $argv 0]: no include line"
     }
     foreach name $drop {
         if {$name ni $dropped} {

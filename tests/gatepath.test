@@ -144,6 +144,18 @@ test gatepath-3.6 {a layer the kit has no sheet resistance for fails} -body {
     list $status [string match "*no sheet resistance for 'm9'*" $output]
 } -result {2 1}
 
+# SECOND SIMULATION
+# With INP and INN in series in the differential loop, the real part of the input impedance falls
+# by both sides' effective resistance when their pieces are joined. The tool's sum must lie within
+# 25 % of that drop, which a factor of 2 or a side left out would break.
+test gatepath-4.1 {both sides' gate path against the rc study's input impedance} -body {
+    set study [dictfile::read tests/cases/rc_gate_z.txt]
+    set drop [expr {[dict get $study zin_re_rc_ohm] - [dict get $study zin_re_joined_ohm]}]
+    set case [dictfile::read tests/cases/gatepath_core.tcl]
+    set tool [expr {[dict get [gatepath::side $wire $case INP] total] + [dict get [gatepath::side $wire $case INN] total]}]
+    list [format %.3f $drop] [format %.3f $tool] [expr {abs($tool / $drop - 1) <= 0.25}]
+} -result {0.440 0.399 1}
+
 foreach name {swapped unknown_kind bus_gap bad_width one_side bad_layer} {
     file delete [file join [tcltest::temporaryDirectory] $name.tcl]
 }

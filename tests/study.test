@@ -45,8 +45,9 @@ test study-1.5 {a netlist with no subcircuit fails} -body {
 test study-2.1 {the rc study's configuration switches parasitics and leaves the two-tone bench out} -body {
     lassign [run sizing/rc_config.tcl signoff/pa_core.toml twotone] status output
     list $status [regexp -line {^parasitics = "rc"$} $output] [regexp -line {^parasitics = "c"$} $output] \
-        [regexp {twotone} $output] [regexp -all -line {^\[\[bench\]\]$} $output]
-} -result {0 1 0 0 4}
+        [regexp {twotone} $output] [regexp -all -line {^\[\[bench\]\]$} $output] \
+        [regexp -line {^patience = 3$} $output]
+} -result {0 1 0 0 4 1}
 
 test study-2.2 {a bench that the configuration lacks fails} -body {
     lassign [run sizing/rc_config.tcl signoff/pa_core.toml nokit] status output
@@ -56,6 +57,11 @@ test study-2.2 {a bench that the configuration lacks fails} -body {
 test study-2.3 {a configuration without parasitics "c" fails} -body {
     lassign [run sizing/rc_config.tcl signoff/pa_unit.toml] status output
     list $status [string match "*0 lines read*" $output]
+} -result {1 1}
+
+test study-2.4 {a configuration without an include line fails} -body {
+    lassign [run sizing/rc_config.tcl tests/cases/rc_config_noinclude.toml] status output
+    list $status [string match "*no include line*" $output]
 } -result {1 1}
 
 cleanupTests

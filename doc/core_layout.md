@@ -120,7 +120,7 @@ The first drawn core, tiled at commit f0aa96d's point, met every binding row but
 
 The present core draws the tool's design of `doc/sizing.md`: 108 fingers of 10 um a side, L1 1.26 nH, Ct of 9.2 um, twelve Cx units of 32.58 um and Csh of 16.1 um a side, a 5520 um switch in four rows of 138 fingers, 15 bypass plates of 33.8 um a unit and 36 damping tiles with 42 bars. It extracts to 7498 devices with capacitance, against 9117 for the core of dee9339, since the 1280 NMOS bypass fingers are gone.
 
-Figures of `.ci/run` on a clean clone of commit 3294e83, the filled core extracted with capacitance, which those of e9fc12b and 87ddf60 repeat value for value (4ff5ef9, before the fill, in brackets where they differ):
+The core of commit e46cd47, with its wide gate path, gives other figures, in Wire resistance below. Figures of `.ci/run` on a clean clone of commit 3294e83, the filled core extracted with capacitance, which those of e9fc12b and 87ddf60 repeat value for value (4ff5ef9, before the fill, in brackets where they differ):
 
 | row | tt | ss_hot_low | ff_cold_high | limit |
 |---|---|---|---|---|
@@ -159,27 +159,39 @@ tt and ss_hot_low), past the 0.5 % that the goal on isup_change holds. settle_db
 
 ## Wire resistance
 
-CI judges the core with capacitance only, because its rc extraction and transients do not fit the 60 minute budget (design review DR9). `make rc-study` runs the psat bench at tt and ss_hot_low on the core extracted with wire resistance:
+CI judges the core with capacitance only, because its rc extraction and transients do not fit the 60 minute budget (design review H3). `make rc-study` extracts the core with wire resistance once and runs every bench but the two-tone one at the three CI corners on it; `make rc-nets` then runs the psat bench at tt on that netlist with the pieces of one group of nets joined to their ports, and the gate path's input-impedance deck (`benches/study/gate_z.sp`).
+
+`make rc-study` on commit e46cd47 (psat of 24 periods, stress of 16), beside the clean-clone `.ci/run` of the same commit. The c figures are that CI run's spec check; the run then failed on the settle_stress goal (0.060 dB at ff_cold_high with 16 periods), which commit 287255b mends with 24, and was stopped during its faults:
+
+| row | tt, c | tt, rc | ss_hot_low, c | ss_hot_low, rc | ff_cold_high, c | ff_cold_high, rc | limit |
+|---|---|---|---|---|---|---|---|
+| psat_4on | 21.43 dBm | 20.47 dBm | 20.20 dBm | 19.22 dBm | 22.32 dBm | 21.40 dBm | at least 20 dBm |
+| de_4on | 33.2 % | 28.7 % | 29.9 % | 25.8 % | 35.3 % | 30.7 % | at least 25 % |
+| de_ratio_2on | 0.98 | 0.94 | 1.07 | 1.03 | 0.92 | 0.86 | at least 0.8 |
+| gain_change | 0.23 dB | 0.81 dB | 0.14 dB | 0.76 dB | 0.31 dB | 0.90 dB | at most 1 dB |
+
+iq over the 30 mismatch samples at tt lies between 49.8 and 56.8 mA with rc (at most 100 mA). The rc extraction took 996 s and holds 7498 devices, the tool's count, with about 144500 resistors (16.8 minutes and 144503 resistors on the working tree before the riser posts grew, where the core of e9fc12b took 30.5 minutes and 236943 resistors). The psat run at tt passed its 40 minutes beside CI before its 2-on half, so that half was run again by hand with ngspice in the same deck; `sizing/rc_config.tcl` now gives the rc study patience = 3.
+
+So with its wiring the core misses psat_4on at ss_hot_low, and the budgets of design review H4: 20.5 dBm and 27 % at ss_hot_low, and at most 0.3 dB and 1.5 points from c to rc at tt, where the core loses 0.96 dB and 4.4 points. The gain change with rc rises to 0.90 dB, inside its 1 dB. Each stands in `signoff/pending`.
+
+The loss by group of nets, the psat bench at tt with that group's pieces joined (`make rc-nets`):
+
+| pieces joined | pout_4on_dbm | de_4on_pct |
+|---|---|---|
+| none (rc as extracted) | 20.47 | 28.7 |
+| INP, INN | 20.56 | 29.0 |
+| VSS | 21.01 | 30.7 |
+| DP1 .. DN4 | 20.56 | 29.2 |
+| all wiring resistance left out (parasitics c) | 21.43 | 33.2 |
+
+On the working tree before the riser posts grew (psat of 16 periods, rc 20.46 dBm and 28.7 % at tt), joining only the VSS pieces inside the four stacks' outlines gave 20.98 dBm and 30.5 %, against 21.00 dBm and 30.9 % for all of VSS: the VSS loss lies inside the stacks. Each source strip climbs from its diffusion to the TopMetal1 strap through 24 Via1, 24 Via2, 39 Via3, 39 Via4 and 7 TopVia1 cuts at 9 and 2.2 ohm a cut, about 1.5 ohm a strip, so 28 mOhm a side of a unit with 55 strips, beside 11 mOhm of diffusion contacts (29 a strip at 17 ohm). Against a side's transconductance of the order of 1 S that is a few percent of source degeneration. The strips take one column of cuts in the present finger pitch, so more cuts need wider or more strips, which moves the drain capacitance that the tool sizes the string with; the tool has not taken that up.
+
+The gate path: with the INP and INN pieces joined the real part of the differential input impedance at the carrier falls from 1.403 to 0.963 ohm, 0.440 ohm for both sides, against the tool's 0.399 ohm (0.223 and 0.176, `doc/sizing.md`); `tests/gatepath.test` gatepath-4.1 holds the two within 25 %. On the core of dee9339 the gates cost 1.2 dB at tt.
+
+Earlier cores, `make rc-study` with the psat bench at tt and ss_hot_low:
 
 | figure | 4ff5ef9, tt | 4ff5ef9, ss_hot_low | e9fc12b, tt | e9fc12b, ss_hot_low |
 |---|---|---|---|---|
 | pout_4on_dbm | 20.10 dBm | 18.88 dBm | 20.05 dBm | 18.83 dBm |
 | de_4on_pct | 27.6 % | 24.9 % | 27.3 % | 24.6 % |
-| de_ratio_2on | 0.97 | 1.07 | 0.98 | 1.08 |
 | rc extraction | 14 min | | 30.5 min | |
-| two psat runs, in parallel | 15 min | | 14 min | |
-
-Commit e9fc12b is the filled core; its rc netlist holds 236943 resistors, 27951 capacitors and 7498 devices. The rc extraction doubled with the fill's bottom-plate strips and bus shield, which Magic meshes like any other wire, and for most of the run `.ci/run` ran beside it. Against the extraction with capacitance the rc core loses 1.61 dB and 7.2 points at tt on e9fc12b (1.59 dB and 7.3 points on 4ff5ef9), where the core of dee9339 lost 2.31 dB and 7.1 points (19.80 dBm and 23.4 % at tt, 18.40 dBm and 20.3 % at ss_hot_low).
-
-So psat_4on and de_4on are not met at ss_hot_low once the wiring's resistance is in, and both stand in `signoff/pending` with these figures (design review L2). To find where the power goes, the rc netlist of the tt run on commit 9168aa9 (before the NMOS decoupling) was simulated at 4 on (16 periods) with the pieces of one net at a time joined to its port:
-
-| pieces joined | pout_4on_dbm | de_4on_pct |
-|---|---|---|
-| none (rc as extracted) | 19.86 | 23.5 |
-| DP1 .. DN4 | 19.93 | 23.9 |
-| VSS | 20.50 | 25.5 |
-| INP, INN | 21.08 | 27.2 |
-| all wiring resistance left out (parasitics c) | 22.04 | 31.3 |
-
-The gate distribution costs most, 1.2 dB, and the VSS path 0.6 dB. The gate bus inside pa_stack is 2 um of Metal2 along each side, fed from one end, and the next step is a wider gate bus fed from its middle.
-
