@@ -14,7 +14,7 @@ LAYOUT_SOURCES = $(wildcard layout/*.tcl layout/*.py layout/leaf/*.tcl)
 PARAMS = build/sizing/pa_core.params.tcl
 CORE_GDS = build/layout/pa_core.gds
 
-.PHONY: all build sizing layout views signoff rc-study rc-nets study test check-cdrain check-plates check-hand tech cwire clean
+.PHONY: all build sizing layout views signoff rc-study rc-nets settle study test check-cdrain check-plates check-hand tech cwire clean
 
 all: build signoff
 
@@ -89,6 +89,13 @@ rc-nets:
 			ngspice -b run.sp > run.log 2>&1) & \
 	done; wait
 	grep -H "pout_4on_dbm\|de_4on_pct\|zin_re_ohm" build/study/rc_nets/*/run.log
+
+# The psat bench's supply current period by period over 32 periods, on the schematic at tt
+settle: $(PARAMS)
+	mkdir -p build/study/settle
+	sed 's#deck = "benches/psat.sp"#deck = "benches/study/settle.sp"#' $(CONFIG) > build/study/settle/pa_core.toml
+	signoff sim build/study/settle/pa_core.toml psat --schematic --corner tt --out build/study/settle/out \
+		> build/study/settle/run.txt 2>&1; grep '^period' build/study/settle/out/spec/psat/tt/run.log
 
 # The design on its schematic with the drawn wiring as capacitors, at the three CI corners, and
 # psat at tt with four times the bypass plates, for what the ripple costs. The bypass study takes

@@ -84,7 +84,8 @@ as capacitors, at the three CI corners (`doc/sizing.md`). `make rc-study` runs e
 the two-tone one at the three corners on the core extracted with wire resistance, which CI leaves
 out for time, and `make rc-nets` then runs the psat bench at tt on that netlist with one group of
 nets joined to their ports (the gates, VSS, the drains) and the gate path's input-impedance deck
-(`doc/core_layout.md`, Wire resistance).
+(`doc/core_layout.md`, Wire resistance). `make settle` prints the psat bench's supply current
+period by period over 32 periods on the schematic at tt (`doc/core_layout.md`, Settling).
 
 `make tech` remakes the committed technology tables `sizing/tech/sg13_lv_nmos.tcl` (with the
 thin-oxide switch, the NMOS Cx and the gate-capacitance grids) and `sizing/tech/sg13_hv_nmos.tcl`.

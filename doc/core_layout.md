@@ -138,8 +138,8 @@ In both runs iq over the 30 mismatch samples at tt lies between 49.9 and 58.9 mA
 
 The psat bench runs 24 periods of the carrier and measures the last two. Its supply current rings
 at about an eighth of the carrier after the drive starts, decaying by about 0.4 each cycle of the
-ring. On the schematic at tt with 4 on, run for 32 periods (`build/study/settle`, a copy of the
-bench that prints the mean supply current of each period), the mean over a period comes to:
+ring. On the schematic at tt with 4 on, run for 32 periods (`make settle`, `benches/study/settle.sp`,
+which prints the mean supply current of each period), the mean over a period comes to:
 
 | start of the supply feed | period 14 | period 15 | change | period 22 | period 23 | change | period 31 |
 |---|---|---|---|---|---|---|---|
@@ -148,7 +148,9 @@ bench that prints the mean supply current of each period), the mean over a perio
 | preloaded by 0.4 of it, in one period | 320.1 mA | 321.7 mA | 0.50 % | 324.0 mA | 324.3 mA | 0.09 % | 324.9 mA |
 | preloaded by the tool's rise, handed over in four periods | 303.6 mA | 312.4 mA | 2.90 % | 321.3 mA | 323.1 mA | 0.56 % | 324.8 mA |
 
-A bench source that carries the tool's rise of the supply current through the DC point, so that
+The three preloaded rows come from copies of that deck with a current source `ipre` from VDD to
+VSS at the tool's rise of the supply current (or 0.4 of it), falling to zero over one or four
+periods, edited by hand and not committed. A bench source that carries the tool's rise of the supply current through the DC point, so that
 the feed starts near its loaded current, does not shorten the ring: its first swing changes sign
 but keeps its size, so the ring is not the feed's step alone but the core's own current building
 up with the combiner. The benches keep the DC point as their initial condition, and the run is
