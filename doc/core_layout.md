@@ -150,7 +150,7 @@ which prints the mean supply current of each period), the mean over a period com
 
 The three preloaded rows come from copies of that deck with a current source `ipre` from VDD to
 VSS at the tool's rise of the supply current (or 0.4 of it), falling to zero over one or four
-periods, edited by hand and not committed. A bench source that carries the tool's rise of the supply current through the DC point, so that
+periods; those copies are not committed. A bench source that carries the tool's rise of the supply current through the DC point, so that
 the feed starts near its loaded current, does not shorten the ring: its first swing changes sign
 but keeps its size, so the ring is not the feed's step alone but the core's own current building
 up with the combiner. The benches keep the DC point as their initial condition, and the run is
@@ -172,7 +172,7 @@ CI judges the core with capacitance only, because its rc extraction and transien
 | de_ratio_2on | 0.98 | 0.94 | 1.07 | 1.03 | 0.92 | 0.86 | at least 0.8 |
 | gain_change | 0.23 dB | 0.81 dB | 0.14 dB | 0.76 dB | 0.31 dB | 0.90 dB | at most 1 dB |
 
-iq over the 30 mismatch samples at tt lies between 49.8 and 56.8 mA with rc (at most 100 mA). The rc extraction took 996 s and holds 7498 devices, the tool's count, with about 144500 resistors (16.8 minutes and 144503 resistors on the working tree before the riser posts grew, where the core of e9fc12b took 30.5 minutes and 236943 resistors). The psat run at tt passed its 40 minutes beside CI before its 2-on half, so that half was run again by hand with ngspice in the same deck; `sizing/rc_config.tcl` now gives the rc study patience = 3.
+iq over the 30 mismatch samples at tt lies between 49.8 and 56.8 mA with rc (at most 100 mA). The rc extraction took 996 s and holds 7498 devices, the tool's count, with about 144500 resistors (16.8 minutes and 144503 resistors on the working tree before the riser posts grew, where the core of e9fc12b took 30.5 minutes and 236943 resistors). The psat run at tt passed its 40 minutes beside CI before its 2-on half, so the whole deck was run again with ngspice alone in a study folder (`build/study/rc_nets_full`); `sizing/rc_config.tcl` now gives the rc study patience = 3.
 
 So with its wiring the core misses psat_4on at ss_hot_low, and the budgets of design review H4: 20.5 dBm and 27 % at ss_hot_low, and at most 0.3 dB and 1.5 points from c to rc at tt, where the core loses 0.96 dB and 4.4 points. The gain change with rc rises to 0.90 dB, inside its 1 dB. Each stands in `signoff/pending`.
 
