@@ -232,7 +232,8 @@ H1 to m6 from ``make sizing``, ``make study`` and ``make check-hand`` at commit 
        to 18.89 dBm (rc) at tt. With every VSS piece joined to the port it came back to
        20.15 dBm, so about half of it was the VSS path to a port at one end of the core.
      - serious
-     - The VSS port moved to the middle of two TopMetal2 buses with four taps a unit. On the core
+     - The VSS port moved to the middle of two TopMetal2 buses with four taps a unit (six of 20 um
+       since commit e46cd47). On the core
        of dee9339 the loss was 2.3 dB at tt, of which the gate buses took 1.2 dB and VSS 0.6 dB,
        and on the core of commit 4ff5ef9 it is 1.59 dB and 7.3 points of drain efficiency at tt
        (18.88 dBm and 24.9 % at ss_hot_low); on the filled core of commit e9fc12b 1.61 dB and 7.2
