@@ -14,7 +14,7 @@ LAYOUT_SOURCES = $(wildcard layout/*.tcl layout/*.py layout/leaf/*.tcl)
 PARAMS = build/sizing/pa_core.params.tcl
 CORE_GDS = build/layout/pa_core.gds
 
-.PHONY: all build sizing layout views signoff rc-study rc-nets settle study test check-cdrain check-plates check-hand tech cwire clean
+.PHONY: all build sizing layout views signoff rc-study rc-nets stack-rc settle study test check-cdrain check-plates check-hand tech cwire clean
 
 all: build signoff
 
@@ -89,6 +89,25 @@ rc-nets:
 			ngspice -b run.sp > run.log 2>&1) & \
 	done; wait
 	grep -H "pout_4on_dbm\|de_4on_pct\|zin_re_ohm" build/study/rc_nets/*/run.log
+
+# One unit's stack at tt into benches/study/stack_gm.sp, extracted with capacitance, with rc,
+# and with rc less its VSS pieces: what the stack's own wiring resistance costs
+STACK_RC = build/study/stack_rc
+stack-rc: build
+	rm -rf $(STACK_RC)
+	mkdir -p $(STACK_RC)
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit $(STACK_RC)/
+	sed 's/parasitics = "rc"/parasitics = "c"/' $(UNIT_CONFIG) > $(STACK_RC)/pa_unit_c.toml
+	signoff extract $(STACK_RC)/pa_unit_c.toml pa_stack
+	cp build/extracted/pa_stack.spice $(STACK_RC)/c.spice
+	signoff extract $(UNIT_CONFIG) pa_stack
+	cp build/extracted/pa_stack.spice $(STACK_RC)/rc.spice
+	$(TCLSH) sizing/join_pieces.tcl $(STACK_RC)/rc.spice VSS > $(STACK_RC)/rc_vss.spice
+	for net in c rc rc_vss; do \
+		sed "s#\$$NETLIST#$(CURDIR)/$(STACK_RC)/$$net.spice#" benches/study/stack_gm.sp > $(STACK_RC)/$$net.sp; \
+		(cd $(STACK_RC) && ngspice -b $$net.sp > $$net.log 2>&1) & \
+	done; wait
+	for net in c rc rc_vss; do grep -H "^stack" $(STACK_RC)/$$net.log || exit 1; done
 
 # The psat bench's supply current period by period over 32 periods, on the schematic at tt
 settle: $(PARAMS)

@@ -307,12 +307,14 @@ H1 to m6 from ``make sizing``, ``make study`` and ``make check-hand`` at commit 
      - Budgets at ss_hot_low with rc: at least 20.5 dBm and 27 %, and the loss from c to rc at tt
        at most 0.3 dB and 1.5 points. Not met: the rc study of e46cd47 gives 19.22 dBm and 25.8 % at
        ss_hot_low and a loss of 0.96 dB and 4.4 points at tt. The core with capacitance gives
-       20.20 dBm and 29.9 % at ss_hot_low itself, and VSS inside the stacks costs about 0.5 dB: each source strip
-       climbs from its diffusion to TopMetal1 through 24 Via1, 24 Via2, 39 Via3, 39 Via4 and 7
-       TopVia1 cuts, about 1.5 ohm a strip or 28 mOhm a side of a unit beside 11 mOhm of contacts,
-       so the stack needs wider strips or more of them, which the tool's sizing must take up.
-     - The rc study at ss_hot_low; ``plan:budget:psat_ss_hot_low`` and ``plan:budget:rc_loss_tt``
-       in ``signoff/pending``.
+       20.20 dBm and 29.9 % at ss_hot_low itself, and VSS inside the stacks costs about 0.5 dB.
+       Three attempts are recorded: the gate path of e46cd47, twice the source strips' cuts
+       (0.05 dB at most in the stack deck, and 573 fF more on each drain with the wider strips,
+       not committed), and the design point at 21.8 to 22.2 dBm, where the tool finds no design.
+       The rows stay open with their best figures.
+     - The rc study at ss_hot_low, ``make stack-rc`` and ``make check-cdrain`` on the stack
+       variants (``doc/core_layout.md``, Attempts at psat_4on with rc);
+       ``plan:budget:psat_ss_hot_low`` and ``plan:budget:rc_loss_tt`` in ``signoff/pending``.
    * - H5
      - A 34 um MIM has a 35.2 um Metal5 plate (0.6 um of MIM.c), past the 35 um of Slt.i, and a
        MIM may carry no slit (Slt.e1). The kit's density deck flags a plate with too few slits but

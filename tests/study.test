@@ -64,4 +64,39 @@ test study-2.4 {a configuration without an include line fails} -body {
     list $status [string match "*no include line*" $output]
 } -result {1 1}
 
+
+# STACK DECK
+# By hand: 10 mA a drain in antiphase into 14.7 ohm a side at resonance gives 0.294 V across the
+# pair, 0.294^2 / (2 * 29.4 ohm) = 1.470 mW, 1.673 dBm
+proc stack_deck {netlist folder} {
+    global env
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $env(PDK_ROOT) $env(PDK) libs.tech ngspice .spiceinit] $folder
+    set channel [open benches/study/stack_gm.sp r]
+    set text [string map [list {$NETLIST} [file normalize $netlist]] [read $channel]]
+    close $channel
+    set channel [open [file join $folder run.sp] w]
+    puts -nonewline $channel $text
+    close $channel
+    set here [pwd]
+    cd $folder
+    catch {exec env OMP_NUM_THREADS=1 ngspice -b run.sp 2>@1} output
+    cd $here
+    return $output
+}
+
+test study-3.1 {the stack deck's output power against the hand figure} -body {
+    set output [stack_deck tests/cases/stack_gm_stub.spice build/tests/stack_gm]
+    if {![regexp -line {^stack pout_dbm (\S+) idd_ma (\S+)$} $output - pout idd]} {
+        error "no stack line: $output"
+    }
+    list [expr {abs($pout - 1.673) < 0.1}] [expr {abs($idd) < 0.1}]
+} -result {1 1}
+
+test study-3.2 {a missing stack netlist prints no figure} -body {
+    set output [stack_deck tests/cases/no_such.spice build/tests/stack_gm_missing]
+    regexp -line {^stack pout_dbm} $output
+} -result 0
+
 cleanupTests

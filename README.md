@@ -84,7 +84,9 @@ as capacitors, at the three CI corners (`doc/sizing.md`). `make rc-study` runs e
 the two-tone one at the three corners on the core extracted with wire resistance, which CI leaves
 out for time, and `make rc-nets` then runs the psat bench at tt on that netlist with one group of
 nets joined to their ports (the gates, VSS, the drains) and the gate path's input-impedance deck
-(`doc/core_layout.md`, Wire resistance). `make settle` prints the psat bench's supply current
+(`doc/core_layout.md`, Wire resistance). `make stack-rc` runs one unit's stack alone at tt,
+extracted with capacitance, with rc and with rc less its VSS pieces, for what the stack's own
+wiring costs. `make settle` prints the psat bench's supply current
 period by period over 32 periods on the schematic at tt (`doc/core_layout.md`, Settling).
 
 `make tech` remakes the committed technology tables `sizing/tech/sg13_lv_nmos.tcl` (with the

@@ -186,9 +186,33 @@ The loss by group of nets, the psat bench at tt with that group's pieces joined 
 | DP1 .. DN4 | 20.56 | 29.2 |
 | all wiring resistance left out (parasitics c) | 21.43 | 33.2 |
 
-On the working tree before the riser posts grew (psat of 16 periods, rc 20.46 dBm and 28.7 % at tt), joining only the VSS pieces inside the four stacks' outlines gave 20.98 dBm and 30.5 %, against 21.00 dBm and 30.9 % for all of VSS: the VSS loss lies inside the stacks. Each source strip climbs from its diffusion to the TopMetal1 strap through 24 Via1, 24 Via2, 39 Via3, 39 Via4 and 7 TopVia1 cuts at 9 and 2.2 ohm a cut, about 1.5 ohm a strip, so 28 mOhm a side of a unit with 55 strips, beside 11 mOhm of diffusion contacts (29 a strip at 17 ohm). Against a side's transconductance of the order of 1 S that is a few percent of source degeneration. The strips take one column of cuts in the present finger pitch, so more cuts need wider or more strips, which moves the drain capacitance that the tool sizes the string with; the tool has not taken that up.
+On the working tree before the riser posts grew (psat of 16 periods, rc 20.46 dBm and 28.7 % at tt), joining only the VSS pieces inside the four stacks' outlines gave 20.98 dBm and 30.5 %, against 21.00 dBm and 30.9 % for all of VSS: the VSS loss lies inside the stacks. Each source strip climbs from its diffusion to the TopMetal1 strap through 24 Via1, 24 Via2, 39 Via3, 39 Via4 and 7 TopVia1 cuts at 9 and 2.2 ohm a cut, about 1.5 ohm a strip, so 28 mOhm a side of a unit with 55 strips, beside 11 mOhm of diffusion contacts (29 a strip at 17 ohm). Against a side's transconductance of the order of 1 S that is a few percent of source degeneration. The strips take one column of cuts in the present finger pitch; twice the cuts take back little and cost drain capacitance (The stack's own wiring, below).
 
 The gate path: with the INP and INN pieces joined the real part of the differential input impedance at the carrier falls from 1.403 to 0.963 ohm, 0.440 ohm for both sides, against the tool's 0.399 ohm (0.223 and 0.176, `doc/sizing.md`); `tests/gatepath.test` gatepath-4.1 holds the two within 25 %. On the core of dee9339 the gates cost 1.2 dB at tt.
+
+### The stack's own wiring
+
+`make stack-rc` runs one unit's stack alone at tt (`benches/study/stack_gm.sp`): each drain into 14.7 ohm in a tuned tank, each gate driven by 0.6 V behind 20 ohm, a quarter of the core's source. It runs the stack extracted with capacitance, with rc, and with rc less its VSS pieces. `make check-cdrain` gives the larger drain's capacitance on the rc extraction. Stack variants tiled from the working tree of commit 3d46558:
+
+| stack | c | rc | rc, VSS joined | larger drain |
+|---|---|---|---|---|
+| as committed | 18.32 dBm | 17.98 dBm | 18.19 dBm | 1419.3 fF |
+| TopVia1 on a Metal5 pad a source strip, two columns (14 a strip) | 18.32 dBm | 18.00 dBm | 18.19 dBm | 1420.9 fF |
+| the pads, and source Metal2 to Metal4 at 1520 nm and Metal5 at 1420 nm (two columns of Via1 to Via4) | 18.23 dBm | 17.94 dBm | not run | 1992.1 fF |
+
+Neither variant is committed. In this deck the stack's VSS pieces cost 0.21 dB, and twice the cuts from Via1 to TopVia1 take back at most 0.05 dB of it. The wide source strips stand 240 nm from the drain strips instead of 740 nm, which adds 573 fF to each drain, a tenth of the tool's Con of 5.54 pF. `make check-cdrain` then misses by 28 % against its 5 %. So the rest of the stack's VSS loss lies in the diffusion contacts, Metal1 and the strap along the row, not in the cuts. In the core, VSS costs 0.54 dB at tt (`make rc-nets`, above), against 0.21 dB in the stack deck; what makes the difference is not found yet.
+
+### Attempts at psat_4on with rc
+
+psat_4on with rc misses by 0.78 dB at ss_hot_low: 19.22 dBm against 20 dBm. H4's budget of 20.5 dBm is 1.28 dB away.
+
+| attempt | change | result |
+|---|---|---|
+| 1, commit e46cd47 | gate path fed from the core's middle on wide buses and risers; the stack's gate bus widened (design review m3) | rc psat_4on at ss_hot_low 19.22 dBm and de_4on 25.8 %, from 18.83 dBm and 24.6 % on e9fc12b (`make rc-study`) |
+| 2, stack variants of 3d46558 | more cuts from the source strips to TopMetal1 | 0.05 dB at most in the stack deck, and the wide strips add 573 fF to each drain (table above); not committed |
+| 3, design point | `psat_target_dbm` 21.8, 21.9 and 22.2, the design file otherwise as committed | `sizing/size.tcl` finds no design at any of the three. At 21.8 and 22.2 the 4-on power factor falls past `pf_min` (by 0.0126 and 0.0122), and at 22.2 the off swing also passes `off_swing_max_v` by 0.064 V. At 21.9 the gain change (0.756 dB past), the drain load and the MIM area (4398 um2 past MIM.gR) fail too |
+
+With capacitance only, the committed design gives 20.20 dBm at ss_hot_low, where the tool predicts 20.91 dBm. The wiring left to shorten costs at most 0.71 dB at tt: VSS 0.54, gates 0.09 and drains 0.08. Of that, the cuts reach 0.05 dB in the stack deck. The design point cannot rise inside the tool's bounds, and the off swing that bounds it already over-stresses with 3 and 1 units on (case R3). So `plan:rc:psat_4on`, `plan:budget:psat_ss_hot_low` and `plan:budget:rc_loss_tt` stay open with their best figures, those of e46cd47. Reaching them takes a stack whose source path to TopMetal1 costs less than the contacts, Metal1 and strap of the present finger pitch allow, or a design point that the combiner's k = 0.7 and Q = 10 do not bound this tightly.
 
 Earlier cores, `make rc-study` with the psat bench at tt and ss_hot_low:
 
