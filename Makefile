@@ -14,7 +14,7 @@ LAYOUT_SOURCES = $(wildcard layout/*.tcl layout/*.py layout/leaf/*.tcl)
 PARAMS = build/sizing/pa_core.params.tcl
 CORE_GDS = build/layout/pa_core.gds
 
-.PHONY: all build sizing layout views signoff rc-study rc-nets stack-rc settle study test check-cdrain check-plates check-hand tech cwire clean
+.PHONY: all build sizing layout views signoff rc-study rc-nets stack-rc drive-limits settle study test check-cdrain check-plates check-hand tech cwire clean
 
 all: build signoff
 
@@ -108,6 +108,20 @@ stack-rc: build
 		(cd $(STACK_RC) && ngspice -b $$net.sp > $$net.log 2>&1) & \
 	done; wait
 	for net in c rc rc_vss; do grep -H "^stack" $(STACK_RC)/$$net.log || exit 1; done
+
+# psat and stress at ff_cold_high, the corner of the most stress, at drives under the saturating
+# one, for the largest drive at which each state holds its devices at 1.5 V
+DRIVES = 0.2,0.25,0.3,0.35,0.4,0.45,0.5,0.55
+drive-limits: build
+	rm -rf build/study/drive
+	mkdir -p build/study/drive
+	for bench in psat stress; do \
+		signoff sim $(CONFIG) $$bench --corner ff_cold_high --at vdrive=$(DRIVES) --out build/study/drive/$$bench \
+			> build/study/drive/$$bench.txt 2>&1 & \
+	done; wait
+	for log in build/study/drive/*/spec/*/*/run.log; do \
+		echo "$$log"; grep "on_dbm = \|_peak_all_v = \|vsw_peak_v = " $$log || exit 1; \
+	done
 
 # The psat bench's supply current period by period over 32 periods, on the schematic at tt
 settle: $(PARAMS)

@@ -61,6 +61,8 @@ gain_change_target_db 0.5
 pf_min 0.85
 z_tolerance 0.08
 off_swing_max_v 0.19
+# Drain-source and drain-gate voltage of every device in every state that the tool reports past
+stress_max_v 1.5
 x_swing_max 0.8
 string_v_max 12
 branch_q_min 3

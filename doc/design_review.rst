@@ -158,10 +158,15 @@ H1 to m6 from ``make sizing``, ``make study`` and ``make check-hand`` at commit 
      - serious
      - The saturated stress run covers 1, 2, 3 and 4 units on and reports the largest VDS and
        VGD over all units, on and off, against the same 1.5 V goals.
-     - The psat bench (4 and 2 on) and the stress bench (3 and 1 on) print vds_peak_all_v,
-       vgd_peak_all_v and vsw_peak_v. On the core extracted with capacitance they reach 1.766 V
-       (1 on), 1.565 V (3 on) and 1.734 V (1 on) at ff_cold_high, past 1.5 V, so the case stays
-       open (``plan:case:stress_every_state``).
+     - The psat bench (4 and 2 on) and the stress bench (3 and 1 on) measure every state in one
+       loop, and stretch rows with goals at 1.5 V hold vds_peak_all, vgd_peak_all and vsw_peak of
+       each bench. At the saturating drive only 4 on holds at every corner (``.ci/run`` on commit
+       3120309; ``doc/core_layout.md``, Stress in every state). The tool predicts every device's
+       stress in every state and prints each past 1.5 V, and ``make check-hand`` holds its 3-on
+       figures to a stress deck at tt within 0.1 V (``tests/hand.test`` hand-1.18 to 1.23,
+       ``tests/stress.test``). ``make drive-limits`` at ff_cold_high gives the largest drive that
+       holds 1.5 V, 0.35 V with 3 and 2 on and 0.25 V with 1 on, which the port table states.
+       The goals that miss at the saturating drive are rows of ``signoff/pending``.
    * - G1
      - Cser midway between the 4-on and 2-on loop reactances leaves equal and opposite residues
        and 3 to 5 dB of gain change at the gain-change map's designs.

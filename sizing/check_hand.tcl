@@ -14,6 +14,9 @@ namespace eval hand {
         gain_change_db {absolute 0.5 dB}
         zth_off_ohm    {relative 0.20 ohm}
         ripple_ct_mv   {relative 0.30 mV}
+        vds_peak_all_3on_v {absolute 0.10 V}
+        vgd_peak_all_3on_v {absolute 0.10 V}
+        vsw_peak_3on_v     {absolute 0.10 V}
     }
     # small-drive transient figure, the .ac figure it is held to, bound in dB
     variable agreement {
@@ -25,6 +28,7 @@ namespace eval hand {
         tran {pout_4on_dbm de_4on_pct ripple_ct_mv settle_db vdrain_fund_v vdrain_min_v vdrain_max_v}
         ac   {gain_4on_ac_db gain_2on_ac_db gain_change_db gain_4on_tran_db gain_2on_tran_db gain_change_tran_db}
         zth  {zth_off_re_ohm zth_off_im_ohm}
+        stress {vds_peak_all_3on_v vgd_peak_all_3on_v vsw_peak_3on_v}
     }
     variable libraries {
         cornerMOSlv.lib {mos process}
@@ -170,7 +174,8 @@ proc hand::corner_include {setting folder} {
 proc hand::predictions {path params} {
     variable corner
     set result [dict create]
-    foreach figure {iq_ma pout_4on_dbm de_4on_pct ripple_ct_mv} {
+    foreach figure {iq_ma pout_4on_dbm de_4on_pct ripple_ct_mv vds_peak_all_3on_v vgd_peak_all_3on_v
+            vsw_peak_3on_v} {
         dict set result $figure [dictfile::number $path $params [list predict $corner $figure]]
     }
     foreach figure {gain_change_db zth_off_re_ohm zth_off_im_ohm} {

@@ -204,6 +204,11 @@ proc main {} {
         }
         set state [size_core $start 1]
 
+        # Stress past the bound is reported, not refused: the port table limits the drive there
+        foreach line [step::stress_past [dict get $state sizes predict] [dict get $design stress_max_v]] {
+            puts "stress: $line"
+        }
+
         # The other Cx device, sized without the MIM bound to show what it would need
         set chosen [dict get $design cx_device]
         set other [expr {$chosen eq "cap_cmim" ? "sg13_lv_nmos" : "cap_cmim"}]
@@ -264,7 +269,8 @@ proc main {} {
         [file join $out sizing check op.sp] [handcheck::op [file normalize $out] $header] \
         [file join $out sizing check tran.sp] [handcheck::tran [file normalize $out] $header] \
         [file join $out sizing check ac.sp] [handcheck::ac [file normalize $out] $header] \
-        [file join $out sizing check zth.sp] [handcheck::zth [file normalize $out] $header $sizes]]
+        [file join $out sizing check zth.sp] [handcheck::zth [file normalize $out] $header $sizes] \
+        [file join $out sizing check stress.sp] [handcheck::stress [file normalize $out] $header]]
 
     dict for {path text} $files {
         file mkdir [file dirname $path]

@@ -40,6 +40,7 @@ namespace eval design {
         pf_min fraction
         z_tolerance fraction
         off_swing_max_v positive
+        stress_max_v positive
         x_swing_max fraction
         string_v_max positive
         branch_q_min positive

@@ -217,3 +217,48 @@ proc handcheck::zth {root header sizes} {
         {"* PARAMETERS THE CONTROL BLOCK READS" "vfc fc 0 {fcarrier}"} \
         {""} $control]]
 }
+
+# STRESS, 3 ON
+# The stress bench's probes on the wired schematic: the largest drain-source and drain-gate
+# voltage of m1 and m2 in every unit, and of every switch, over the last two periods
+proc handcheck::stress {root header} {
+    set control [list \
+        ".control" \
+        "set num_threads = 1" \
+        "op" \
+        "setplot const" \
+        "let f0 = op1.fc" \
+        "let period = 1 / f0" \
+        "let tstep = period / 64" \
+        "let tstop = 24 * period" \
+        "let tstart = tstop - 2 * period" \
+        "" \
+        {tran $&tstep $&tstop $&tstart} \
+        "let all_vds = 0" \
+        "let all_vgd = 0" \
+        "let all_switch = 0"]
+    for {set unit 1} {$unit <= 4} {incr unit} {
+        lappend control \
+            "meas tran vds max v(vds_u$unit) from=\$&tstart to=\$&tstop" \
+            "meas tran vgd max v(vgd_u$unit) from=\$&tstart to=\$&tstop" \
+            "meas tran vsw max v(vsw_u$unit) from=\$&tstart to=\$&tstop" \
+            "let all_vds = max(all_vds, vds)" \
+            "let all_vgd = max(all_vgd, vgd)" \
+            "let all_switch = max(all_switch, vsw)"
+    }
+    lappend control \
+        {echo "vds_peak_all_3on_v = $&all_vds"} \
+        {echo "vgd_peak_all_3on_v = $&all_vgd"} \
+        {echo "vsw_peak_3on_v = $&all_switch"} \
+        ".endc" \
+        ".end"
+    return [deck [list \
+        [head "PA core hand check, device stress with 3 units on at the saturating drive" $root $header] \
+        [list ".include [file join $root sizing probes.spice]"] \
+        {"* Fixed step of a 64th of the carrier period for 24 periods, the last two measured."} \
+        {".param units_on = 3"} \
+        {""} [supply] {""} [core {en1 en2 en3 en4}] {""} \
+        [driver "sin(0 {vdrive} {fcarrier})" "sin(0 {-vdrive} {fcarrier})"] {""} \
+        {"* PARAMETERS THE CONTROL BLOCK READS" "vfc fc 0 {fcarrier}"} \
+        {""} $control]]
+}

@@ -12,6 +12,9 @@ proc step::predict {state} {
     set units [dict get $design units]
     set static [expr {[dict get $sizes ibias_ua] / 1000.0}]
 
+    set x_bias [dict get $sizes x_bias_v]
+    set x_share [dict get $state search figures x_swing]
+
     set result [dict create]
     foreach corner $tables::corner_names {
         set vdd [tables::corner $table $corner vdd_v]
@@ -44,13 +47,26 @@ proc step::predict {state} {
             dict set line de_${count}on_pct [expr {100.0 * $pout / ($vdd * $idc)}]
             dict set line idc_${count}on_ma [expr {$idc * 1000.0}]
             dict set line vpk_${count}on_v [dict get $terms vpk]
+
+            # Stress of every device. An on unit's cascode sees its drain's crest against its gate
+            # at VDD, and against its junction, which rises to VDD less the bias gate voltage while
+            # m1 is off. An off unit's cascode sees VDD and the off swing against a gate at VSS.
+            # An on unit's switch sees the bias of X and X's share of the drain swing.
+            set vpk [dict get $terms vpk]
+            set vds [expr {$vpk + $vbias}]
+            set vgd $vpk
             if {$count == 4} {
                 dict set line i2_4on_ma [expr {2.0 * [dict get $terms a2] * $shape}]
             } else {
                 set swing [expr {[dict get $solved off_swing_v] * $scale}]
                 dict set line off_swing_${count}on_v $swing
                 dict set line vgd_peak_off_${count}on_v [expr {$vdd + $swing}]
+                set vds [expr {max($vds, $vdd + $swing)}]
+                set vgd [expr {max($vgd, $vdd + $swing)}]
             }
+            dict set line vds_peak_all_${count}on_v $vds
+            dict set line vgd_peak_all_${count}on_v $vgd
+            dict set line vsw_peak_${count}on_v [expr {$x_bias + $x_share * $vpk}]
         }
         dict set line de_ratio_2on [expr {[dict get $line de_2on_pct] / [dict get $line de_4on_pct]}]
         dict set line iq_ma [expr {[dict get $sizes iq_pred_ma] * [dict get $state corners $corner iq_ma]
@@ -132,4 +148,25 @@ proc step::ripple {state} {
     }
     dict set state sizes ripple_tt_mv [dict get $state sizes predict tt ripple_ct_mv]
     return $state
+}
+
+# Predicted device stress past the design's bound, one line a figure, state and corner
+proc step::stress_past {predict bound} {
+    set lines {}
+    dict for {corner line} $predict {
+        foreach count {4 3 2 1} {
+            foreach figure {vds_peak_all vgd_peak_all vsw_peak} {
+                set key ${figure}_${count}on_v
+                if {![dict exists $line $key]} {
+                    error "the prediction at $corner has no $key"
+                }
+                set value [dict get $line $key]
+                if {$value > $bound} {
+                    lappend lines [format "%s with %d on at %s: %.3f V, past stress_max_v = %g V" \
+                        $figure $count $corner $value $bound]
+                }
+            }
+        }
+    }
+    return $lines
 }

@@ -53,6 +53,20 @@ Everything the specification asks for that is not built or not met yet is a row 
 | VDD | supply | centre-tap supply, gate drivers, bypass plates, gates of the damping capacitor |
 | VSS | supply | common source, substrate |
 
+Units go off from EN4 down. With fewer units on, each on unit sees a larger load and the off
+units' drains swing more, so the drive must stay under the figure of this table for every device
+to hold 1.5 V drain to source and drain to gate. The figures come from the psat and stress benches
+at ff_cold_high, the corner of the most stress, in steps of 0.05 V (`make drive-limits`, table in
+`doc/core_layout.md`, Stress in every state). Four units on hold at the saturating drive of the
+specification.
+
+| units on | largest drive (vdrive, each side) | output power there, ff_cold_high |
+|---|---|---|
+| 4 | 0.6 V | 22.32 dBm |
+| 3 | 0.35 V | 17.04 dBm |
+| 2 | 0.35 V | 15.45 dBm |
+| 1 | 0.25 V | 8.93 dBm |
+
 ## Tools
 
 | tool | use |

@@ -132,7 +132,49 @@ The core of commit e46cd47, with its wide gate path, gives other figures, in Wir
 | vgd_peak_off (goal) | 1.387 (1.388) V | 1.291 (1.292) V | 1.491 (1.492) V | at most 1.5 V |
 | vmim_peak (goal) | 2.41 (2.42) V | 2.19 V | 2.66 (2.67) V | at most 15 V |
 
-In both runs iq over the 30 mismatch samples at tt lies between 49.9 and 58.9 mA (at most 100 mA), and the two-tone IM3 at tt is -22.0 dBc at the bench's drive, which lies 11 dB under psat_4on, not 6 dB (stretch row). With 1 or 3 units on, the stress bench on 3294e83 gives 1.775 V drain to source (1 on), 1.593 V drain to gate (3 on) and 1.746 V on the switch (1 on) at ff_cold_high (1.778, 1.593 and 1.761 V on 4ff5ef9), which stand in `signoff/pending` (case R3).
+In both runs iq over the 30 mismatch samples at tt lies between 49.9 and 58.9 mA (at most 100 mA), and the two-tone IM3 at tt is -22.0 dBc at the bench's drive, which lies 11 dB under psat_4on, not 6 dB (stretch row). The stress of every state is in Stress in every state, below.
+
+## Stress in every state
+
+The psat bench (4 and 2 on) and the stress bench (3 and 1 on) measure every state in one loop of
+their control blocks. Each state gives the largest drain-to-source and drain-to-gate voltage of m1
+and m2 over every unit, on and off, and of every switch. Stretch rows report them, and goals bound
+each at 1.5 V. At the saturating drive, `.ci/run` on a clean clone of commit 3120309 (the benches
+before the loop, which print the same figures) gives:
+
+| state | figure | tt | ss_hot_low | ff_cold_high |
+|---|---|---|---|---|
+| 4 on | drain to source, drain to gate, switch | 1.223, 0.844, 1.160 V | 1.120, 0.735, 1.052 V | 1.311, 0.931, 1.248 V |
+| 3 on | drain to source, drain to gate, switch | 1.465, 1.455, 1.341 V | 1.367, 1.339, 1.214 V | 1.592, 1.584, 1.437 V |
+| 2 on | drain to source, drain to gate, switch | 1.561, 1.384, 1.523 V | 1.476, 1.289, 1.400 V | 1.646, 1.489, 1.612 V |
+| 1 on | drain to source, drain to gate, switch | 1.682, 1.298, 1.665 V | 1.606, 1.222, 1.554 V | 1.765, 1.379, 1.748 V |
+
+With 3 on the off cascode sets both its figures, VDD and the off swing against a gate at VSS. With
+2 and 1 on the on units' cascodes set the drain-to-source figure, since each on unit sees a larger
+load. ff_cold_high is the worst corner in every state, as the tool predicts (`doc/sizing.md`,
+Predictions). The tool has no design whose off swing holds 3 on at ff_cold_high: its NMOS-Cx
+design predicts 0.244 V there (1.504 V drain to gate) at 23.5 % de_4on at tt, under the
+specification's 25 %.
+
+So the drive is limited in the states with fewer units on. `make drive-limits` runs both benches at
+ff_cold_high at drives from 0.2 to 0.55 V. The runs below were made by two calls of the same
+`signoff sim` commands on the working tree of commit 3120309 (0.4 to 0.55 V, then 0.2 to 0.4 V):
+
+| vdrive | 3 on | 2 on | 1 on |
+|---|---|---|---|
+| 0.20 V | 1.376, 1.366, 0.821 V | not run | 1.336, 1.336, 1.214 V |
+| 0.25 V | 1.413, 1.402, 0.922 V | not run | 1.482, 1.353, 1.382 V |
+| 0.30 V | 1.450, 1.440, 1.024 V | 1.429, 1.424, 1.243 V | 1.581, 1.361, 1.515 V |
+| 0.35 V | 1.487, 1.477, 1.122 V | 1.452, 1.447, 1.360 V | 1.635, 1.366, 1.591 V |
+| 0.40 V | 1.521, 1.512, 1.212 V | 1.517, 1.462, 1.456 V | 1.675, 1.370, 1.641 V |
+| 0.45 V | 1.549, 1.540, 1.291 V | 1.566, 1.471, 1.517 V | 1.703, 1.373, 1.678 V |
+| 0.50 V | 1.568, 1.560, 1.357 V | 1.600, 1.478, 1.559 V | 1.728, 1.375, 1.706 V |
+| 0.55 V | not run | 1.624, 1.484, 1.590 V | not run |
+
+Each cell gives drain to source, drain to gate and switch. The largest drive that holds all three
+under 1.5 V is 0.35 V with 3 and 2 on and 0.25 V with 1 on, which the port table of `README.md`
+states. With 1 on the unit saturates early (9.6 dBm at 0.3 V, 10.5 dBm at 0.5 V), so its drain
+swings near its largest at any useful drive.
 
 ## Settling
 

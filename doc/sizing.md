@@ -223,6 +223,31 @@ junction where both carry the same current. Output power scales from the string 
 current, and the DC current follows from the same waveform. The off drains' swing scales with the
 load current, and the off cascode's drain-to-gate peak is VDD plus that swing.
 
+The tool also predicts the stress of every device in every state, as the benches' probes measure
+it:
+
+| device | drain to source | drain to gate |
+|---|---|---|
+| cascode of an on unit | Vpk + Vbias, its junction at VDD - Vbias while m1 is off | Vpk, its gate at VDD |
+| cascode of an off unit | VDD + off swing, its junction held near VSS by m1 | VDD + off swing, its gate at VSS |
+| switch of an on unit | X's bias + X's share of Vpk (Cx over Cx, Csh, the switch and the wiring at X) | the same, its gate at VSS |
+
+The largest of each goes into the parameter file as vds_peak_all, vgd_peak_all and vsw_peak of
+each state, and the tool prints every one past stress_max_v (1.5 V) without stopping. For the
+committed design it prints seven, all at the cascodes:
+
+| state | tt | ss_hot_low | ff_cold_high |
+|---|---|---|---|
+| 3 on | | | 1.543 V drain to source (on cascode), 1.538 V drain to gate (off cascode) |
+| 2 on | 1.541 V drain to source | | 1.599 V drain to source |
+| 1 on | 1.578 V drain to source | 1.530 V drain to source | 1.633 V drain to source |
+
+The junction's level leaves out the body effect on the cascode's threshold, so the on unit's
+drain-to-source figure reads low where the drain swings most: 1.633 V with 1 on at ff_cold_high,
+where the stress bench gives 1.765 V (`.ci/run` on commit 3120309). The switch's figure reads low
+there too, 1.444 V against 1.748 V. In that run X falls only to -0.27 V, where the switch starts
+to conduct, so X's mean rises from its 0.5 V bias to about 0.74 V.
+
 The centre-tap ripple is 2 a2 of the 4-on state, shared between the drains' own capacitance to
 VSS at 2 fcarrier (device, wiring, Ct and the branch) and the centre tap, where the unit's bypass
 plates and a quarter of the damping branch hold it. The primary halves, coupled at 0.99, leave
@@ -363,7 +388,7 @@ sequence that is safe under drive is designed and an EN-edge transient holds VDS
 
 ## Hand check
 
-`make check-hand` simulates the schematic at tt with four decks that the tool writes into
+`make check-hand` simulates the schematic at tt with five decks that the tool writes into
 `build/sizing/check/`, and holds the results to the predictions in
 `build/sizing/pa_core.params.tcl`. The decks take the netlists of `build/wired/`, which carry the
 drawn wiring as capacitors at each drain and X, so the schematic is the design point that the tool
@@ -378,6 +403,7 @@ read the ones they need through dummy sources. `make test` runs it.
 | tran | 4 on at vdrive, step of a 64th of the period, 24 periods, the last two measured | pout_4on_dbm, de_4on_pct, ripple_ct_mv, settle_db |
 | ac | .ac at fcarrier, then a transient at vdrive / 30, each with 4 and 2 on | gain_4on_ac_db, gain_change_db, gain_4on_tran_db, gain_change_tran_db |
 | zth | one pa_unit with EN at 0 on one comb_winding, centre tap at vdd, 1 A into the secondary | zth_off_re_ohm, zth_off_im_ohm |
+| stress | 3 on at vdrive with the benches' probes, 24 periods, the last two measured | vds_peak_all_3on_v, vgd_peak_all_3on_v, vsw_peak_3on_v |
 
 The off unit's gates are held at the tool's tt gate bias. The voltage across the secondary is
 then Zth in the sign convention of `combiner::thevenin`. The small-drive transient is held to the
@@ -394,6 +420,7 @@ is the figure that the tool's ripple prediction is held to.
 | \|Zth\| of one off unit | 20 % |
 | centre-tap ripple at 2 fcarrier | 30 % |
 | small-drive gain (4 on) and gain change against .ac | 0.2 dB |
+| largest drain-source, drain-gate and switch voltage, 3 on | 0.1 V |
 
 The check fails on a missing tool output, deck, included file or kit file, on an ngspice error
 line or non-zero exit, and on a figure that is missing or not a number. A figure past its bound
@@ -413,6 +440,17 @@ deck as the prediction.
 | centre-tap ripple | 47.91 mV | 27.15 mV | -43.3 %, a listed miss |
 | small-drive gain, 4 on, against .ac | 5.223 dB | 5.213 dB | -0.01 dB |
 | small-drive gain change against .ac | 0.253 dB | 0.266 dB | +0.01 dB |
+
+The stress deck came later, on the working tree of commit 3120309 (the same design):
+
+| figure, 3 on | predicted | simulated | error |
+|---|---|---|---|
+| largest drain to source | 1.482 V (an on cascode) | 1.471 V (the off cascode) | -0.01 V |
+| largest drain to gate | 1.459 V | 1.454 V | -0.00 V |
+| largest switch voltage | 1.313 V | 1.376 V | +0.06 V |
+
+The on units' cascodes reach 1.419 V in that deck against the predicted 1.482 V, so at tt with
+3 on the model reads 0.06 V high there, while with 1 on at ff_cold_high it reads 0.13 V low.
 
 Before the gate swing was modelled, the tool drove the gates at vdrive and predicted Pout 1.29 dB
 above the schematic (commit dee9339). The schematic's gates swing 0.459 V at the fundamental, with
