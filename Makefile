@@ -14,7 +14,7 @@ LAYOUT_SOURCES = $(wildcard layout/*.tcl layout/*.py layout/leaf/*.tcl)
 PARAMS = build/sizing/pa_core.params.tcl
 CORE_GDS = build/layout/pa_core.gds
 
-.PHONY: all build sizing layout views signoff rc-study rc-nets stack-rc drive-limits settle study test check-cdrain check-plates check-hand tech cwire clean
+.PHONY: all build sizing layout views signoff rc-study rc-nets stack-rc drive-limits en-edges settle study test check-cdrain check-plates check-hand tech cwire clean
 
 all: build signoff
 
@@ -121,6 +121,24 @@ drive-limits: build
 	done; wait
 	for log in build/study/drive/*/spec/*/*/run.log; do \
 		echo "$$log"; grep "on_dbm = \|_peak_all_v = \|vsw_peak_v = " $$log || exit 1; \
+	done
+
+# EN stepped from 4 on to 1 and back under the saturating drive, one unit every 160 periods, on the
+# schematic at tt and ff_cold_high: about 40 minutes a corner (doc/core_layout.md, EN edges)
+en-edges: $(PARAMS)
+	rm -rf build/study/en_edges
+	mkdir -p build/study/en_edges
+	cp $(CONFIG) build/study/en_edges/pa_core.toml
+	printf '\n[[bench]]\nname = "en_edge"\ndeck = "benches/study/en_edge.sp"\ncell = "pa_core"\nminutes = 60\n' \
+		>> build/study/en_edges/pa_core.toml
+	for corner in tt ff_cold_high; do \
+		signoff sim build/study/en_edges/pa_core.toml en_edge --schematic --corner $$corner \
+			--out build/study/en_edges/$$corner > build/study/en_edges/$$corner.txt 2>&1 & \
+	done; wait
+	for corner in tt ff_cold_high; do \
+		log=build/study/en_edges/$$corner/spec/en_edge/$$corner/run.log; \
+		if grep -H "^Error" $$log; then exit 1; fi; \
+		grep -H "^en_\|_peak_[0-9]to[0-9]_v" $$log || exit 1; \
 	done
 
 # The psat bench's supply current period by period over 32 periods, on the schematic at tt

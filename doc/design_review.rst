@@ -149,8 +149,13 @@ H1 to m6 from ``make sizing``, ``make study`` and ``make check-hand`` at commit 
      - The port tables will state that RF drive is off from before each EN edge until X settles,
        unless an edge sequence that is safe under drive is designed. An EN-edge transient holds
        VDS, VGD and X.
-     - Not built yet: the EN-edge bench (``plan:case:en_edges_under_drive``). The driver and the
-       off-state branch now exist in pa_unit.
+     - ``make en-edges`` (``benches/study/en_edge.sp``) steps EN one unit every 160 periods under
+       drive on the schematic at tt and ff_cold_high. A falling edge is ordered safely (the switch
+       conducts before CG falls). On a rising edge ENB releases the drains before CG rises, and
+       m2 of the rising unit reaches 2.38 V drain to source at tt. X then settles in about 3 us.
+       The port table of ``README.md`` asks the drive off from before each edge until 3 us after
+       it. No bench runs that sequence, and the driver that would order the rising edge is not
+       drawn (``plan:case:en_edges_under_drive``; ``doc/core_layout.md``, EN edges).
    * - R3
      - Three units on and one off is a legal state, and the off unit's swing grows with the load
        current, so its m2 may see about 1.62 V where the 2-on run shows 1.5 V. Stress on on
@@ -288,8 +293,9 @@ H1 to m6 from ``make sizing``, ``make study`` and ``make check-hand`` at commit 
      - ``tests/sizing.test`` damping-1.1 (the feed's ring against Z0 times the step), damping-1.2,
        damping-1.3 (the ladder just inside and past the bound) and damping-1.4. The predicted off
        swing with 3 on is 0.278 V at ff_cold_high, and ``make study`` gives 1.787 V drain to source
-       with 1 on and 1.588 V drain to gate with 3 on there, so case R3 stays open. The EN-edge
-       bench is not built (``plan:case:en_edges_under_drive``).
+       with 1 on and 1.588 V drain to gate with 3 on there, so case R3 stays open. Under drive the
+       EN edges over-stress (row R2), so EN changes only with the drive off; the supply peaks at
+       1.269 V over the edges at ff_cold_high (``make en-edges``).
    * - H3
      - With the rc core, CI needs the rc extraction (19 minutes then, 16.6 minutes on the core of
        commit e46cd47) and transients that take about twice as long as with capacitance, past the

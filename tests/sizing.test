@@ -178,6 +178,12 @@ test netlist-1.4 {every 5 um finger carries its junctions, and the outer m1 of a
         [lindex $outer 0] [lindex $outer 1] [lindex $outer end-1] [lindex $outer end]
 } -result {0 ad=0.95p as=1.9p as=0.95p as=0.95p as=1.9p}
 
+# STRESS
+test stress-3.1 {a bound just under the committed design's largest predicted stress reports that figure alone} -body {
+    set result [size_with [dict replace $base stress_max_v 1.632]]
+    list [lindex $result 0] [regexp -all -inline -line {^stress: .*$} [lindex $result 1]]
+} -result {0 {{stress: vds_peak_all with 1 on at ff_cold_high: 1.633 V, past stress_max_v = 1.632 V}}}
+
 # STRAP COUNTS
 set kit [dictfile::read sizing/tech/sg13_kit.tcl]
 

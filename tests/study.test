@@ -99,4 +99,59 @@ test study-3.2 {a missing stack netlist prints no figure} -body {
     regexp -line {^stack pout_dbm} $output
 } -result 0
 
+# EN-EDGE DECK
+# The deck's control block on stand-in probes: 2 periods to the first edge and 4 a window, a
+# drain-source peak of 1.6 V in the third window and 1.7 V in the fifth, on the units given, and
+# X of unit 3 down to -0.4 V in the second window
+proc edge_mock {folder high low {drop {}}} {
+    set period [expr {1 / 2.4e9}]
+    set pulse {{base peak window} {
+        set time [expr {(2 + 4 * $window + 2) / 2.4e9}]
+        set quarter [expr {1 / 9.6e9}]
+        return "pwl(0 $base [expr {$time - $quarter}] $base $time $peak [expr {$time + $quarter}] $base)"
+    }}
+    set lines [list "EN-edge deck on stand-in probes" "vfc fc 0 2.4e9" "vsettle settle 0 2" \
+        "vwindow window 0 4" "vdd vdd 0 1.2"]
+    for {set unit 1} {$unit <= 4} {incr unit} {
+        set vds 1.0
+        if {$unit == $low} {set vds [apply $pulse 1.0 1.6 2]}
+        if {$unit == $high} {set vds [apply $pulse 1.0 1.7 4]}
+        lappend lines "vds$unit vds_u$unit 0 $vds" "vgd$unit vgd_u$unit 0 0.9"
+        if {"vsw_u$unit" ne $drop} {
+            lappend lines "vsw$unit vsw_u$unit 0 0.8"
+        }
+        lappend lines "vxl$unit xlow_u$unit 0 [expr {$unit == 3 ? [apply $pulse 0.1 -0.4 1] : 0.1}]"
+    }
+    set channel [open benches/study/en_edge.sp r]
+    set text [read $channel]
+    close $channel
+    file mkdir $folder
+    set channel [open [file join $folder mock.sp] w]
+    puts $channel "[join $lines \n]\n[string range $text [string first .control $text] end]"
+    close $channel
+    catch {exec env OMP_NUM_THREADS=1 ngspice -b [file join $folder mock.sp] 2>@1} output
+    return $output
+}
+
+proc edge_figures {output} {
+    lmap name {vds_peak_2to1_v vds_peak_2to3_v en_vds_peak_v x_min_3to2_v en_x_min_v en_vsw_peak_v} {
+        if {![regexp -line "^$name = (\\S+)\$" $output - value]} {
+            error "no $name: $output"
+        }
+        set value
+    }
+}
+
+test study-4.1 {each peak falls in its own window and the largest is the run's} -body {
+    edge_figures [edge_mock build/tests/en_edge_a 2 1]
+} -result {1.6 1.7 1.7 -0.4 -0.4 0.8}
+
+test study-4.2 {the same peaks on the other units give the same figures} -body {
+    edge_figures [edge_mock build/tests/en_edge_b 1 2]
+} -result {1.6 1.7 1.7 -0.4 -0.4 0.8}
+
+test study-4.3 {a missing probe leaves an error line, which make en-edges stops on} -body {
+    regexp -line {^Error} [edge_mock build/tests/en_edge_c 2 1 vsw_u4]
+} -result 1
+
 cleanupTests

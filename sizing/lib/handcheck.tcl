@@ -81,17 +81,9 @@ proc handcheck::op {root header} {
 # SATURATED, 4 ON
 proc handcheck::tran {root header} {
     set control [list \
-        ".control" \
-        "set num_threads = 1" \
-        "op" \
-        "setplot const" \
-        "let f0 = op1.fc" \
+        {*}[start] \
         "let r0 = op1.rl" \
         "let vs = op1.sup" \
-        "let period = 1 / f0" \
-        "let tstep = period / 64" \
-        "let tstop = 24 * period" \
-        "let tstart = tstop - 2 * period" \
         "let tmid = tstop - period" \
         "" \
         {tran $&tstep $&tstop $&tstart} \
@@ -120,10 +112,29 @@ proc handcheck::tran {root header} {
         {echo "settle_db = $&settle"} \
         ".endc" \
         ".end"]
-    return [deck [list \
-        [head "PA core hand check, 4 units on at the saturating drive" $root $header] \
+    return [saturated [head "PA core hand check, 4 units on at the saturating drive" $root $header] 4 $control]
+}
+
+# The saturated runs' control block opens alike: a step of a 64th of the period for 24 periods,
+# the last two kept
+proc handcheck::start {} {
+    return {
+        ".control"
+        "set num_threads = 1"
+        "op"
+        "setplot const"
+        "let f0 = op1.fc"
+        "let period = 1 / f0"
+        "let tstep = period / 64"
+        "let tstop = 24 * period"
+        "let tstart = tstop - 2 * period"
+    }
+}
+
+proc handcheck::saturated {head units control} {
+    return [deck [list $head \
         {"* Fixed step of a 64th of the carrier period for 24 periods, the last two measured."} \
-        {".param units_on = 4"} \
+        [list ".param units_on = $units"] \
         {""} [supply] {""} [core {en1 en2 en3 en4}] {""} \
         [driver "sin(0 {vdrive} {fcarrier})" "sin(0 {-vdrive} {fcarrier})"] {""} \
         {"* PARAMETERS THE CONTROL BLOCK READS" "vfc fc 0 {fcarrier}" "vrl rl 0 {rload}"} \
@@ -223,15 +234,7 @@ proc handcheck::zth {root header sizes} {
 # voltage of m1 and m2 in every unit, and of every switch, over the last two periods
 proc handcheck::stress {root header} {
     set control [list \
-        ".control" \
-        "set num_threads = 1" \
-        "op" \
-        "setplot const" \
-        "let f0 = op1.fc" \
-        "let period = 1 / f0" \
-        "let tstep = period / 64" \
-        "let tstop = 24 * period" \
-        "let tstart = tstop - 2 * period" \
+        {*}[start] \
         "" \
         {tran $&tstep $&tstop $&tstart} \
         "let all_vds = 0" \
@@ -252,13 +255,7 @@ proc handcheck::stress {root header} {
         {echo "vsw_peak_3on_v = $&all_switch"} \
         ".endc" \
         ".end"
-    return [deck [list \
-        [head "PA core hand check, device stress with 3 units on at the saturating drive" $root $header] \
-        [list ".include [file join $root sizing probes.spice]"] \
-        {"* Fixed step of a 64th of the carrier period for 24 periods, the last two measured."} \
-        {".param units_on = 3"} \
-        {""} [supply] {""} [core {en1 en2 en3 en4}] {""} \
-        [driver "sin(0 {vdrive} {fcarrier})" "sin(0 {-vdrive} {fcarrier})"] {""} \
-        {"* PARAMETERS THE CONTROL BLOCK READS" "vfc fc 0 {fcarrier}"} \
-        {""} $control]]
+    set head [head "PA core hand check, device stress with 3 units on at the saturating drive" $root $header]
+    lappend head ".include [file join $root sizing probes.spice]"
+    return [saturated $head 3 $control]
 }

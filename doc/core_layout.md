@@ -176,6 +176,54 @@ under 1.5 V is 0.35 V with 3 and 2 on and 0.25 V with 1 on, which the port table
 states. With 1 on the unit saturates early (9.6 dBm at 0.3 V, 10.5 dBm at 0.5 V), so its drain
 swings near its largest at any useful drive.
 
+## EN edges
+
+`make en-edges` steps EN one unit at a time under the saturating drive, 4 on to 1 and back, with
+160 periods after each edge (`benches/study/en_edge.sp`, 984 periods), on the schematic at tt and
+ff_cold_high. It is not in CI: a corner takes about 40 minutes on the schematic. The figures
+below come from the same deck with a waveform write added, on the working tree of commit 3120309.
+
+A unit's EN drives the two switch gates (ENB) through the first inverter of its chain, and ENB
+drives the 10 pF decoupling of the cascode gate (CG) through the second. Neither follows EN fast.
+Times from the EN edge with no drive, read from the waveforms of uncommitted copies of the deck:
+
+| corner | EN falls: ENB 90 % | CG 10 % | EN rises: ENB 10 % | CG 90 % |
+|---|---|---|---|---|
+| tt | 32.2 ns | 48.2 ns | 22.5 ns | 46.5 ns |
+| ff_cold_high | 23.7 ns | 35.7 ns | 18.5 ns | 35.7 ns |
+
+So a unit takes about 115 periods at tt (85 at ff_cold_high) to go off or on. The largest drain to
+source, drain to gate and switch voltage of every device in each window, from its edge to the next:
+
+| edge | tt | ff_cold_high |
+|---|---|---|
+| 4 to 3 | 1.489, 1.484, 1.567 V | 1.624, 1.619, 1.671 V |
+| 3 to 2 | 1.620, 1.484, 1.737 V | 1.706, 1.619, 1.843 V |
+| 2 to 1 | 1.728, 1.403, 1.872 V | 1.820, 1.511, 1.985 V |
+| 1 to 2 | 1.795, 1.491, 1.877 V | 1.938, 1.529, 1.988 V |
+| 2 to 3 | 2.127, 1.902, 1.788 V | 2.175, 1.946, 1.887 V |
+| 3 to 4 | 2.384, 2.191, 2.060 V | 2.456, 2.257, 2.153 V |
+
+On a falling edge ENB leads CG, so the switch conducts before the cascode turns off, and the
+remaining units only reach the stress of their new state. A rising edge is the hazard. ENB falls
+first and releases the drains while CG is still near VSS, so the rising unit's cascode sees the
+whole swing with its gate low. The peak comes 44 to 58 periods after the 2-to-3 and 3-to-4 edges.
+The supply stays within 1.209 V at tt and 1.269 V at ff_cold_high, and X within -0.357 V.
+
+When EN rises under drive (EN4 with 3 on, at tt, an uncommitted copy of the deck run for 1216
+periods at a 32nd of the period, its waveforms read from the raw file), X of the rising unit
+is pumped within about 65 periods to a mean of 0.95 V, because the switch clamps its low side. It
+then decays towards its 0.51 V bias with a time constant of 0.80 us (1925 periods) and needs about
+3 us to come within 10 mV. While it is high, the switch sees more than 1.5 V (1.66 V once CG has
+settled). With no drive, X recharges with a time constant of 0.88 us at tt and 0.72 us at
+ff_cold_high. When EN falls, the switch pulls X to VSS within about 30 periods.
+
+So EN must not change under drive. The port table of `README.md` asks the drive off from before
+each EN edge until 3 us after it. No bench runs that sequence yet, because a run of 3 us at a
+64th of the period is about 7300 periods. A driver that holds ENB high until CG has risen (ENB from
+a NAND of EN and CG, with CG buffered from EN) would order the rising edge as the falling one is
+ordered, and is not drawn yet.
+
 ## Settling
 
 The psat bench runs 24 periods of the carrier and measures the last two. Its supply current rings
