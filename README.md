@@ -33,12 +33,14 @@ Two configurations sign off the design, one a level, and `make` runs both:
 The core's drc judges MIM.gR on the core alone. Its lvs takes the subcircuits of pa_unit and
 pa_stack from the schematic files that the core lists, so they are matched device by device.
 
-The core's verdict can read SIGNOFF PASS while the core is judged with capacitance only, since
-its rc extraction and transients do not fit CI's time (design review H3). `make rc-study` runs
+The core's verdict reads SIGNOFF OPEN: with 3, 2 and 1 units on, devices pass the 1.5 V that the
+stress goals hold at the saturating drive, which the port table below limits (`signoff/pending`,
+`pa_core:goals:`). It is judged with capacitance only, since its rc extraction and transients do
+not fit CI's time (design review H3). `make rc-study` runs
 every row at the three corners on the core extracted with wire resistance. There psat_4on misses
 at ss_hot_low, and the wiring budgets of design review H4 miss too; those rows stand in
-`signoff/pending` under `plan:rc:` and `plan:budget:`. Until they go, a PASS of the core is not a
-sign-off of the core with its wiring resistance.
+`signoff/pending` under `plan:rc:` and `plan:budget:`, out of reach after three attempts
+(`doc/core_layout.md`, Attempts at psat_4on with rc).
 
 The sizing equations are in `doc/sizing.md`, the schematic study in `doc/combiner_study.md`.
 Everything the specification asks for that is not built or not met yet is a row of
