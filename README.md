@@ -33,7 +33,7 @@ Two configurations sign off the design, one a level, and `make` runs both:
 The core's drc judges MIM.gR on the core alone. Its lvs takes the subcircuits of pa_unit and
 pa_stack from the schematic files that the core lists, so they are matched device by device.
 
-The core's verdict reads SIGNOFF OPEN: with 3, 2 and 1 units on, devices pass the 1.5 V that the
+The core's verdict reads SIGNOFF OPEN: with 3, 2 and 1 units on, devices exceed the 1.5 V that the
 stress goals hold at the saturating drive, which the port table below limits (`signoff/pending`,
 `pa_core:goals:`). It is judged with capacitance only, since its rc extraction and transients do
 not fit CI's time (design review H3). `make rc-study` runs
@@ -64,7 +64,7 @@ specification.
 
 | units on | largest drive (vdrive, each side) | output power there, ff_cold_high |
 |---|---|---|
-| 4 | 0.6 V | 22.32 dBm |
+| 4 | 0.6 V | 22.32 dBm (`.ci/run`, commit 3120309) |
 | 3 | 0.35 V | 17.04 dBm |
 | 2 | 0.35 V | 15.45 dBm |
 | 1 | 0.25 V | 8.93 dBm |

@@ -234,7 +234,7 @@ it:
 
 The largest of each goes into the parameter file as vds_peak_all, vgd_peak_all and vsw_peak of
 each state, and the tool prints every one past stress_max_v (1.5 V) without stopping. For the
-committed design it prints seven, all at the cascodes:
+committed design (`make build` on commit 51fd3a5) it prints seven, all at the cascodes:
 
 | state | tt | ss_hot_low | ff_cold_high |
 |---|---|---|---|
