@@ -154,9 +154,9 @@ H1 to m6 from ``make sizing``, ``make study`` and ``make check-hand`` at commit 
        conducts before CG falls). On a rising edge ENB releases the drains before CG rises, and
        m2 of the rising unit reaches 2.38 V drain to source at tt. X, pumped by the drive, then
        settles in about 3 us. The port table of ``README.md`` asks the drive off from before each
-       edge until X has recharged from VSS to its bias, which takes longer than 3 us at tt. No
-       bench runs that sequence, and the driver that would order the rising edge is not drawn
-       (``plan:case:en_edges_under_drive``; ``doc/core_layout.md``, EN edges).
+       edge until X has recharged from VSS to its bias. No bench runs that sequence, and the
+       driver that would order the rising edge is not drawn (``plan:case:en_edges_under_drive``;
+       ``doc/core_layout.md``, EN edges).
    * - R3
      - Three units on and one off is a legal state, and the off unit's swing grows with the load
        current, so its m2 may see about 1.62 V where the 2-on run shows 1.5 V. Stress on on

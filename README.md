@@ -70,8 +70,8 @@ specification.
 | 1 | 0.25 V | 8.93 dBm |
 
 EN changes only with the drive off, from before the edge until X has recharged from VSS to its
-bias, which takes longer than 3 us at tt. Under drive a rising EN releases the drains before the
-cascode gate has risen (`doc/core_layout.md`, EN edges).
+bias. Under drive a rising EN releases the drains before the cascode gate has risen
+(`doc/core_layout.md`, EN edges).
 
 ## Tools
 

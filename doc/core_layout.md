@@ -220,12 +220,12 @@ ff_cold_high. When EN falls, the switch pulls X to VSS within about 30 periods.
 
 So EN must not change under drive. The port table of `README.md` asks the drive off from before
 each EN edge until X has recharged to its bias. With the drive off X is not pumped but starts from
-VSS, so the 3 us of the pumped case does not carry over. At tt, 3 us is 3.4 of the time constants
-above, which leaves 3.3 % of the step from VSS, about 17 mV under the bias (hand figure). No wait
-in microseconds is given, because no run with the drive off has measured one at tt, ss_hot_low and
-ff_cold_high. No bench runs the sequence yet, because the wait alone is over 7200 periods. A driver
-that holds ENB high until CG has risen (ENB from a NAND of EN and CG, with CG buffered from EN)
-would order the rising edge as the falling one is ordered, and is not drawn yet.
+VSS, so the 3 us of the pumped case does not carry over. By the no-drive time constant at tt, X is
+still about 17 mV under its bias 3 us after the edge (hand figure). No wait in microseconds is
+given, because no run with the drive off has measured one at tt, ss_hot_low and ff_cold_high. No
+bench runs the sequence yet, because the wait alone is over 7200 periods. A driver that holds ENB
+high until CG has risen (ENB from a NAND of EN and CG, with CG buffered from EN) would order the
+rising edge as the falling one is ordered, and is not drawn yet.
 
 ## Settling
 
