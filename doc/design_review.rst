@@ -9,7 +9,8 @@ first reading, rows R1 to R3 from a second reading of the plan, which was checke
 where a block of ours already existed, rows G1 to G5 from the review of the gain-change map
 and of the switch measurement, rows L1 to L3 from the first layout of the whole core, and rows
 H1 to H5 and m1 to m6 from the review of the repaired core plan (H3, H4, m3 and m5 with the
-wiring work), and rows K1 to K3 from the review of the core with its cap_cmim bypass.
+wiring work), rows K1 to K3 from the review of the core with its cap_cmim bypass, and row C1
+from CI's time-out on commit 83ba1b3.
 Schematic figures in the last column come from the runs of ``signoff sim`` and
 ``make check-hand`` on commit f0aa96d that ``doc/combiner_study.md`` records, and those of rows
 H1 to m6 from ``make sizing``, ``make study`` and ``make check-hand`` at commit 27e4c74, which
@@ -101,8 +102,9 @@ H1 to m6 from ``make sizing``, ``make study`` and ``make check-hand`` at commit 
      - Two width keys, and the stacked leaf steps the shared junction when they differ.
      - ``tests/layout.test`` reads m2's width from the extracted netlist of a stacked device
        with unequal widths. The fault ``quarter_cascode_w`` rebuilds netlist and layout from the
-       patched tool and must fail spec:psat_4on; on the schematic the patch gives 15.16 dBm at
-       ss_hot_low and 17.97 dBm at tt.
+       patched tool. In CI it must fail pa_unit's spec:con_ratio, and at a release
+       (``signoff run --release``) the core's spec:psat_4on (row C1); on the schematic the patch
+       gives 15.16 dBm at ss_hot_low and 17.97 dBm at tt.
    * - DR9
      - At 3 minutes an extracted transient, the benches and faults pass the 60-minute CI budget
        before build and tests, and a 10 MHz two-tone needs 15,000 points.
@@ -424,3 +426,14 @@ H1 to m6 from ``make sizing``, ``make study`` and ``make check-hand`` at commit 
      - The next release's blocks use no MIM, or the PA gives some back. The tool reports what a
        design leaves as mim_left_um2 (``doc/sizing.md``).
      - ``tests/sizing.test`` mim-1.6 (mim_left_um2 and mim_core_um2 sum to the kit's 174800 um2).
+   * - C1
+     - ``.ci/run`` passed CI's 7200 s on commit 83ba1b3. Run on two cores of this machine
+       (``taskset -c 0,1``, same commit), make test took 47.9 minutes on one core, sizing.test 26
+       of them, and psat took 16.2, 21.3 and 15.1 minutes at tt, ss_hot_low and ff_cold_high; the
+       core's quarter_cascode_w fault ran those three again after the spec check, on one core.
+     - serious
+     - Test files run two at a time, sizing.test first. quarter_cascode_w is planted in pa_unit
+       in CI and against the core's psat_4on at a release. The table lookup bisects (the tool on
+       the committed design 185 to 154 s, three runs side by side, same files written). The spec
+       check is not cut: its cost follows the 7498 extracted devices of H3.
+     - ``.ci/run`` on a clean clone; the two-core times in the commit message that added this row.

@@ -92,32 +92,37 @@ proc tables::ascending {path key values} {
     }
 }
 
-# Index and fraction of x within an ascending grid
+# Index and fraction of x within an ascending grid: the least index below the last whose next
+# point is at or above x, by bisection
 proc tables::locate {grid x what path} {
-    set count [llength $grid]
-    set low [lindex $grid 0]
-    set high [lindex $grid end]
-    if {$x < $low - 1e-12 || $x > $high + 1e-12} {
-        error "$path: $what = $x lies outside the table ($low to $high)"
+    set high [expr {[llength $grid] - 2}]
+    set first [lindex $grid 0]
+    set last [lindex $grid end]
+    if {$x < $first - 1e-12 || $x > $last + 1e-12} {
+        error "$path: $what = $x lies outside the table ($first to $last)"
     }
-    for {set index 0} {$index < $count - 2} {incr index} {
-        if {$x <= [lindex $grid [expr {$index + 1}]]} break
+    set low 0
+    while {$low < $high} {
+        set middle [expr {($low + $high) >> 1}]
+        if {$x <= [lindex $grid $middle+1]} {
+            set high $middle
+        } else {
+            set low [expr {$middle + 1}]
+        }
     }
-    set left [lindex $grid $index]
-    set right [lindex $grid [expr {$index + 1}]]
-    return [list $index [expr {($x - $left) / ($right - $left)}]]
+    set left [lindex $grid $low]
+    set right [lindex $grid $low+1]
+    return [list $low [expr {($x - $left) / ($right - $left)}]]
 }
 
 # One grid of rows (VDS) by columns (VGS), bilinear between the points that locate found
 proc tables::bilinear {rows row down column across} {
-    set values {}
-    foreach index [list $row [expr {$row + 1}]] {
-        set line [lindex $rows $index]
-        set left [lindex $line $column]
-        set right [lindex $line [expr {$column + 1}]]
-        lappend values [expr {$left + $across * ($right - $left)}]
-    }
-    lassign $values lower upper
+    set line [lindex $rows $row]
+    set left [lindex $line $column]
+    set lower [expr {$left + $across * ([lindex $line $column+1] - $left)}]
+    set line [lindex $rows $row+1]
+    set left [lindex $line $column]
+    set upper [expr {$left + $across * ([lindex $line $column+1] - $left)}]
     return [expr {$lower + $down * ($upper - $lower)}]
 }
 

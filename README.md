@@ -27,8 +27,8 @@ Two configurations sign off the design, one a level, and `make` runs both:
 
 | configuration | cells | checks |
 |---|---|---|
-| `signoff/pa_unit.toml` | pa_stack, pa_unit | drc, lvs, pex, lef, the unit bench (drain capacitance against the tool's Con) |
-| `signoff/pa_core.toml` | pa_core | lock, drc with density, lvs, pex, lef, every row of the specification, goals, faults, rebuilt views |
+| `signoff/pa_unit.toml` | pa_stack, pa_unit | drc, lvs, pex, lef, the unit bench (drain capacitance against the tool's Con), the fault quarter_cascode_w |
+| `signoff/pa_core.toml` | pa_core | lock, drc with density, lvs, pex, lef, every row of the specification, goals, the fault no_guard_ring (quarter_cascode_w at a release only), rebuilt views |
 
 The core's drc judges MIM.gR on the core alone. Its lvs takes the subcircuits of pa_unit and
 pa_stack from the schematic files that the core lists, so they are matched device by device.
@@ -95,7 +95,7 @@ On a fresh machine, from the project root:
 
 ```
 make        # size, write netlists, draw the layout, run signoff on both configurations and print the verdicts
-make test   # the tcltest suites, the drain-capacitance and plate checks of the drawn core, the hand check
+make test   # the tcltest suites, two files at a time, the drain-capacitance and plate checks of the drawn core, the hand check
 ```
 
 `make views` copies the built netlists and LEF into `netlist/` and `views/`, which signoff holds
