@@ -427,13 +427,13 @@ H1 to m6 from ``make sizing``, ``make study`` and ``make check-hand`` at commit 
        design leaves as mim_left_um2 (``doc/sizing.md``).
      - ``tests/sizing.test`` mim-1.6 (mim_left_um2 and mim_core_um2 sum to the kit's 174800 um2).
    * - C1
-     - ``.ci/run`` passed CI's 7200 s on commit 83ba1b3. Run on two cores of this machine
+     - ``.ci/run`` ran past CI's 7200 s on commit 83ba1b3. Run on two cores of this machine
        (``taskset -c 0,1``, same commit), make test took 47.9 minutes on one core, sizing.test 26
        of them, and psat took 16.2, 21.3 and 15.1 minutes at tt, ss_hot_low and ff_cold_high; the
        core's quarter_cascode_w fault ran those three again after the spec check, on one core.
      - serious
-     - Test files run two at a time, sizing.test first. quarter_cascode_w is planted in pa_unit
-       in CI and against the core's psat_4on at a release. The table lookup bisects (the tool on
+     - Test files run two at a time, sizing.test first. quarter_cascode_w moves to pa_unit in
+       CI (DR8). The table lookup bisects (the tool on
        the committed design 185 to 154 s, three runs side by side, same files written). The spec
        check is not cut: its cost follows the 7498 extracted devices of H3.
      - ``.ci/run`` on a clean clone; the two-core times in the commit message that added this row.
